@@ -1,0 +1,241 @@
+..
+   ======================================================================
+   design_review.rst
+   Review findings of the qfilter plan
+   ======================================================================
+
+=============
+Design review
+=============
+
+The qfilter block is a fully differential Q-enhanced active-RLC bandpass
+filter at 2.45 GHz after Duncan, Martin and Sedra ("A Q-Enhanced Active-RLC
+Bandpass Filter", IEEE Transactions on Circuits and Systems II, May 1997).
+Each half is a series loop of a TopMetal2 spiral, the capacitive divider C1 and
+C2, and the input diode of a Gilbert transresistance cell. The crossed
+follower outputs feed C1 to cancel the loop loss. ICTRL steers a fixed quad
+current between the two pairs and so sets Q between about 10 and 40.
+
+The findings below were raised against the architecture plan before any part
+of the filter was built. Only the repository foundation and the HbtPair and
+GuardRing primitives exist so far, so nearly every covering test or run is not
+built yet, and each row names the step of the order of work (the architecture
+plan, section 12) that builds it. Section numbers in the tables refer to the
+architecture plan.
+
+
+1. Plan review
+==============
+
+The findings of the design review of the architecture plan are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - Each follower carries the C1 share of the loop current, and its VBE
+       cubic adds to the diode's. With alpha 0.5, I_F 0.5 mA and I_D 1.8 mA
+       it was 2.9 to 3.9 times the diode term, which cost 5 to 7.7 dB of
+       per-tone level at IM3 = -40 dBc and left DR near 33 dB at 27 C.
+     - The follower term is carried in the budget and in the (18) code.
+       alpha is near 0.35, I_F is 0.8 mA and the current is split again to
+       7.5 mA (section 3).
+     - twotone bench at every corner and the (18) check with the follower
+       term. Not built yet (order of work, step 3b, twotone bench, and
+       step 4, paper analysis as code).
+   * - DR-2
+     - high
+     - alpha Rm_max was 55.6 ohm against 54.7 ohm needed for Q = 40 at 27 C.
+       Rtot rises by 6 to 9 ohm at 85 C (VT/I_D, VT/I_F and spiral metal), so
+       the largest Q was 15 to 23, and 22 at 27 C with R_L at -10 %.
+     - Full steering with V_RL = 0.4 V (Rm_max = V_RL/I_D) and the sizing
+       rule alpha Rm_max >= 1.2 (Rtot - w0 L/40) at slow, 85 C and R_L low
+       (section 2.2). The PTAT bias proposed there as the first remedy is
+       withdrawn (SR-2).
+     - qrange bench at slow and fast. Not built yet (order of work, step 3,
+       filter schematic and benches). The crossings are run in order of
+       work, step 8, crossings and first release.
+   * - DR-3
+     - high
+     - The feedback fraction was taken as C1/(C1 + C2) without Cx. With
+       C1 = C2 = 122 fF and Cx = 65 fF the real fraction is 0.39, which caps
+       Q at 34.6 at tt.
+     - alpha = C1/(C1 + C2 + Cx) in every budget and in the code
+       (section 2.1).
+     - qrange bench at tt and the (8), (9) check. Not built yet (order of
+       work, step 3, filter schematic and benches, and step 4, paper
+       analysis as code).
+   * - DR-4
+     - medium
+     - An AC magnitude cannot tell a pole pair from its mirror image in the
+       right half plane. At -40 C the AC Q read 23, 139, 212, 60 and 30 for
+       Rm of 80 to 112 ohm while the loop was unstable above 100 ohm, so a
+       bisection for Q = 40 had no bracket and settled in oscillation.
+       OUTP/OUTN also has a null near Rm = alpha R_out.
+     - Stability is decided at every step from a pole-zero analysis or the
+       sign of the phase slope. A sweep stops at its first unstable step, a
+       bisection runs only inside a bracket checked stable, and Q is taken
+       from the spiral current (section 8).
+     - Unit tests of the Q and stability code with stable and mirrored
+       responses, qrange and ring benches. Not built yet (order of work,
+       step 3, filter schematic and benches).
+   * - DR-5
+     - medium
+     - At a fast and hot crossing with R_L at -10 % the largest Q is about
+       12.8. A bisection with a fixed count stops at the end of the range,
+       f0 and DR are measured at Q = 12.8 with 3.9 dB of DR not earned, and
+       the ring test passes. The ring windows were not defined.
+     - A search that finds no bracket, or ends more than 2 % from its
+       target, prints the Q reached and fails. The IM3 confirmation fails
+       outside -40 +- 0.5 dBc. The ring envelope over cycles 45 to 55 is
+       compared with cycles 5 to 15 (section 8).
+     - Unit tests with a missing bracket, ac, qrange and ring benches. Not
+       built yet (order of work, step 3, filter schematic and benches). The
+       IM3 window comes with step 3b, twotone bench.
+   * - DR-6
+     - medium
+     - Shorting the sink degeneration moves DR by only 0.04 to 0.5 dB. The
+       shared gate line already makes the mirror noise common mode, and the
+       lost output resistance raises I_D by 2 to 5 %, which can even raise
+       DR.
+     - None. The design is not weakened to catch this fault. If the fault
+       is not caught it is listed as an expected miss with this analysis,
+       and the datasheet gives DR with and without degeneration
+       (section 3.3).
+     - [[fault]] degeneration_shorted. Not built yet (order of work,
+       step 7, filter layout and circuit faults).
+   * - DR-7
+     - medium
+     - Current noise at node P reaches the output through Rtot - r_d rather
+       than r_d, and amplifier noise also reaches OUTP/OUTN directly, which
+       costs about 2.2 dB. The quad's rb + re costs about 1.6 dB more for
+       every 10 ohm.
+     - Budget corrected (section 3.3). The (16) code uses the full
+       transfers and is checked against .noise of the transistor-level
+       filter.
+     - (16) check, and in part the twotone bench. Not built yet (order of
+       work, step 4, paper analysis as code, and step 3b, twotone bench).
+   * - DR-8
+     - medium
+     - Seen from node X the spiral resonates at 4.8 to 6.1 GHz with Cx of 80
+       to 50 fF, so over most of that range the band lies above half the
+       self resonance, where a single pi section stops holding. An extractor
+       that also counts the spiral's area capacitance (about 140 fF) lowers
+       f0 to 2.14 to 2.27 GHz at cap wcs.
+     - The model states its validity limit and a test enforces it, with a
+       two-section ladder where it binds. The extractor leaves out every
+       shape inside the spiral marker (sections 3.1 and 5).
+     - Spiral model test and extractor test on the filter. Not built yet
+       (order of work, step 2, spiral primitive and model, and step 6,
+       parasitic extractor). The extractor test can run on the filter only
+       once its layout exists in step 7.
+   * - DR-9
+     - low
+     - With VCCB = VCC the buffer's two-device stack holds 2.36 to 2.56 V,
+       and its tail sink is left with 0.44 V at 3.0 V and -40 C.
+     - Cascode base near the middle of the stack and the tail sized for that
+       corner (section 2.5). This assumes VCCB equal to VCC and is extended
+       to a supply difference by SR-1.
+     - vce_max of the op bench at every corner and crossing. Not built yet
+       (order of work, step 3, filter schematic and benches, crossings in
+       step 8).
+   * - DR-10
+     - low
+     - The extractor as first described wrote only wire R and C, with no way
+       for the devices and the spiral model to enter the extracted netlist.
+     - Devices come from the ``signoff extract`` netlist with Magic's
+       capacitors dropped, each spiral enters as its model subcircuit,
+       marker shapes are excluded and the ratio to Magic's capacitance is
+       printed (section 6).
+     - Extractor test on the filter. Not built yet (order of work, step 6,
+       parasitic extractor), and run on the filter once its layout exists
+       in step 7.
+   * - DR-11
+     - low
+     - CI holds about 21 long transients, 550 AC solves on extracted
+       netlists and three rebuild cycles for faults. It fits in 60 minutes
+       only if one two-tone run takes under about a minute.
+     - One two-tone run is timed at the schematic step (section 8).
+     - Recorded timing. Not built yet (order of work, step 3, filter
+       schematic and benches, once the twotone bench of step 3b exists).
+       That run is on the schematic netlist. An extracted netlist exists
+       only from step 7, where the timing is taken again.
+
+
+2. Second review
+================
+
+Two further cases were raised against the plan. Each was checked against the
+plan's own figures, and SR-1 also with the study deck
+``designs/qfilter/studies/buffer_vce.sp`` (kit ``hbt_typ`` models at -40 C,
+ideal sources and resistors around a follower at I_F = 0.8 mA and a cascoded
+pair of Nx=2 devices at 2 mA). The following table gives each case and the
+rule adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 22 30 22 13
+
+   * - ID
+     - Severity
+     - Case
+     - Result
+     - Rule
+     - Status
+   * - SR-1
+     - medium
+     - The buffer pair's bases follow OUTP/OUTN (VCC - V_TOP - V_RL - VBE),
+       so its emitters sit at VCC - 0.6 V - 2 VBE, while its cascode base is
+       divided from VCCB. When VCC is low and VCCB high the lower device
+       takes the supply difference in its VCE. A bench that feeds both pins
+       from the corner's one supply never sees this.
+     - The case holds. With VBE = 0.93 V the lower VCE at -40 C is 1.55 V
+       for VCC 3.0 V and VCCB 3.3 V, against 1.28 V with both at 3.0 V. The
+       study deck gives vce_lower of 1.231 V at (VCC, VCCB) = (3.3, 3.3),
+       1.256 V at (3.0, 3.0), 1.528 V at (3.0, 3.3) and 0.934 V at
+       (3.6, 3.3). The kit VBE of one emitter at 1 mA and -40 C is 0.927 V
+       (diode connected, self-heating on). The lower VCE is 28 mV over the
+       vce_max row rather than 50 mV, mostly because the follower VBE at
+       0.8 mA is 0.913 V. It rises by 0.91 V per volt of VCCB at fixed VCC.
+     - The cascode base is derived from VCC, not VCCB, so the lower VCE is
+       about 0.6 V + VBE - 0.085 VCC (1.22 to 1.28 V at -40 C) and does not
+       depend on VCCB. Its divider current is drawn from VCC and counts in
+       idd. VCCB must stay within 0.3 V of VCC, both in 3.0 to 3.6 V. The op
+       bench runs at -40 C and 85 C with VCCB - VCC at -0.3 V and +0.3 V
+       besides the tracked corners, and holds both devices of the stack to
+       vce_max.
+     - Not built. The rule is carried in the description of the pending row
+       unbuilt:cell:qfilter and checked by the op bench (order of work,
+       step 3, filter schematic and benches).
+   * - SR-2
+     - medium
+     - The plan's first remedy for low Q at 85 C makes I_D and I_F PTAT
+       while I_Q stays fixed. Rm_max = V_RL/I_D with V_RL = R_L I_Q/2, so a
+       larger I_D lowers alpha Rm_max by more than it saves in Rtot, and the
+       extra current breaks the idd row.
+     - The case holds. At I_D = 1.8 mA, V_RL = 0.4 V and alpha = 0.35,
+       alpha Rm_max is 77.8 ohm. A PTAT I_D rises by 358 K/300 K (19.3 %)
+       to 2.15 mA at 85 C and alpha Rm_max falls to 65.2 ohm. VT/I_D falls
+       from 17.1 to 14.4 ohm and VT/I_F saves about 0.8 ohm through
+       alpha squared, so the loop ends about 9 ohm further from Q = 40. Any
+       rise of I_D loses margin while alpha V_RL (0.14 V) exceeds VT (31 mV
+       at 85 C). A 10 % rise of the total takes 7.5 mA to 8.25 mA, over the
+       8 mA row. Note that R_L and I_Q trade one for the other at a fixed
+       V_RL and leave Rm_max unchanged, so the I_Q/I_D ratio is a lever only
+       through V_RL.
+     - I_D and I_F are fixed ratios of IREF with no PTAT share. The sizing
+       rule of section 2.2 is met through V_RL within the headroom table
+       (for example a smaller V_TOP, as in the feasibility run of
+       section 3.3), through alpha, or through I_D weighed against DR,
+       inside the 8 mA idd row.
+     - Not built. The rule is carried in the description of the pending row
+       unbuilt:cell:qfilter and checked by the qrange bench at the slow
+       corner (order of work, step 3, filter schematic and benches).

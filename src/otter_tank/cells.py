@@ -1,0 +1,18 @@
+# ==============================================================================
+# cells.py          Signed-off primitive cells and their sizes
+# ==============================================================================
+
+from .primitives import GuardRing, HbtPair
+
+# Sizes of the filter's quad and input diodes, ring around a 20 um square
+CELLS = (
+    HbtPair(name="hbt_pair", emitters=2, dummies=1, spacing=1.0),
+    GuardRing(name="guard_ring", box=(0.0, 0.0, 20.0, 20.0), width=0.5, nwell=True),
+)
+
+
+def cell(name):
+    for primitive in CELLS:
+        if primitive.name == name:
+            return primitive
+    raise ValueError(f"no cell named {name!r} (known: {', '.join(c.name for c in CELLS)})")

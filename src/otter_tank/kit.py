@@ -1,0 +1,116 @@
+# ==============================================================================
+# kit.py            Layers and rules read from the IHP SG13G2 PDK
+# ==============================================================================
+
+import functools
+import json
+import os
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+KNOWN_KITS = ("ihp-sg13g2",)
+
+TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+
+# Lengths written with an SI suffix are metres, returned in um
+SUFFIX_UM = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ValueError("PDK_ROOT is not set, so the kit cannot be found")
+    return Path(root)
+
+
+@functools.lru_cache(maxsize=None)
+def _tech_params(path):
+    try:
+        with open(path) as handle:
+            params = json.load(handle)["techParams"]
+    except FileNotFoundError:
+        raise ValueError(f"kit rules not found: {path}") from None
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ValueError(f"kit rules unreadable: {path}: {error}") from None
+    return params
+
+
+@functools.lru_cache(maxsize=None)
+def _layer_table(path):
+    try:
+        tree = ElementTree.parse(path)
+    except FileNotFoundError:
+        raise ValueError(f"kit layer table not found: {path}") from None
+    except ElementTree.ParseError as error:
+        raise ValueError(f"kit layer table unreadable: {path}: {error}") from None
+
+    layers = {}
+    for properties in tree.iter("properties"):
+        name = properties.findtext("name")
+        source = properties.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        number, datatype = source.split("@")[0].split("/")
+        layers[name] = (int(number), int(datatype))
+    if not layers:
+        raise ValueError(f"kit layer table holds no layers: {path}")
+    return layers
+
+
+@dataclass(frozen=True)
+class Kit:
+    """One process kit under $PDK_ROOT, with its layers and rules."""
+
+    name: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        if self.name not in KNOWN_KITS:
+            raise ValueError(
+                f"kit: {self.name!r} is not a kit this library draws for "
+                f"(known: {', '.join(KNOWN_KITS)})")
+        if not self.path.is_dir():
+            raise ValueError(f"kit: {self.name} is not installed at {self.path}")
+
+    @property
+    def path(self):
+        return pdk_root() / self.name
+
+    def layer(self, name):
+        """GDS (layer, datatype) of a kit layer named like 'Metal1.drawing'."""
+        table = _layer_table(str(self.path / LAYER_PROPERTIES))
+        if name not in table:
+            raise ValueError(f"kit {self.name} has no layer {name!r}")
+        return table[name]
+
+    def rule(self, name):
+        """A numeric rule or limit such as 'Cnt_a' (um) or 'npn13G2_maxNX'."""
+        params = _tech_params(str(self.path / TECH_JSON))
+        if name not in params:
+            raise ValueError(f"kit {self.name} has no rule {name!r}")
+        value = params[name]
+        if isinstance(value, str):
+            text = value.strip()
+            scale = SUFFIX_UM.get(text[-1:], None)
+            if scale is not None:
+                text = text[:-1]
+            try:
+                return float(text) * (1.0 if scale is None else scale)
+            except ValueError:
+                raise ValueError(
+                    f"kit {self.name} rule {name!r} is not a number: {value!r}") from None
+        return float(value)
+
+    @property
+    def grid(self):
+        return self.rule("grid")
+
+
+def nm(value_um):
+    """Microns to integer nanometres, the database unit of every drawing here."""
+    return int(round(value_um * 1000))
+
+
+def on_grid(value_um, grid_um):
+    return abs(value_um / grid_um - round(value_um / grid_um)) < 1e-6

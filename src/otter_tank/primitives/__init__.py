@@ -1,0 +1,8 @@
+# ==============================================================================
+# __init__.py       Typed SG13G2 layout primitives
+# ==============================================================================
+
+from .guard_ring import GuardRing
+from .hbt_pair import HbtPair
+
+__all__ = ["GuardRing", "HbtPair"]

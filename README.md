@@ -1,0 +1,74 @@
+# otter-tank
+
+otter-tank is a library of typed layout primitives for the IHP SG13G2 process
+and the block built from them, a fully differential Q-enhanced active-RLC
+bandpass filter at 2.45 GHz on a 3.3 V supply. The filter follows "A Q-Enhanced
+Active-RLC Bandpass Filter" (Duncan, Martin and Sedra, IEEE Transactions on
+Circuits and Systems II, May 1997). Each half is a series loop of a TopMetal2
+spiral, a capacitive divider and the input diode of a Gilbert transresistance
+cell, whose crossed followers cancel the loop loss. A control current sets Q
+between about 10 and 40.
+
+Each primitive is a frozen dataclass. Construction checks every field against
+the kit's rules and raises `ValueError` naming the field and the limit, before
+anything is drawn. Each primitive writes its own SPICE subcircuit, its KLayout
+cell (kit devices from the SG13_dev PCells) and a LEF abstract.
+
+## 1. Primitives
+
+The primitives built so far are listed below.
+
+| Primitive | Devices              | Ports                 | Layout                                                  |
+|-----------|----------------------|-----------------------|---------------------------------------------------------|
+| HbtPair   | npn13G2 x2, dummies  | C1 C2 B1 B2 E SUB     | mirrored pair, shorted dummies at both ends, shared E, own guard ring |
+| GuardRing | none                 | SUB (NW)              | closed ptap ring with Metal1 strap, NWell ring as an option |
+
+The signed-off sizes are in `src/otter_tank/cells.py`. The HbtPair cell uses
+two-emitter devices, as planned for the filter's quad and input diodes.
+
+## 2. Set-up
+
+On a fresh machine of the project's kind two commands do all the set-up.
+
+    make signoff    # builds every layout, netlist and LEF from source, then signs off
+    make test       # installs pytest and runs the tests
+
+`make signoff` writes the GDS with KLayout (`klayout -zz`, with KLAYOUT_PATH
+set to the kit's klayout folder), the SPICE and LEF views with Python, runs the
+guard ring check and then `signoff run signoff/qfilter.toml`. Both commands
+install the Python packages they use and need no HOME. `.ci/run` calls
+`make test`, then `make signoff`, and prints `signoff/pending`.
+
+GDS is written with KLayout's own Python module rather than gdstk, because the
+kit's PCells run only inside KLayout.
+
+## 3. Sign-off
+
+The project needs the command `signoff`, installed on the machine (see
+`signoff help`). It is the project's sign-off. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands on `signoff/pending`, each with its reason. That list also holds every
+row, cell and fault of the specification not built yet.
+
+The specification is the locked file `signoff/qfilter.limits.toml`. It and the
+locked pending list are copies of the project's lock, and `signoff lock`
+compares them.
+
+## 4. Repository
+
+The repository is laid out as follows.
+
+| Path                        | Content                                              |
+|-----------------------------|------------------------------------------------------|
+| src/otter_tank/kit.py       | layers and rules read from the kit under $PDK_ROOT   |
+| src/otter_tank/primitives/  | one module per primitive                             |
+| src/otter_tank/checks/      | layout checks (guard rings)                          |
+| scripts/                    | GDS build (KLayout) and view writer                  |
+| views/                      | committed SPICE and LEF views, generated             |
+| designs/qfilter/            | filter schematic, benches and studies                |
+| signoff/                    | configuration, locked limits, pending list           |
+| doc/                        | design review and datasheets                         |
+| tests/                      | pytest; tests/cases holds own inputs                 |
+
+After a change to a primitive or its sizes, `make commit-views` renews the
+committed views, which signoff compares with the build.
