@@ -2,13 +2,18 @@
 # Makefile          Build, test and sign off otter-tank
 # ==============================================================================
 
-PDK_ROOT     ?= /opt/pdk
 PYTHON       ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD        := build
 CONFIG       := signoff/qfilter.toml
 
-export PDK_ROOT KLAYOUT_PATH
+PYTHONPATH   := $(CURDIR)/src
+
+export PDK_ROOT KLAYOUT_PATH PYTHONPATH
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 
 SOURCES := $(shell find src scripts -name '*.py')
 
@@ -22,9 +27,10 @@ all: gds views
 
 install: $(BUILD)/.installed
 
+# The package runs from src through PYTHONPATH, so only the test runner is installed
 $(BUILD)/.installed: pyproject.toml
 	mkdir -p $(BUILD)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check "pytest>=8"
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -58,7 +64,9 @@ test: install
 # Stands in for lvs of the bare guard ring, which has no device
 rings: install gds
 	$(PYTHON) -m otter_tank.checks.rings $(BUILD)/gds/guard_ring.gds guard_ring SUB NW
-	$(PYTHON) -m otter_tank.checks.rings $(BUILD)/gds/hbt_pair.gds hbt_pair SUB
+	for cell in hbt_pair hbt_pair_least hbt_pair_most; do \
+	    $(PYTHON) -m otter_tank.checks.rings $(BUILD)/gds/$$cell.gds $$cell SUB || exit 1; \
+	done
 
 signoff: install gds views rings
 	signoff run $(CONFIG)

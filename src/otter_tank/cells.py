@@ -4,9 +4,11 @@
 
 from .primitives import GuardRing, HbtPair
 
-# Sizes of the filter's quad and input diodes, ring around a 20 um square
+# The filter's quad and input diode size first, then the ends of the field ranges
 CELLS = (
     HbtPair(name="hbt_pair", emitters=2, dummies=1, spacing=1.0),
+    HbtPair(name="hbt_pair_least", emitters=1, dummies=0, spacing=0.31),
+    HbtPair(name="hbt_pair_most", emitters=10, dummies=4, spacing=20.0),
     GuardRing(name="guard_ring", box=(0.0, 0.0, 20.0, 20.0), width=0.5, nwell=True),
 )
 

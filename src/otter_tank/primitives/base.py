@@ -5,7 +5,7 @@
 import math
 import numbers
 
-from ..geometry import Rect
+from ..geometry import Plan, Rect
 from ..kit import Kit, nm
 
 PDK_LIBRARY = "SG13_dev"
@@ -45,7 +45,6 @@ class Primitive:
 
     def placed_plan(self):
         """The plan moved so that its boundary starts at the origin."""
-        from ..geometry import Plan
         plan = self.plan()
         moved = Plan()
         moved.merge(plan, -plan.boundary.x0, -plan.boundary.y0)

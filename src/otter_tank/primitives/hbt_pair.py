@@ -35,7 +35,10 @@ def stretched(box, stretch):
 
 @dataclass(frozen=True)
 class HbtPair(Primitive):
-    """Two npn13G2 of `emitters` emitters each, sharing E, dummies at both ends."""
+    """Two npn13G2 of `emitters` emitters each, sharing E, dummies at both ends.
+
+    spacing is the gap in um between the outlines (pSD) of neighbouring devices.
+    """
 
     emitters: int = 2
     dummies: int = 1

@@ -23,8 +23,10 @@ The primitives built so far are listed below.
 | HbtPair   | npn13G2 x2, dummies  | C1 C2 B1 B2 E SUB     | mirrored pair, shorted dummies at both ends, shared E, own guard ring |
 | GuardRing | none                 | SUB (NW)              | closed ptap ring with Metal1 strap, NWell ring as an option |
 
-The signed-off sizes are in `src/otter_tank/cells.py`. The HbtPair cell uses
-two-emitter devices, as planned for the filter's quad and input diodes.
+The signed-off sizes are in `src/otter_tank/cells.py`. The cell hbt_pair uses
+two-emitter devices, as planned for the filter's quad and input diodes, and
+hbt_pair_least and hbt_pair_most are drawn at the ends of the field ranges
+(1 and 10 emitters, 0 and 4 dummies, 0.31 and 20 um spacing).
 
 ## 2. Set-up
 
