@@ -29,6 +29,7 @@ from otter_tank.primitives import GuardRing
     ("width", 0.502, "grid"),
     ("width", -0.5, "0.30"),
     ("nwell_width", 0.295, "0.30"),
+    ("nwell_width", 10000.005, "maxLW"),
     ("nwell", 1, "True or False"),
     ("name", "guard ring", "cell name"),
     ("kit", "nokit", "nokit"),

@@ -34,6 +34,11 @@ def test_just_past_each_limit_raises(field, value, message):
     assert field in str(error.value)
 
 
+def test_bad_cell_name_is_refused():
+    with pytest.raises(ValueError, match="name"):
+        HbtPair(name="hbt-pair")
+
+
 def test_wrong_kit_is_refused():
     with pytest.raises(ValueError, match="nokit"):
         HbtPair(kit="nokit")
