@@ -6,7 +6,7 @@ import math
 import numbers
 
 from ..geometry import Plan, Rect
-from ..kit import Kit, nm
+from ..kit import Kit
 
 PDK_LIBRARY = "SG13_dev"
 LEF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
