@@ -63,10 +63,7 @@ test: install
 
 # Stands in for lvs of the bare guard ring, which has no device
 rings: install gds
-	$(PYTHON) -m otter_tank.checks.rings $(BUILD)/gds/guard_ring.gds guard_ring SUB NW
-	for cell in hbt_pair hbt_pair_least hbt_pair_most; do \
-	    $(PYTHON) -m otter_tank.checks.rings $(BUILD)/gds/$$cell.gds $$cell SUB || exit 1; \
-	done
+	$(PYTHON) -m otter_tank.checks.rings --built $(BUILD)/gds
 
 signoff: install gds views rings
 	signoff run $(CONFIG)

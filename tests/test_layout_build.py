@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from otter_tank.cells import CELLS
-from otter_tank.checks.rings import check_rings
+from otter_tank.checks.rings import check_rings, main, ring_ports
 from otter_tank.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,8 +53,13 @@ def test_every_port_is_labelled_on_its_pin_metal(built, primitive):
 
 @pytest.mark.parametrize("primitive", CELLS, ids=lambda primitive: primitive.name)
 def test_rings_are_closed_and_apart(built, primitive):
-    ports = [port for port in primitive.ports if port in ("SUB", "NW")]
-    assert check_rings(built / f"{primitive.name}.gds", primitive.name, ports) == []
+    assert check_rings(built / f"{primitive.name}.gds", primitive.name,
+                       ring_ports(primitive)) == []
+
+
+def test_every_built_cell_passes_and_a_missing_one_fails(built, tmp_path):
+    assert main(["--built", str(built)]) == 0
+    assert main(["--built", str(tmp_path)]) == 1
 
 
 def test_cell_outline_matches_the_lef_size(built):

@@ -91,21 +91,40 @@ def check_rings(gds, cell_name, ports, kit_name="ihp-sg13g2"):
     return problems
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Guard ring check of one cell")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("ports", nargs="+")
-    args = parser.parse_args(argv)
+def ring_ports(primitive):
+    """Ports of a primitive that are guard rings."""
+    return [port for port in primitive.ports if port in TAPS]
+
+
+def report(gds, cell_name, ports):
     try:
-        problems = check_rings(args.gds, args.cell, args.ports)
+        problems = check_rings(gds, cell_name, ports)
     except ValueError as error:
-        print(f"rings {args.cell}: FAIL {error}")
-        return 1
+        print(f"rings {cell_name}: FAIL {error}")
+        return False
     for problem in problems:
-        print(f"rings {args.cell}: {problem}")
-    print(f"rings {args.cell}: {'FAIL' if problems else 'PASS'} ({' '.join(args.ports)})")
-    return 1 if problems else 0
+        print(f"rings {cell_name}: {problem}")
+    print(f"rings {cell_name}: {'FAIL' if problems else 'PASS'} ({' '.join(ports)})")
+    return not problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Guard ring check of built cells")
+    parser.add_argument("gds", help="a GDS file, or with --built the folder of every cell")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("ports", nargs="*")
+    parser.add_argument("--built", action="store_true",
+                        help="check every signed-off cell in the folder gds")
+    args = parser.parse_args(argv)
+
+    if args.built:
+        from ..cells import CELLS
+        results = [report(Path(args.gds) / f"{primitive.name}.gds", primitive.name,
+                          ring_ports(primitive)) for primitive in CELLS]
+        return 0 if all(results) else 1
+    if not args.cell or not args.ports:
+        parser.error("a cell and its ring ports are needed without --built")
+    return 0 if report(args.gds, args.cell, args.ports) else 1
 
 
 if __name__ == "__main__":
