@@ -24,7 +24,7 @@ KIT_FILES := $(KLAYOUT_PATH)/tech/sg13g2.lyp \
              $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf \
              $(shell find $(KLAYOUT_PATH)/python/sg13g2_pycell_lib -name '*.py' -o -name '*.json' 2>/dev/null | sort)
 
-.PHONY: all install gds views rings layout-check commit-views test signoff clean
+.PHONY: all install gds views rings layout-check sizing-rule commit-views test signoff clean
 
 all: gds views
 
@@ -63,7 +63,7 @@ $(BUILD)/.gds: $(SOURCES) $(BUILD)/.kit
 	    -r scripts/build_gds.py; status=$$?; rm -rf $$scratch; exit $$status
 	touch $@
 
-views: $(BUILD)/.spice $(BUILD)/.lef
+views: $(BUILD)/.spice $(BUILD)/.lef $(BUILD)/.schematic
 
 $(BUILD)/.spice: $(SOURCES) $(BUILD)/.kit
 	$(PYTHON) scripts/write_views.py $(BUILD) spice
@@ -73,13 +73,27 @@ $(BUILD)/.lef: $(SOURCES) $(BUILD)/.kit
 	$(PYTHON) scripts/write_views.py $(BUILD) lef
 	touch $@
 
+# Filter netlist from its xschem drawing, written as .subckt qfilter
+SCHEMATICS := $(wildcard designs/qfilter/*.sch designs/qfilter/*.sym)
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+
+$(BUILD)/.schematic: $(SCHEMATICS) $(BUILD)/.kit
+	rm -rf $(BUILD)/schematic && mkdir -p $(BUILD)/schematic
+	cd designs/qfilter && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1' -o $(CURDIR)/$(BUILD)/schematic -N qfilter.spice qfilter.sch
+	@# xschem exits 0 on a symbol it cannot find and writes a comment in its place
+	! grep -n 'IS MISSING' $(BUILD)/schematic/qfilter.spice
+	grep -q '^\.subckt qfilter ' $(BUILD)/schematic/qfilter.spice
+	touch $@
+
 # Committed copies that signoff compares with the build, mirrored so none is stale
 commit-views: views
-	rm -f views/spice/*.spice views/lef/*.lef views/models/*.spice
-	mkdir -p views/models
+	rm -f views/spice/*.spice views/lef/*.lef views/models/*.spice views/schematic/*.spice
+	mkdir -p views/models views/schematic
 	cp $(BUILD)/spice/*.spice views/spice/
 	cp $(BUILD)/lef/*.lef views/lef/
 	cp $(BUILD)/models/*.spice views/models/
+	cp $(BUILD)/schematic/*.spice views/schematic/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -95,6 +109,11 @@ rings: install gds
 # Spiral geometry against its model instance, and a guard ring around every device
 layout-check: install gds $(BUILD)/.spice
 	$(PYTHON) -m otter_tank.checks.layout --built $(BUILD)/gds $(BUILD)/spice
+
+# Qrange bench at slow, 85 C and R_L low, the crossing of the sizing rule
+sizing-rule: install $(BUILD)/.schematic $(BUILD)/.spice
+	$(PYTHON) designs/qfilter/studies/sizing_rule.py $(BUILD)/schematic/qfilter.spice \
+	    $(BUILD)/studies/sizing_rule
 
 signoff: install gds views rings layout-check
 	signoff run $(CONFIG)

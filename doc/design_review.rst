@@ -14,14 +14,15 @@ Bandpass Filter", IEEE Transactions on Circuits and Systems II, May 1997).
 Each half is a series loop of a TopMetal2 spiral, the capacitive divider C1 and
 C2, and the input diode of a Gilbert transresistance cell. The crossed
 follower outputs feed C1 to cancel the loop loss. ICTRL steers a fixed quad
-current between the two pairs and so sets Q between about 10 and 40.
+current between the two pairs and so sets Q from about 3 to beyond 40.
 
 The findings of section 1 and 2 were raised against the architecture plan
 before any part of the filter was built, and each row names the step of the
 order of work (the architecture plan, section 12) that builds its cover.
 Section 3 holds the review of the first landing (the foundation, HbtPair and
-GuardRing), and section 4 the findings of the spiral step. Section numbers in
-the tables of sections 1 and 2 refer to the architecture plan.
+GuardRing), section 4 the findings of the spiral step and section 5 those of
+the filter schematic. Section numbers in the tables of sections 1 and 2 refer
+to the architecture plan.
 
 
 1. Plan review
@@ -60,9 +61,11 @@ following table.
        rule alpha Rm_max >= 1.2 (Rtot - w0 L/40) at slow, 85 C and R_L low
        (section 2.2). The PTAT bias proposed there as the first remedy is
        withdrawn (SR-2).
-     - qrange bench at slow and fast. Not built yet (order of work, step 3,
-       filter schematic and benches). The crossings are run in order of
-       work, step 8, crossings and first release.
+     - qrange bench at every corner, run at schematic level in section 5:
+       Q = 40 is reached at a steering of 0.683 (tt), 0.693 (slow) and
+       0.678 (fast), and the rule needs at most 0.833. ``make
+       sizing-rule`` (ss, res bcs, cap wcs, hbt wcs, 3.0 V, 85 C) gives
+       0.816. The other crossings are run in order of work, step 8.
    * - DR-3
      - high
      - The feedback fraction was taken as C1/(C1 + C2) without Cx. With
@@ -70,9 +73,10 @@ following table.
        Q at 34.6 at tt.
      - alpha = C1/(C1 + C2 + Cx) in every budget and in the code
        (section 2.1).
-     - qrange bench at tt and the (8), (9) check. Not built yet (order of
-       work, step 3, filter schematic and benches, and step 4, paper
-       analysis as code).
+     - alpha = 0.365 with Cx = 59 fF taken from f0 at tt (datasheet,
+       section 3), and the qrange bench at tt (section 5). The (8), (9)
+       check is not built yet (order of work, step 4, paper analysis as
+       code).
    * - DR-4
      - medium
      - An AC magnitude cannot tell a pole pair from its mirror image in the
@@ -84,9 +88,10 @@ following table.
        sign of the phase slope. A sweep stops at its first unstable step, a
        bisection runs only inside a bracket checked stable, and Q is taken
        from the spiral current (section 8).
-     - Unit tests of the Q and stability code with stable and mirrored
-       responses, qrange and ring benches. Not built yet (order of work,
-       step 3, filter schematic and benches).
+     - tests/test_measure.py (a stable pole pair and its mirrored twin, a
+       sweep that stops at the first unstable step, an unstable midpoint
+       inside a stable bracket) and the qrange and ring benches of
+       section 5, whose sweeps stop at ICTRL = 37.5 uA at every corner.
    * - DR-5
      - medium
      - At a fast and hot crossing with R_L at -10 % the largest Q is about
@@ -97,9 +102,11 @@ following table.
        target, prints the Q reached and fails. The IM3 confirmation fails
        outside -40 +- 0.5 dBc. The ring envelope over cycles 45 to 55 is
        compared with cycles 5 to 15 (section 8).
-     - Unit tests with a missing bracket, ac, qrange and ring benches. Not
-       built yet (order of work, step 3, filter schematic and benches). The
-       IM3 window comes with step 3b, twotone bench.
+     - tests/test_measure.py (no bracket, 1.9 % and 2.1 % from the target,
+       ring data ending just before and after cycle 55) and the ac, qrange
+       and ring benches of section 5: the Q=40 setting reads 39.98, 40.00
+       and 40.00 and its ring ratio 0.044, 0.045 and 0.044 at tt, slow and
+       fast. The IM3 window comes with step 3b, twotone bench.
    * - DR-6
      - medium
      - Shorting the sink degeneration moves DR by only 0.04 to 0.5 dB. The
@@ -147,9 +154,10 @@ following table.
      - Cascode base near the middle of the stack and the tail sized for that
        corner (section 2.5). This assumes VCCB equal to VCC and is extended
        to a supply difference by SR-1.
-     - vce_max of the op bench at every corner and crossing. Not built yet
-       (order of work, step 3, filter schematic and benches, crossings in
-       step 8).
+     - op bench of section 5: vce_max 1.26 V at tt, slow and fast, the
+       largest in the buffer stack, and 1.31 to 1.32 V during a tone at
+       f0. The row vce_max_vccb holds it with VCCB
+       0.3 V below and above VCC. The crossings are run in step 8.
    * - DR-10
      - low
      - The extractor as first described wrote only wire R and C, with no way
@@ -167,10 +175,11 @@ following table.
        netlists and three rebuild cycles for faults. It fits in 60 minutes
        only if one two-tone run takes under about a minute.
      - One two-tone run is timed at the schematic step (section 8).
-     - Recorded timing. Not built yet (order of work, step 3, filter
-       schematic and benches, once the twotone bench of step 3b exists).
-       That run is on the schematic netlist. An extracted netlist exists
-       only from step 7, where the timing is taken again.
+     - One ac run took 23.4 s (27 ngspice runs) and one ring run 25.4 s
+       (27 AC runs and a 4488-point transient) at tt on the schematic, on
+       one core each (section 5). The spec group of ``signoff run`` took
+       3.0 minutes on 8 cores and 19.6 minutes of processor time. The two-tone run is timed with step 3b,
+       and again on the extracted netlist in step 7.
 
 
 2. Second review
@@ -215,9 +224,9 @@ rule adopted.
        bench runs at -40 C and 85 C with VCCB - VCC at -0.3 V and +0.3 V
        besides the tracked corners, and holds both devices of the stack to
        vce_max.
-     - Not built. The rule is carried in the description of the pending row
-       unbuilt:cell:qfilter and checked by the op bench (order of work,
-       step 3, filter schematic and benches).
+     - Built. The cascode bases sit on VCASC, the middle of the VTOPF drop,
+       which follows VCC. The row vce_max_vccb runs the op bench with VCCB
+       0.3 V below and above VCC at every corner (section 5, SC-7).
    * - SR-2
      - medium
      - The plan's first remedy for low Q at 85 C makes I_D and I_F PTAT
@@ -239,9 +248,9 @@ rule adopted.
        (for example a smaller V_TOP, as in the feasibility run of
        section 3.3), through alpha, or through I_D weighed against DR,
        inside the 8 mA idd row.
-     - Not built. The rule is carried in the description of the pending row
-       unbuilt:cell:qfilter and checked by the qrange bench at the slow
-       corner (order of work, step 3, filter schematic and benches).
+     - Built. I_D and I_F are whole units of the IREF mirror, and the rule
+       is met through V_RL (0.51 V) and alpha (0.365), checked by the
+       qrange bench at every corner and by ``make sizing-rule``.
 
 
 3. Review of the first landing
@@ -424,14 +433,16 @@ filter's budget and on sign-off itself.
        under the spiral (the subject of Yue and Wong's paper), a larger
        V_RL, or a smaller alpha. The model's substrate branch is the part
        to confirm first.
-     - Open. Carried in the pending row unbuilt:cell:qfilter.
+     - Met at schematic level with alpha 0.365 and V_RL 0.51 V (SC-3).
+       The shield stays the remedy if the extracted filter falls short.
    * - SP-2
      - low
      - The spiral brings about 34 fF per side at 2.45 GHz (plus Cs of
        4.15 fF across it), less than the 50 to 80 fF of the architecture
        plan, section 3.1.
-     - Cx is taken from the model at the filter schematic.
-     - Open, for the filter schematic.
+     - Cx is taken from f0 at the filter schematic.
+     - Cx is 59 fF at tt, spiral and devices together (datasheet,
+       section 3).
    * - SP-3
      - medium
      - The kit's LVS deck measures a square spiral as if it were its own
@@ -451,3 +462,96 @@ filter's budget and on sign-off itself.
        holds 158.1 fF).
      - The spiral's pex comes with the project's extractor.
      - Locked row qfilter:pex:spiral* on the pending list.
+
+
+5. Findings of the filter schematic step
+========================================
+
+The schematic and its four benches were run with ``signoff run
+signoff/qfilter.toml --only spec`` on the xschem netlist of this step, at tt,
+slow and fast and with 10 mismatch samples at tt. Every schematic item held.
+The figures per corner are in the datasheet, section 5, and in the rows above.
+The step raised the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Case
+     - Action
+     - Status
+   * - SC-1
+     - medium
+     - signoff runs a row that has mismatch samples at the tt samples alone,
+       so f0_q20 and q_max were judged at neither slow nor fast, although the
+       specification holds every binding row at every corner.
+     - Two rows of the project's configuration, f0_q20_corners and
+       q_max_corners, hold the same figures to the same limits with no
+       samples.
+     - Both held at schematic level: f0 2.287 to 2.575 GHz, q_max 137 to
+       239.
+   * - SC-2
+     - low
+     - An NMOS mirror cannot subtract ICTRL from a fixed current, so the
+       steering needs a current sourced from VCC.
+     - An hv-PMOS mirror (XMPD, XMPO) sources IREF/2 into the I_E2
+       reference. The MirrorArray primitive is NMOS only.
+     - Open for the filter layout, which draws the PMOS pair from the kit's
+       PCell.
+   * - SC-3
+     - medium
+     - The spiral's substrate loss (SP-1) puts Rtot at 94 ohm at tt (Q0 =
+       2.78 at 2.56 GHz), so alpha is 0.365 and V_RL 0.51 V, against 0.25
+       and about 0.4 V in the feasibility run of the architecture plan. The
+       follower IM3 term is then 0.50 at the Q=20 setting, 1.8 dB of
+       per-tone level.
+     - I_F stays at 0.8 mA, because 1.0 mA would put idd at 7.99 mA at fast
+       (datasheet, section 4).
+     - Open. dr_q20 is decided by the twotone bench (step 3b).
+   * - SC-4
+     - low
+     - The greatest Q on a fixed grid of settings depends on where the grid
+       falls against the stability edge. The first run read q_max of 42.1
+       in one tt sample and 1250 in another.
+     - After the sweep, ``refine_edge`` halves the way from the last stable
+       to the first unstable setting until a stable Q of 100 is seen.
+     - tests/test_measure.py (test_refine_edge_*, and q_range over refined
+       steps). q_max now reads 169 to 11920 over the samples.
+   * - SC-5
+     - low
+     - Near the stability edge the band can be narrower than three samples
+       of the coarse sweep.
+     - The AC deck adds sweeps of +-1 % and +-0.1 % around the peak (401
+       points each), which resolve Q up to about 7e4.
+     - A setting closer still to the edge stops the bench with "too few
+       points in the band". None did in the runs of this step.
+   * - SC-6
+     - low
+     - f0 at the Q=20 setting is 2.287 GHz at slow, 87 MHz above the row,
+       and the layout's capacitance at node X will lower it.
+     - C2 is set again from the extracted netlist at the layout step.
+     - Open, for the filter layout (order of work, step 7).
+   * - SC-7
+     - medium
+     - With the cascode bases on VTOPF, VCCB 0.3 V above VCC put the
+       cascode VCE at 1.538 V at tt, over the vce_max row, as SR-1 warned
+       for a base taken from VCCB.
+     - The VTOPF drop is split in two, and the cascode bases sit on its
+       middle node VCASC, which moves the stack's share from the cascode to
+       the lower device.
+     - Row vce_max_vccb: 1.33 V (tt), 1.31 V (slow) and 1.35 V (fast) with
+       VCCB 0.3 V above VCC, by ``signoff sim signoff/qfilter.toml op``.
+   * - SC-8
+     - medium
+     - The search for the Q=40 setting bracketed on the fixed grid alone. In
+       2 of the 10 tt samples the grid stepped from a stable Q just under 40
+       (39.96 and 39.59) straight into instability, so the qrange bench
+       found no bracket and failed.
+     - Every search first sweeps to the stability edge and refines it, and
+       then seeks its bracket among all stable settings found.
+     - tests/test_bench.py (test_search_finds_a_target_past_the_last_stable_
+       grid_step). Both samples reach Q = 40 at a steering of 0.700 and
+       0.650.
+

@@ -1,0 +1,74 @@
+# ==============================================================================
+# data.py           Readers for ngspice wrdata tables
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from the data it was given."""
+
+
+def read_ac(path, name, minimum_rows=3):
+    """Frequency and the complex vector `name` from an AC wrdata file."""
+    scale, columns = _read(path, "frequency", name, 2, minimum_rows)
+    return scale, columns[:, 0] + 1j * columns[:, 1]
+
+
+def read_tran(path, name, minimum_rows=3):
+    """Time and the real vector `name` from a transient wrdata file."""
+    scale, columns = _read(path, "time", name, 1, minimum_rows)
+    return scale, columns[:, 0]
+
+
+def _read(path, scale_name, name, width, minimum_rows):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: data file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: data file unreadable: {error}") from None
+
+    # Header
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: empty data file")
+    header = numbered[0][1]
+    if header[0] != scale_name or header.count(scale_name) != 1:
+        raise MeasureError(f"{path}: no header line starting with '{scale_name}' "
+                           f"(wrdata needs wr_singlescale and wr_vecnames)")
+    found = [i for i, column in enumerate(header) if column == name]
+    if not found:
+        raise MeasureError(f"{path}: no vector {name!r} in the header")
+    if len(found) != width or found[-1] - found[0] != width - 1:
+        kind = "complex" if width == 2 else "real"
+        raise MeasureError(f"{path}: vector {name!r} fills {len(found)} columns, "
+                           f"a {kind} vector given once fills {width}")
+
+    # Rows
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, "
+                               f"the header names {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed number in: "
+                               f"{' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite in: {' '.join(fields)}")
+        rows.append(values)
+    if len(rows) < minimum_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {minimum_rows} needed")
+
+    table = np.array(rows)
+    scale = table[:, 0]
+    falls = np.flatnonzero(np.diff(scale) <= 0)
+    if falls.size:
+        number = numbered[falls[0] + 2][0]
+        raise MeasureError(f"{path}:{number}: {scale_name} does not rise strictly")
+    return scale, table[:, found[0]:found[0] + width]

@@ -1,0 +1,1 @@
+* empty fixture of the refused deck

@@ -1,0 +1,183 @@
+# ==============================================================================
+# test_bench.py     Filter bench driver: netlist reading, VCE, runs
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from otter_tank.measure import MeasureError, Resonance, bench
+from otter_tank.measure.bench import (BenchError, Runner, hbt_nets, read_columns,
+                                      vce_largest)
+
+CASES = Path(__file__).parent / "cases" / "bench"
+
+
+# ------------------------------------------------------------------------------
+# Netlist and data readers
+# ------------------------------------------------------------------------------
+
+def test_hbt_nets_maps_ports_and_inner_nets():
+    assert hbt_nets(CASES / "qfilter_cells.spice") == [
+        ("XDP", "vcc", "xdut.pp"),
+        ("XQ1", "xdut.ca", "xdut.e1"),
+        ("XQFA", "xdut.vtopf", "outp"),
+    ]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("qfilter_ports.spice", "ports"),
+    ("qfilter_no_hbt.spice", "no npn13G2"),
+    ("../spiral.spice", "no .subckt qfilter"),
+])
+def test_hbt_nets_refuses(case, message):
+    with pytest.raises(BenchError, match=message):
+        hbt_nets(CASES / case)
+
+
+def test_read_columns_keeps_the_first_of_a_repeated_name():
+    columns = read_columns(CASES / "op_good.txt")
+    assert columns["xdut.ca"][0] == pytest.approx(2.7)
+    assert columns["vcc#branch"][0] == pytest.approx(-7.5e-3)
+
+
+@pytest.mark.parametrize("case", ["op_garbled.txt", "op_missing.txt"])
+def test_read_columns_refuses(case):
+    with pytest.raises(MeasureError):
+        read_columns(CASES / case)
+
+
+# ------------------------------------------------------------------------------
+# Largest VCE
+# ------------------------------------------------------------------------------
+
+DEVICES = [("XQ1", "xdut.ca", "xdut.e1"), ("XQFA", "xdut.vtopf", "outp")]
+
+
+@pytest.mark.parametrize("quad, follower, expected", [
+    (1.10, 1.05, ("XQ1", 1.10)),
+    (1.05, 1.10, ("XQFA", 1.10)),
+])
+def test_vce_largest_in_both_orders(quad, follower, expected):
+    columns = {"xdut.ca": [2.7], "xdut.e1": [2.7 - quad],
+               "xdut.vtopf": [2.9], "outp": [2.9 - follower]}
+    value, name = vce_largest(columns, DEVICES, "case")
+    assert (name, value) == (expected[0], pytest.approx(expected[1]))
+
+
+def test_vce_largest_over_time_takes_the_peak():
+    columns = {"xdut.ca": [2.7, 2.9, 2.7], "xdut.e1": [1.6, 1.6, 1.6],
+               "xdut.vtopf": [2.9, 2.9, 2.9], "outp": [1.9, 1.9, 1.9]}
+    assert vce_largest(columns, DEVICES, "case")[0] == pytest.approx(1.3)
+
+
+def test_vce_largest_refuses_a_missing_node():
+    with pytest.raises(MeasureError, match="no node"):
+        vce_largest({"xdut.ca": [2.7]}, DEVICES, "case")
+
+
+# ------------------------------------------------------------------------------
+# Searches between stable settings
+# ------------------------------------------------------------------------------
+
+class EdgeLoop(bench.Loop):
+    """Q = 0.39/(0.76 - setting), unstable past 0.76: Q is 39 on the last stable
+    step of the grid, 0.75, and the next, 0.80, is unstable."""
+
+    def __call__(self, setting):
+        self.calls = getattr(self, "calls", 0) + 1
+        q = 0.39 / abs(0.76 - setting) if setting != 0.76 else 1e9
+        return Resonance(f0=2.4e9, q=q, bw=2.4e9 / q, stable=setting < 0.76,
+                         phase_slope=-1e-8 if setting < 0.76 else 1e-8, index=1)
+
+
+def test_search_finds_a_target_past_the_last_stable_grid_step():
+    setting, found = EdgeLoop(runner=None).search(40)
+    assert found.stable
+    assert found.q == pytest.approx(40, rel=0.02)
+    assert 0.75 < setting < 0.76
+
+
+def test_q_max_comes_from_the_refined_steps():
+    q_min, q_max = bench.q_range(EdgeLoop(runner=None).steps())
+    assert q_min == pytest.approx(0.39 / 0.76)
+    assert q_max >= bench.Q_ENOUGH
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+def header(tmp_path, text=".param vdd = 3.3\n"):
+    path = tmp_path / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def test_runner_refuses_a_missing_header(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        Runner(tmp_path / "runs", tmp_path / "none.spice", CASES / "rlc_cells.spice")
+
+
+@pytest.mark.parametrize("deck", ["deck_unknown", "deck_dropped"])
+def test_runner_refuses_a_deck_that_ngspice_refuses(tmp_path, deck):
+    runner = Runner(tmp_path / "runs", header(tmp_path), CASES / "rlc_cells.spice",
+                    decks=CASES)
+    with pytest.raises(BenchError, match="ngspice failed"):
+        runner.run(deck, ictrl_ua=0)
+
+
+def run_bench(tmp_path, name, capsys, cells="rlc_cells.spice"):
+    status = bench.main([name, "--header", str(header(tmp_path)),
+                         "--cells", str(CASES / cells),
+                         "--dir", str(tmp_path / "runs")])
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    return status, {name: float(value) for name, value in figures.items()}
+
+
+def series_q(ictrl_ua):
+    resistance = 100 - 1.9e6 * ictrl_ua * 1e-6
+    return math.sqrt(16e-9 / 264e-15) / resistance
+
+
+def test_ac_bench_against_the_series_rlc(tmp_path, capsys):
+    status, figures = run_bench(tmp_path, "ac", capsys)
+    assert status == 0
+    assert figures["q"] == pytest.approx(20, rel=0.02)
+    assert figures["q"] == pytest.approx(series_q(figures["ictrl_ua"]), rel=0.01)
+    assert figures["f0_ghz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(16e-9 * 264e-15)) / 1e9,
+                                              rel=0.005)
+    assert figures["bw_mhz"] == pytest.approx(figures["f0_ghz"] * 1e3 / figures["q"], rel=1e-3)
+
+
+def test_ring_bench_against_the_series_rlc(tmp_path, capsys):
+    status, figures = run_bench(tmp_path, "ring", capsys)
+    assert status == 0
+    assert figures["ring_q"] == pytest.approx(40, rel=0.02)
+    assert figures["ratio_q40"] == pytest.approx(math.exp(-math.pi * 40 / figures["ring_q"]),
+                                                 rel=0.05)
+
+
+def test_qrange_bench_against_the_series_rlc(tmp_path, capsys):
+    status, figures = run_bench(tmp_path, "qrange", capsys)
+    assert status == 0
+    assert figures["q_min"] == pytest.approx(series_q(0), rel=0.01)
+    assert figures["q_max"] == pytest.approx(series_q(bench.ICTRL_FULL_UA), rel=0.01)
+    assert figures["f0_drift_pct"] < 0.1
+    # Q = 40 where 100 ohm - 95 ohm * setting = sqrt(L/C)/40
+    assert figures["steer_q40"] == pytest.approx((100 - math.sqrt(16e-9 / 264e-15) / 40) / 95,
+                                                 rel=0.002)
+
+
+def test_op_bench_against_hand_figures(tmp_path, capsys):
+    status, figures = run_bench(tmp_path, "op", capsys, cells="rlc_op_cells.spice")
+    assert status == 0
+    assert series_q(figures["ictrl_ua"]) == pytest.approx(20, rel=0.02)
+    assert figures["idd_ma"] == pytest.approx(3.3 + 1.1 + 0.1 + figures["ictrl_ua"] / 1e3,
+                                              rel=1e-3)
+    assert figures["vce_max"] == pytest.approx(2.2, rel=1e-3)
+    assert figures["vce_tran_max"] == pytest.approx(2.2, rel=1e-3)
+    assert figures["f0_ghz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(16e-9 * 264e-15)) / 1e9,
+                                              rel=0.005)

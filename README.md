@@ -7,7 +7,7 @@ Active-RLC Bandpass Filter" (Duncan, Martin and Sedra, IEEE Transactions on
 Circuits and Systems II, May 1997). Each half is a series loop of a TopMetal2
 spiral, a capacitive divider and the input diode of a Gilbert transresistance
 cell, whose crossed followers cancel the loop loss. A control current sets Q
-between about 10 and 40.
+from about 3 to beyond 40.
 
 Each primitive is a frozen dataclass. Construction checks every field against
 the kit's rules and raises `ValueError` naming the field and the limit, before
@@ -35,7 +35,36 @@ the spiral's closed-form model (doc/spiral_model.rst) is generated from the
 kit's layer table into `build/models/inductor2.spice` and included in every
 simulation.
 
-## 2. Set-up
+## 2. Filter
+
+The filter's schematic is `designs/qfilter/qfilter.sch`, drawn in xschem with
+the kit's symbols and a symbol of the project's own for the spiral model. The
+build netlists it with the kit's xschemrc into `build/schematic/qfilter.spice`
+as `.subckt qfilter`. Sizes and their reasons, and the figures at schematic
+level, are in doc/datasheet.rst.
+
+Four benches under `designs/qfilter/bench/` measure it, each a plain ngspice
+deck with a `.control` script run by `python3 -m otter_tank.measure.bench
+NAME`, which signoff calls once per corner and mismatch sample. The driver
+runs one ngspice process per control setting, each on one thread, and reads
+Q, stability and the ring from the data they write (src/otter_tank/measure).
+
+| Bench  | Deck                | Figures                                       |
+|--------|---------------------|-----------------------------------------------|
+| op     | op.sp               | idd_ma, vce_max, vce_tran_max, f0_ghz         |
+| ac     | loop_ac.sp          | f0_ghz, q, bw_mhz, ictrl_ua                   |
+| qrange | loop_ac.sp          | q_min, q_max, f0_drift_pct, steer_q40         |
+| ring   | loop_ac.sp, ring.sp | ratio_q40                                     |
+
+Q is read from the spiral current. Each setting decides stability first from
+the sign of the phase slope through the peak. A sweep stops at its first
+unstable setting, and a search bisects a fixed number of times on a bracket
+whose ends were both found stable, and fails, printing the Q it reached, when
+it has no bracket or ends more than 2 % from its target. `make sizing-rule`
+runs the qrange bench at slow, 85 C and R_L low, the crossing of the sizing
+rule (doc/datasheet.rst, section 3).
+
+## 3. Set-up
 
 On a fresh machine of the project's kind two commands do all the set-up.
 
@@ -44,7 +73,7 @@ On a fresh machine of the project's kind two commands do all the set-up.
 
 `make signoff` writes the GDS with KLayout (`klayout -zz`, with KLAYOUT_PATH
 set to the kit's klayout folder), the SPICE and LEF views and the spiral model
-with Python, runs the project's two layout checks and then
+with Python, the filter netlist with xschem, runs the project's two layout checks and then
 `signoff run signoff/qfilter.toml`. `make rings` judges that each labelled
 guard ring is closed, contacted and on a net of its own. `make layout-check`
 measures every spiral against its model instance in the schematic and finds
@@ -56,7 +85,7 @@ install the Python packages they use and need no HOME. `.ci/run` calls
 GDS is written with KLayout's own Python module rather than gdstk, because the
 kit's PCells run only inside KLayout.
 
-## 3. Sign-off
+## 4. Sign-off
 
 The project needs the command `signoff`, installed on the machine (see
 `signoff help`). It is the project's sign-off. Only a last line of
@@ -70,7 +99,7 @@ of the locked pending list and add rows whose reason starts with 'tool:'.
 `signoff lock` compares both with the lock, and `signoff run` does so where the
 lock is present.
 
-## 4. Repository
+## 5. Repository
 
 The repository is laid out as follows.
 
@@ -81,11 +110,12 @@ The repository is laid out as follows.
 | src/otter_tank/spiral_model.py | the spiral's closed-form model and its SPICE writer         |
 | src/otter_tank/itf.py          | the kit's layer table (ITF) reader                          |
 | src/otter_tank/checks/         | layout checks (guard rings, spiral geometry)                |
+| src/otter_tank/measure/        | bench driver, Q, stability, search and ring measurements    |
 | scripts/                       | GDS build (KLayout) and view writer                         |
-| views/                         | committed SPICE, LEF and model views, generated             |
+| views/                         | committed SPICE, LEF, model and filter netlist, generated   |
 | designs/qfilter/               | filter schematic, benches and studies                       |
 | signoff/                       | configuration, locked limits, pending list                  |
-| doc/                           | design review, spiral model                                 |
+| doc/                           | datasheet, design review, spiral model                      |
 | tests/                         | pytest; tests/cases own inputs, tests/faults planted faults |
 
 After a change to a primitive or its sizes, `make commit-views` renews the
