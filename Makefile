@@ -77,12 +77,15 @@ $(BUILD)/.lef: $(SOURCES) $(BUILD)/.kit
 SCHEMATICS := $(wildcard designs/qfilter/*.sch designs/qfilter/*.sym)
 XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 
-$(BUILD)/.schematic: $(SCHEMATICS) $(BUILD)/.kit
+$(BUILD)/.schematic: $(SCHEMATICS) Makefile $(BUILD)/.kit
 	rm -rf $(BUILD)/schematic && mkdir -p $(BUILD)/schematic
 	cd designs/qfilter && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1' -o $(CURDIR)/$(BUILD)/schematic -N qfilter.spice qfilter.sch
 	@# xschem exits 0 on a symbol it cannot find and writes a comment in its place
 	! grep -n 'IS MISSING' $(BUILD)/schematic/qfilter.spice
+	@# the drawing's absolute path would make the netlist differ in every clone
+	sed -i 's#^\*\* sch_path: .*/designs/qfilter/#** sch_path: designs/qfilter/#' \
+	    $(BUILD)/schematic/qfilter.spice
 	grep -q '^\.subckt qfilter ' $(BUILD)/schematic/qfilter.spice
 	touch $@
 
@@ -99,7 +102,7 @@ commit-views: views
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: install
+test: install $(BUILD)/.schematic $(BUILD)/.spice
 	$(PYTHON) -m pytest -q
 
 # Stands in for lvs of the bare guard ring, which has no device

@@ -33,12 +33,15 @@ on VTOPF buffer the collectors to OUTP and OUTN.
 
 The transresistance is Rm = R_L (I_E1 - I_E2)/(2 I_D). The sum I_Q = I_E1 +
 I_E2 stays fixed while ICTRL moves current from I_E2 to I_E1, so every VCE
-and the follower bias stay put while Q is tuned. At ICTRL = 0 the tails are
-equal and Rm = 0, and at ICTRL = IREF/2 all of I_Q flows in I_E1. The tail
-I_E1 is a fixed half of I_Q plus a mirrored copy of ICTRL. The tail I_E2 is
-mirrored from a reference that an hv-PMOS mirror feeds with IREF/2, less a
-second copy of ICTRL. The range therefore ends at full steering and never
-reverses the sign of Rm.
+and the follower bias stay put while Q is tuned. The two tails are mirrored
+from the reference diodes XMR1 and XMR2, which share the 100 uA tail of the
+hv-PMOS pair XMP1 and XMP2. The gate of XMP1 sits on VB, about 0.8 V set by
+XMB, and ICTRL lifts the gate of XMP2 above VB through the rppd XRCTL. At
+ICTRL = 0 the pair splits its tail equally and Rm = 0. As ICTRL grows the tail
+moves to XMR1, so I_E1 tends to I_Q and can never pass it. The range ends at
+full steering whatever ICTRL does, Rm never changes sign, and since every
+current of the cell scales with IREF, Rm cannot overshoot while the bias
+lines settle at power-up.
 
 Every sink is a unit of the IREF mirror with an rppd degeneration resistor.
 The test buffer is a cascoded differential pair on its own supply VCCB. Its
@@ -77,7 +80,8 @@ The ports are listed below.
      - 100 uA bias reference, sunk
    * - ICTRL
      - input
-     - Q control current, sunk, 0 to 50 uA
+     - Q control current, sunk, 0 to 80 uA, full steering by 80 uA at every
+       corner. The pin sits at 0.8 to 1.7 V
 
 
 2. Sizes
@@ -95,13 +99,14 @@ below. Capacitances are the kit's typical cap_cmim values (1.5 fF/um2 and
      - Size
      - Reason
    * - spiral, XLP and XLN
-     - cell spiral, 5.5 turns, 8 um wide, 2.1 um apart, 330 um across, 20 um feeds
+     - cell spiral, 5.5 turns, 8 um wide, 2.1 um apart, 330 um across,
+       20 um feeds
      - 16.15 nH with the feeds. DR grows with L cubed, and the model's self
        resonance of 7.04 GHz keeps one pi section valid (doc/spiral_model.rst)
    * - C1, XC1P and XC1N
      - cap_cmim 8 x 8 um, 97.3 fF
-     - alpha of 0.365 of the tank, the least that meets the sizing rule of
-       section 3 with V_RL near 0.5 V
+     - alpha of 0.41 of the tank, which with V_RL of 0.55 V meets the
+       sizing rule of section 3
    * - C2, XC2P and XC2N
      - cap_cmim 8.5 x 8.5 um, 109.7 fF
      - with C1 and Cx sets f0 to 2.43 GHz at the Q=20 setting at tt
@@ -113,9 +118,9 @@ below. Capacitances are the kit's typical cap_cmim values (1.5 fF/um2 and
      - two emitters lower the base and emitter resistance that adds to the
        loop noise
    * - loads R_L, XRLA and XRLB
-     - rppd 2 x 3.6 um, 506 ohm
-     - V_RL = 0.51 V at 1 mA, so Rm_max = R_L I_Q/(2 I_D) = 281 ohm. The quad
-       base-collector junction keeps 0.16 V of reverse bias at slow
+     - rppd 2 x 3.9 um, 546 ohm
+     - V_RL = 0.55 V at 1 mA, so Rm_max = R_L I_Q/(2 I_D) = 303 ohm. The quad
+       base-collector junction keeps 0.12 V of reverse bias at slow
    * - VTOP drop, XRTOP
      - rppd 10 x 2 um, 60 ohm
      - V_TOP = 0.12 V, carries only the common-mode I_Q
@@ -131,32 +136,43 @@ below. Capacitances are the kit's typical cap_cmim values (1.5 fF/um2 and
      - L of 2 um for matching, 0.14 V of degeneration. Every sink is a whole
        number of units: 2 for IREF, 36 for I_D, 16 for I_F, 20 for each tail
        share, 40 for the buffer tail
-   * - steering, XMC, XME1C, XMX, XMR2, XME2
-     - units of the mirror
-     - ICTRL diode of 1 unit, 20 units into I_E1, 1 unit off the I_E2
-       reference XMR2, which drives 20 units of I_E2
-   * - steering source, XMPD and XMPO
-     - sg13_hv_pmos 10/2 um, 2 fingers, 2 each, fed by XMPS of 1 unit
-     - sources IREF/2 into the I_E2 reference. An NMOS mirror alone cannot
-       subtract ICTRL from a fixed current
+   * - tail references, XMR1 and XMR2, tails XME1 and XME2
+     - 1 unit each, 20 units each
+     - 50 uA each at ICTRL = 0, so I_E1 = I_E2 = 1 mA
+   * - PMOS mirror, XMPD, XMPT and XMPB, fed by XMPS of 1 unit
+     - sg13_hv_pmos 10/2 um, 2 fingers, 2, 4 and 2
+     - a 100 uA tail for the steering pair and 50 uA into VB. PT stays at
+       2.25 to 2.37 V, which leaves the tail 0.6 V at 3.0 V
+   * - steering pair, XMP1 and XMP2
+     - sg13_hv_pmos 10/2 um, 2 fingers, 8 each
+     - wide for a small overdrive, so full steering needs about 0.45 V
+       between the gates
+   * - VB level, XMB with XRB, and XRCTL
+     - 8 units, rppd 1 x 27 um (7 kohm)
+     - VB near 0.8 V keeps the pair and its tail in saturation at 3.0 V.
+       XRCTL turns ICTRL into the gate difference
    * - test buffer, XQBI1/2 and XQBC1/2
      - npn13G2, 2 emitters each, tail 2 mA
      - drives 50 ohm loads. Cascode bases on VCASC keep both VCE of the
-       stack under 1.36 V with VCCB 0.3 V below or above VCC
+       stack under 1.36 V at tt, slow and fast with VCCB 0.3 V below or
+       above VCC, and under 1.42 V at the slow-cold crossing
 
 
 3. Sizing rule and feedback fraction
 ====================================
 
-The loop has Q = w0 L/(Rtot - alpha Rm), and Rm is linear in the steering s =
-ICTRL/(IREF/2), so Rm = s Rm_max. The rule alpha Rm_max >= 1.2 (Rtot - w0 L/40)
-of the architecture plan (section 2.2) is therefore met when Q = 40 is reached
-by s = 1/1.2 = 0.833. The qrange bench prints that setting as steer_q40.
+The loop has Q = w0 L/(Rtot - alpha Rm), and Rm = s Rm_max, where the steering
+s = (I_E1 - I_E2)/I_Q is read from the drops on the tails' degeneration. The
+rule alpha Rm_max >= 1.2 (Rtot - w0 L/40) of the architecture plan
+(section 2.2) is therefore met when Q = 40 is reached by s = 1/1.2 = 0.833.
+The qrange bench prints that steering as steer_q40, and ``make sizing-rule``
+fails above 0.833.
 
 The feedback fraction counts Cx, every other capacitance at node X. The tank
-capacitance follows from f0 at the Q=20 setting and the spiral's 16.15 nH, and
-Cx is what C1 and C2 leave of it. The figures at tt are given in the table
-below, from the run of section 5.
+capacitance follows from f0 at ICTRL = 0, where Rm = 0 and the amplifier's
+lag does not pull f0, and the spiral's 16.15 nH. Cx is what C1 and C2 leave
+of it. The figures at tt are given in the table below, from the run of
+section 5.
 
 .. list-table::
    :header-rows: 1
@@ -166,28 +182,29 @@ below, from the run of section 5.
      - Value
      - Source
    * - tank capacitance C
-     - 266 fF
-     - 1/(w0^2 L), f0 = 2.43 GHz
+     - 239 fF
+     - 1/(w0^2 L), f0 = 2.56 GHz at ICTRL = 0
    * - Cx
-     - 59 fF
+     - 32 fF
      - C - C1 - C2, spiral and device capacitance
    * - alpha = C1/(C1 + C2 + Cx)
-     - 0.365
+     - 0.41
      - 
    * - Rtot
-     - 94 ohm
-     - w0 L/Q0 at ICTRL = 0, Q0 = 2.78 at 2.56 GHz
+     - 93 ohm
+     - w0 L/Q0 at ICTRL = 0, Q0 = 2.80
    * - steer_q40 at tt
-     - 0.68
+     - 0.62
      - qrange bench
    * - steer_q40 at slow, 85 C, R_L low
-     - 0.816
+     - 0.785
      - make sizing-rule (ss, res bcs, cap wcs, hbt wcs, 3.0 V, 85 C)
 
 Rtot is larger than the 59 ohm of the first budget, mostly because the
 spiral's substrate branch gives Q = 6.0 at node X (design review SP-1), so the
-larger alpha and V_RL of the table in section 2 pay for it. The rule holds at
-its crossing with 2 % to spare.
+larger alpha and V_RL of the table in section 2 pay for it. The spiral's metal
+resistance rises by 4.0e-3 per K, the bulk aluminium value, because the kit
+gives none. The rule holds at its crossing with 6 % to spare.
 
 
 4. Follower IM3 budget
@@ -195,10 +212,10 @@ its crossing with 2 % to spare.
 
 The follower term of the architecture plan (section 3.3) relative to the diode
 term is alpha^4 (I_D/I_F)^3 (1 + (Rm/w0 L)^2)^1.5. At the Q=20 setting at tt,
-Rm = (Rtot - w0 L/20)/alpha = 223 ohm and w0 L = 246 ohm, so the term is 0.50
-with I_F = 0.8 mA. The per-tone level at IM3 = -40 dBc is then 1.8 dB below
-the diode's alone. I_F = 1.0 mA would bring the term to 0.26 (1.0 dB) at 0.4 mA
-more, which puts idd at 7.99 mA at fast against the 8 mA row. I_F therefore
+Rm = (Rtot - w0 L/20)/alpha = 198 ohm and w0 L = 246 ohm, so the term is 0.66
+with I_F = 0.8 mA. The per-tone level at IM3 = -40 dBc is then 2.2 dB below
+the diode's alone. I_F = 1.0 mA would bring the term to 0.34 (1.3 dB) at 0.4 mA
+more, which puts idd at 8.08 mA at fast, over the 8 mA row. I_F therefore
 stays at 0.8 mA, and the twotone bench decides dr_q20.
 
 
@@ -223,39 +240,39 @@ finds the same Q=20 setting (design review SC-1).
      - tt, 10 samples
    * - ac.f0_ghz
      - 2.2 to 2.7
-     - 2.427
-     - 2.287
-     - 2.575
-     - 2.423 to 2.433
+     - 2.422
+     - 2.275
+     - 2.577
+     - 2.419 to 2.430
    * - qrange.q_min
      - at most 10
-     - 2.78
-     - 2.47
-     - 3.16
+     - 2.80
+     - 2.38
+     - 3.40
      - 
    * - qrange.q_max
      - at least 40
-     - 239
-     - 137
-     - 230
-     - 169 to 11920
+     - 134
+     - 118
+     - 194
+     - 122 to 10729
    * - ring.ratio_q40
      - at most 0.5
-     - 0.044
+     - 0.045
      - 0.045
      - 0.044
      - 
    * - op.idd_ma
      - at most 8
-     - 7.54
-     - 7.50
-     - 7.59
+     - 7.63
+     - 7.58
+     - 7.68
      - 
    * - op.vce_max (V)
      - at most 1.5
-     - 1.26
-     - 1.26
-     - 1.26
+     - 1.29
+     - 1.30
+     - 1.30
      - 
    * - op.vce_max, VCCB 0.3 V above VCC (V)
      - at most 1.5
@@ -265,27 +282,29 @@ finds the same Q=20 setting (design review SC-1).
      - 
    * - op.vce_tran_max (V)
      - printed
-     - 1.31
-     - 1.32
-     - 1.31
+     - 1.35
+     - 1.37
+     - 1.34
      - 
    * - qrange.steer_q40
      - at most 0.833, sizing rule
-     - 0.683
-     - 0.693
-     - 0.678
+     - 0.623
+     - 0.668
+     - 0.574
      - 
    * - qrange.f0_drift_pct
      - at most 3, stretch
-     - 1.21
-     - 1.45
-     - 0.95
+     - 1.24
+     - 1.48
+     - 0.98
      - 
 
 The largest DC VCE is in a lower device of the buffer stack. The transient
-VCE comes from 40 cycles of a 20 mV differential tone at f0. The dynamic range bench
-will give the VCE of its own two-tone run. q_max is the greatest stable Q
-below the stability edge, found by halving the way from the last stable step
-of the sweep to the first unstable one until a stable Q of 100 is seen.
-A decaying ring at Q = 40 gives exp(-40 pi/40) = 0.043, which the ring figures
-match.
+VCE comes from 40 cycles of a 20 mV differential tone at f0. The dynamic range
+bench will give the VCE of its own two-tone run.
+
+q_max is a stable Q of at least 100 near the stability edge, found by halving
+the way from the last stable step of the sweep to the first unstable one, so
+its value beyond 100 says where the halving stopped rather than anything of
+the design. A decaying ring at Q = 40 gives exp(-40 pi/40) = 0.043, which the
+ring figures match.

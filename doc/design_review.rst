@@ -20,9 +20,10 @@ The findings of section 1 and 2 were raised against the architecture plan
 before any part of the filter was built, and each row names the step of the
 order of work (the architecture plan, section 12) that builds its cover.
 Section 3 holds the review of the first landing (the foundation, HbtPair and
-GuardRing), section 4 the findings of the spiral step and section 5 those of
-the filter schematic. Section numbers in the tables of sections 1 and 2 refer
-to the architecture plan.
+GuardRing), section 4 the findings of the spiral step, section 5 those of
+the filter schematic and section 6 the review of the schematic landing.
+Section numbers in the tables of sections 1 and 2 refer to the architecture
+plan.
 
 
 1. Plan review
@@ -62,10 +63,10 @@ following table.
        (section 2.2). The PTAT bias proposed there as the first remedy is
        withdrawn (SR-2).
      - qrange bench at every corner, run at schematic level in section 5:
-       Q = 40 is reached at a steering of 0.683 (tt), 0.693 (slow) and
-       0.678 (fast), and the rule needs at most 0.833. ``make
+       Q = 40 is reached at a steering of 0.623 (tt), 0.668 (slow) and
+       0.574 (fast), and the rule needs at most 0.833. ``make
        sizing-rule`` (ss, res bcs, cap wcs, hbt wcs, 3.0 V, 85 C) gives
-       0.816. The other crossings are run in order of work, step 8.
+       0.785. The other crossings are run in order of work, step 8.
    * - DR-3
      - high
      - The feedback fraction was taken as C1/(C1 + C2) without Cx. With
@@ -73,10 +74,10 @@ following table.
        Q at 34.6 at tt.
      - alpha = C1/(C1 + C2 + Cx) in every budget and in the code
        (section 2.1).
-     - alpha = 0.365 with Cx = 59 fF taken from f0 at tt (datasheet,
-       section 3), and the qrange bench at tt (section 5). The (8), (9)
-       check is not built yet (order of work, step 4, paper analysis as
-       code).
+     - alpha = 0.41 with Cx = 32 fF, taken from f0 at ICTRL = 0 at tt
+       (datasheet, section 3), and the qrange bench at tt (section 5). The
+       (8), (9) check is not built yet (order of work, step 4, paper
+       analysis as code).
    * - DR-4
      - medium
      - An AC magnitude cannot tell a pole pair from its mirror image in the
@@ -91,7 +92,8 @@ following table.
      - tests/test_measure.py (a stable pole pair and its mirrored twin, a
        sweep that stops at the first unstable step, an unstable midpoint
        inside a stable bracket) and the qrange and ring benches of
-       section 5, whose sweeps stop at ICTRL = 37.5 uA at every corner.
+       section 5, whose sweeps stop at their first unstable setting, 32 to
+       40 uA.
    * - DR-5
      - medium
      - At a fast and hot crossing with R_L at -10 % the largest Q is about
@@ -104,8 +106,8 @@ following table.
        compared with cycles 5 to 15 (section 8).
      - tests/test_measure.py (no bracket, 1.9 % and 2.1 % from the target,
        ring data ending just before and after cycle 55) and the ac, qrange
-       and ring benches of section 5: the Q=40 setting reads 39.98, 40.00
-       and 40.00 and its ring ratio 0.044, 0.045 and 0.044 at tt, slow and
+       and ring benches of section 5: the Q=40 setting reads 40.01, 40.02
+       and 40.02 and its ring ratio 0.045, 0.045 and 0.044 at tt, slow and
        fast. The IM3 window comes with step 3b, twotone bench.
    * - DR-6
      - medium
@@ -154,9 +156,9 @@ following table.
      - Cascode base near the middle of the stack and the tail sized for that
        corner (section 2.5). This assumes VCCB equal to VCC and is extended
        to a supply difference by SR-1.
-     - op bench of section 5: vce_max 1.26 V at tt, slow and fast, the
-       largest in the buffer stack, and 1.31 to 1.32 V during a tone at
-       f0. The row vce_max_vccb holds it with VCCB
+     - op bench of section 5: vce_max 1.29 V (tt), 1.30 V (slow) and
+       1.30 V (fast), the largest in the buffer stack, and 1.34 to 1.37 V
+       during a tone at f0. The row vce_max_vccb holds it with VCCB
        0.3 V below and above VCC. The crossings are run in step 8.
    * - DR-10
      - low
@@ -175,11 +177,12 @@ following table.
        netlists and three rebuild cycles for faults. It fits in 60 minutes
        only if one two-tone run takes under about a minute.
      - One two-tone run is timed at the schematic step (section 8).
-     - One ac run took 23.4 s (27 ngspice runs) and one ring run 25.4 s
-       (27 AC runs and a 4488-point transient) at tt on the schematic, on
+     - One ac run took 16.4 s (22 ngspice runs) and one ring run 19.7 s
+       (22 AC runs and a 4488-point transient) at tt on the schematic, on
        one core each (section 5). The spec group of ``signoff run`` took
-       3.0 minutes on 8 cores and 19.6 minutes of processor time. The two-tone run is timed with step 3b,
-       and again on the extracted netlist in step 7.
+       2.0 minutes on 8 cores and 12.9 minutes of processor time. The
+       two-tone run is timed with step 3b, and again on the extracted
+       netlist in step 7.
 
 
 2. Second review
@@ -249,7 +252,7 @@ rule adopted.
        section 3.3), through alpha, or through I_D weighed against DR,
        inside the 8 mA idd row.
      - Built. I_D and I_F are whole units of the IREF mirror, and the rule
-       is met through V_RL (0.51 V) and alpha (0.365), checked by the
+       is met through V_RL (0.55 V) and alpha (0.41), checked by the
        qrange bench at every corner and by ``make sizing-rule``.
 
 
@@ -433,7 +436,7 @@ filter's budget and on sign-off itself.
        under the spiral (the subject of Yue and Wong's paper), a larger
        V_RL, or a smaller alpha. The model's substrate branch is the part
        to confirm first.
-     - Met at schematic level with alpha 0.365 and V_RL 0.51 V (SC-3).
+     - Met at schematic level with alpha 0.41 and V_RL 0.55 V (SC-3).
        The shield stays the remedy if the extracted filter falls short.
    * - SP-2
      - low
@@ -441,7 +444,7 @@ filter's budget and on sign-off itself.
        4.15 fF across it), less than the 50 to 80 fF of the architecture
        plan, section 3.1.
      - Cx is taken from f0 at the filter schematic.
-     - Cx is 59 fF at tt, spiral and devices together (datasheet,
+     - Cx is 32 fF at tt, spiral and devices together (datasheet,
        section 3).
    * - SP-3
      - medium
@@ -490,24 +493,24 @@ The step raised the findings below.
      - Two rows of the project's configuration, f0_q20_corners and
        q_max_corners, hold the same figures to the same limits with no
        samples.
-     - Both held at schematic level: f0 2.287 to 2.575 GHz, q_max 137 to
-       239.
+     - Both held at schematic level: f0 2.275 to 2.577 GHz, q_max 118 to
+       194.
    * - SC-2
      - low
      - An NMOS mirror cannot subtract ICTRL from a fixed current, so the
        steering needs a current sourced from VCC.
-     - An hv-PMOS mirror (XMPD, XMPO) sources IREF/2 into the I_E2
-       reference. The MirrorArray primitive is NMOS only.
+     - An hv-PMOS mirror (XMPD, XMPT, XMPB) feeds the hv-PMOS steering
+       pair XMP1 and XMP2 (RC-2). The MirrorArray primitive is NMOS only.
      - Open for the filter layout, which draws the PMOS pair from the kit's
        PCell.
    * - SC-3
      - medium
-     - The spiral's substrate loss (SP-1) puts Rtot at 94 ohm at tt (Q0 =
-       2.78 at 2.56 GHz), so alpha is 0.365 and V_RL 0.51 V, against 0.25
+     - The spiral's substrate loss (SP-1) puts Rtot at 93 ohm at tt (Q0 =
+       2.80 at 2.56 GHz), so alpha is 0.41 and V_RL 0.55 V, against 0.25
        and about 0.4 V in the feasibility run of the architecture plan. The
-       follower IM3 term is then 0.50 at the Q=20 setting, 1.8 dB of
+       follower IM3 term is then 0.66 at the Q=20 setting, 2.2 dB of
        per-tone level.
-     - I_F stays at 0.8 mA, because 1.0 mA would put idd at 7.99 mA at fast
+     - I_F stays at 0.8 mA, because 1.0 mA would put idd at 8.08 mA at fast
        (datasheet, section 4).
      - Open. dr_q20 is decided by the twotone bench (step 3b).
    * - SC-4
@@ -518,7 +521,7 @@ The step raised the findings below.
      - After the sweep, ``refine_edge`` halves the way from the last stable
        to the first unstable setting until a stable Q of 100 is seen.
      - tests/test_measure.py (test_refine_edge_*, and q_range over refined
-       steps). q_max now reads 169 to 11920 over the samples.
+       steps). q_max now reads 122 to 10729 over the samples.
    * - SC-5
      - low
      - Near the stability edge the band can be narrower than three samples
@@ -529,7 +532,7 @@ The step raised the findings below.
        points in the band". None did in the runs of this step.
    * - SC-6
      - low
-     - f0 at the Q=20 setting is 2.287 GHz at slow, 87 MHz above the row,
+     - f0 at the Q=20 setting is 2.275 GHz at slow, 75 MHz above the row,
        and the layout's capacitance at node X will lower it.
      - C2 is set again from the extracted netlist at the layout step.
      - Open, for the filter layout (order of work, step 7).
@@ -542,7 +545,7 @@ The step raised the findings below.
        middle node VCASC, which moves the stack's share from the cascode to
        the lower device.
      - Row vce_max_vccb: 1.33 V (tt), 1.31 V (slow) and 1.35 V (fast) with
-       VCCB 0.3 V above VCC, by ``signoff sim signoff/qfilter.toml op``.
+       VCCB 0.3 V above VCC, in the spec run of section 5.
    * - SC-8
      - medium
      - The search for the Q=40 setting bracketed on the fixed grid alone. In
@@ -554,4 +557,141 @@ The step raised the findings below.
      - tests/test_bench.py (test_search_finds_a_target_past_the_last_stable_
        grid_step). Both samples reach Q = 40 at a steering of 0.700 and
        0.650.
+
+
+6. Review of the schematic landing
+==================================
+
+Two independent reviews read the schematic landing in their own copies of the
+repository, one hunting faults of the measurement code (RM) and one faults of
+the circuit (RC). They ran their own bench and ngspice runs on the netlist and
+wrote a failing case for each finding. Their cases were taken into
+tests/test_bench.py and tests/test_measure.py, and the circuit cases were run
+again on the mended schematic with the benches named below. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RC-1
+     - medium
+     - The spiral model's series resistance had no temperature
+       coefficient, so Rtot did not rise with the metal at 85 C. With one
+       the sizing rule's crossing read 0.837 against 0.833.
+     - The model takes bulk aluminium's 4.0e-3 per K (the kit gives none),
+       and R_L grows from 3.6 to 3.9 um, V_RL from 0.51 to 0.55 V.
+     - ``make sizing-rule``, steering of 0.785 for Q = 40 at slow, 85 C and
+       R_L low, and test_spiral_metal_resistance_rises_with_temperature.
+   * - RC-2
+     - medium
+     - I_E1 was a fixed half of I_Q plus 20 times ICTRL with no bound, so
+       past ICTRL = 50 uA I_Q grew (3.00 mA at 100 uA), a quad junction
+       went forward and idd passed 8 mA at 75 uA.
+     - The tails are mirrored from two references that share the fixed
+       100 uA tail of an hv-PMOS pair, which ICTRL steers. I_E1 can reach
+       I_Q and never pass it.
+     - tests/test_qfilter_sim.py sweeps ICTRL to 100 uA at tt and at the
+       slow-cold crossing: the steering ends above 0.99 and never passes
+       1, idd moves by less than 0.25 mA and stays under 8 mA, and the quad
+       keeps 0.1 V of reverse bias.
+   * - RC-3
+     - medium
+     - At power-up with ICTRL at the Q=40 setting the loop rang to 0.255 V
+       for about 100 ns, because the ICTRL share of I_E1 settled before
+       the IREF lines and Rm overshot its full-steering value.
+     - Same fix as RC-2. Every current of the cell now scales with IREF,
+       so Rm cannot pass R_L I_Q/(2 I_D) while the lines settle.
+     - tests/test_qfilter_sim.py ramps the supplies, IREF and ICTRL over
+       50 ns at the Q=40 setting of tt (31 uA): the loop stays under 10 mV
+       from 60 to 250 ns.
+   * - RC-4
+     - low
+     - At ICTRL = 0 the PMOS source gave 50.3 to 51.1 uA, so I_E2 exceeded
+       I_E1 and Rm was slightly negative.
+     - The PMOS pair splits one tail, so the zero point carries no
+       systematic offset, only mismatch.
+     - qrange bench at tt, slow and fast, and the tt samples.
+   * - RC-5
+     - low
+     - Cx and alpha were taken from f0 at the Q=20 setting, where the
+       amplifier's lag lowers f0, which put Cx at 59 fF and alpha at 0.365.
+     - Both are taken at ICTRL = 0, where Rm = 0 (datasheet, section 3).
+     - Datasheet sections 3 and 4 from the qrange run.
+   * - RC-6
+     - low
+     - The datasheet put both VCE of the buffer stack under 1.36 V. At the
+       slow-cold crossing with VCCB 0.3 V above VCC the cascode was at
+       1.413 V.
+     - The claim now names the corners it was run at, and the crossing
+       figure is given.
+     - op bench at slow-cold (ss, wcs, 3.0 V, -40 C) with VCCB offsets of
+       -0.3, 0 and +0.3 V: 1.38 to 1.41 V DC and 1.45 V with the tone.
+   * - RC-7
+     - low
+     - The buffer tail sits at its knee at the slow-cold crossing (BT at
+       0.45 V), which takes 2.5 % of its current.
+     - Kept. The mirror's gate line needs about 0.44 V at every output, and
+       the buffer's tail current sets only its gain into the 50 ohm loads.
+     - op bench at slow-cold: BT 0.453 V.
+   * - RM-1
+     - medium
+     - The bench compared the filter's ports as a set, but the fixture
+       connects them by position. With VCC and VCCB swapped the op bench
+       passed with idd 0.13 mA.
+     - The ports must come in the fixture's order.
+     - test_hbt_nets_refuses_ports_out_of_the_fixture_order.
+   * - RM-2
+     - medium
+     - vce_max counted only npn13G2 lines at the top of the filter. An HBT
+       variant or one inside a pair cell was left out.
+     - Subcircuits are opened, every npn13G2 variant is counted and an
+       unknown model stops the bench.
+     - test_hbt_nets_opens_subcircuits_and_hbt_variants,
+       test_hbt_nets_refuses_an_unknown_model.
+   * - RM-3
+     - medium
+     - A vccb_offset set in the header was overwritten by the driver's own
+       0, since ngspice keeps the last .param.
+     - The driver writes vccb_offset only where the header does not, and
+       stops when signoff's environment and the header disagree.
+     - test_vccb_offset_of_the_header_is_kept and the two tests after it.
+   * - RM-4
+     - medium
+     - ``make sizing-rule`` printed the steering but judged nothing, so it
+       passed at 0.9.
+     - The study fails past 1/1.2.
+     - test_sizing_rule_study_judges_the_steering (0.8325 passes, 0.8341
+       and a missing figure fail).
+   * - RM-5
+     - low
+     - An unstable or unmeasured midpoint in a bisection lost the Q reached.
+     - Both raise SearchError with the nearest stable Q.
+     - test_unstable_midpoint_keeps_the_q_reached,
+       test_unmeasured_midpoint_keeps_the_q_reached.
+   * - RM-6
+     - low
+     - unstable_ictrl_ua came from the coarse grid although a halving had
+       found an unstable setting below it.
+     - refine_edge returns its unstable midpoints too.
+     - test_unstable_ictrl_is_the_least_setting_found_unstable.
+   * - RM-7
+     - low
+     - The halving towards the edge ran even where the grid already held a
+       stable Q of 100, which inflated q_max.
+     - It runs nothing then. q_max is a stable Q of at least 100 near the
+       edge, not a property of the design, and is quoted as such.
+     - test_refine_edge_runs_nothing_where_the_stable_end_has_enough.
+   * - RM-8
+     - low
+     - Stability is judged on the tallest peak of the sweep alone. A smaller
+       mirrored pair elsewhere in the sweep would read as stable.
+     - Open. The filter's data shows one pair in every run so far.
+     - Listed miss: test_second_peak_from_a_mirrored_pair_is_not_stable
+       (strict xfail).
 

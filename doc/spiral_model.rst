@@ -149,6 +149,12 @@ The factor is taken at the design frequency of 2.7 GHz, the top of the
 filter's f0 row, so the model carries one resistance for the whole band.
 TopMetal2 has a skin depth of 1.76 um at 2.7 GHz and 1.85 um at 2.45 GHz.
 
+The layer table gives no temperature coefficient, so both halves of R carry
+tc1 = 4.0e-3 per K from 27 C, the value of bulk aluminium (Modelica Standard
+Library, Electrical.Machines.Thermal.Constants, alpha20Aluminium). A thin
+film's is lower, so the model errs towards more loss when hot. R rises by
+23.2 % from 27 C to 85 C, and the skin factor is kept at its 27 C value.
+
 N_via is the number of TopVia2 cuts that a w by w landing holds, with the
 kit's cut size TV2.a, space TV2.b and the larger of the enclosures TV2.c and
 TV2.d. Per side floor((w - 2 enclosure + space)/(size + space)) cuts fit, so an
@@ -458,7 +464,8 @@ The following effects are not in the model.
    * - frequency dependence of R
      - one resistance at 2.7 GHz serves the whole band
    * - temperature
-     - the layer table's sheet resistances are used as they are
+     - the metal takes bulk aluminium's coefficient, the skin factor and the
+       substrate none
    * - process corners
      - the typical layer table only
    * - capacitance between windings and fringe capacitance

@@ -2,14 +2,16 @@
 # test_bench.py     Filter bench driver: netlist reading, VCE, runs
 # ==============================================================================
 
+import importlib.util
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
 from otter_tank.measure import MeasureError, Resonance, bench
 from otter_tank.measure.bench import (BenchError, Runner, hbt_nets, read_columns,
-                                      vce_largest)
+                                      tail_steering, vce_largest)
 
 CASES = Path(__file__).parent / "cases" / "bench"
 
@@ -87,6 +89,7 @@ class EdgeLoop(bench.Loop):
 
     def __call__(self, setting):
         self.calls = getattr(self, "calls", 0) + 1
+        self.steering[setting] = setting
         q = 0.39 / abs(0.76 - setting) if setting != 0.76 else 1e9
         return Resonance(f0=2.4e9, q=q, bw=2.4e9 / q, stable=setting < 0.76,
                          phase_slope=-1e-8 if setting < 0.76 else 1e-8, index=1)
@@ -138,7 +141,7 @@ def run_bench(tmp_path, name, capsys, cells="rlc_cells.spice"):
 
 
 def series_q(ictrl_ua):
-    resistance = 100 - 1.9e6 * ictrl_ua * 1e-6
+    resistance = 100 - 1.1875e6 * ictrl_ua * 1e-6
     return math.sqrt(16e-9 / 264e-15) / resistance
 
 
@@ -181,3 +184,120 @@ def test_op_bench_against_hand_figures(tmp_path, capsys):
     assert figures["vce_tran_max"] == pytest.approx(2.2, rel=1e-3)
     assert figures["f0_ghz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(16e-9 * 264e-15)) / 1e9,
                                               rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Review of the schematic landing
+# ------------------------------------------------------------------------------
+
+def test_hbt_nets_refuses_ports_out_of_the_fixture_order():
+    with pytest.raises(BenchError, match="fixture's"):
+        hbt_nets(CASES / "qfilter_ports_reordered.spice")
+
+
+def test_hbt_nets_opens_subcircuits_and_hbt_variants():
+    assert hbt_nets(CASES / "qfilter_other_hbts.spice") == [
+        ("XDP", "vcc", "xdut.pp"),
+        ("XQB", "bufp", "xdut.bt"),
+        ("xpair.XQ1", "xdut.ca", "xdut.e1"),
+        ("xpair.XQ2", "xdut.cb", "xdut.e1"),
+    ]
+
+
+def test_hbt_nets_refuses_an_unknown_model(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "qfilter_cells.spice").read_text().replace("rppd", "rnowhere"))
+    with pytest.raises(BenchError, match="rnowhere"):
+        hbt_nets(cells)
+
+
+def vccb_level(tmp_path, header_text):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    shutil.copy(bench.DECKS / "fixture.spice", decks / "fixture.spice")
+    shutil.copy(CASES / "vccb_probe.sp", decks / "vccb_probe.sp")
+    runner = Runner(tmp_path / "runs", header(tmp_path, header_text),
+                    CASES / "rlc_cells.spice", decks=decks)
+    folder = runner.run("vccb_probe", ictrl_ua=0)
+    return read_columns(folder / "probe.txt")["v(vccb)"][0]
+
+
+def test_vccb_offset_of_the_header_is_kept(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCCB_OFFSET", raising=False)
+    assert vccb_level(tmp_path, ".param vdd = 3.3\n.param vccb_offset = 0.3\n") == \
+        pytest.approx(3.6)
+
+
+@pytest.mark.parametrize("given, level", [(None, 3.3), ("-0.3", 3.0)])
+def test_vccb_offset_from_the_environment(tmp_path, monkeypatch, given, level):
+    if given is None:
+        monkeypatch.delenv("SIGNOFF_VCCB_OFFSET", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VCCB_OFFSET", given)
+    assert vccb_level(tmp_path, ".param vdd = 3.3\n") == pytest.approx(level)
+
+
+@pytest.mark.parametrize("given", ["-0.3", "x"])
+def test_vccb_offset_refuses_a_disagreement_or_a_garbled_value(tmp_path, monkeypatch, given):
+    monkeypatch.setenv("SIGNOFF_VCCB_OFFSET", given)
+    with pytest.raises(BenchError, match="vccb_offset|VCCB_OFFSET"):
+        Runner(tmp_path / "runs", header(tmp_path, ".param vdd = 3.3\n.param vccb_offset = 0.3\n"),
+               CASES / "rlc_cells.spice")
+
+
+def test_unstable_ictrl_is_the_least_setting_found_unstable(monkeypatch, capsys):
+    # Halving from 0.75 towards 0.80 finds 0.7625 unstable first
+    monkeypatch.setattr(bench, "Loop", EdgeLoop)
+    bench.bench_qrange(None)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["unstable_ictrl_ua"]) == pytest.approx(0.7625 * bench.ICTRL_FULL_UA)
+
+
+def load_sizing_rule():
+    path = Path(__file__).parents[1] / "designs" / "qfilter" / "studies" / "sizing_rule.py"
+    spec = importlib.util.spec_from_file_location("sizing_rule", path)
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    return study
+
+
+@pytest.mark.parametrize("printed, status", [
+    ("steer_q40 = 0.8325\n", 0),
+    ("steer_q40 = 0.8341\n", 1),
+    ("q_max = 120\n", 1),
+])
+def test_sizing_rule_study_judges_the_steering(tmp_path, monkeypatch, printed, status):
+    study = load_sizing_rule()
+
+    def qrange(argv):
+        print(printed, end="")
+        return 0
+
+    monkeypatch.setattr(study.bench, "main", qrange)
+    assert study.main(CASES / "rlc_cells.spice", tmp_path) == status
+
+
+# ------------------------------------------------------------------------------
+# Tail steering
+# ------------------------------------------------------------------------------
+
+def test_tail_steering_from_the_degeneration_drops():
+    assert tail_steering(CASES / "tails_good.txt") == pytest.approx((0.13 - 0.07) / 0.2)
+
+
+def test_tail_steering_keeps_its_sign(tmp_path):
+    swapped = tmp_path / "tails.txt"
+    swapped.write_text((CASES / "tails_good.txt").read_text()
+                       .replace("se1", "sex").replace("se2", "se1").replace("sex", "se2"))
+    assert tail_steering(swapped) == pytest.approx(-(0.13 - 0.07) / 0.2)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tails_no_se2.txt", "no 'v.xdut.se2.'"),
+    ("tails_dead.txt", "no tail current"),
+    ("tails_missing.txt", "missing"),
+    ("op_garbled.txt", "unparsed|no "),
+])
+def test_tail_steering_refuses(case, message):
+    with pytest.raises(MeasureError, match=message):
+        tail_steering(CASES / case)

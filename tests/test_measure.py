@@ -244,16 +244,24 @@ def edge_bench():
 def test_refine_edge_stops_at_enough():
     bench = edge_bench()
     found = refine_edge(bench, Step(0.5, bench(0.5)), Step(1.0, bench(1.0)), 20, 100)
-    assert found[-1].resonance.q >= 100
-    assert all(step.resonance.stable for step in found)
+    stable = [step for step in found if step.resonance.stable]
+    assert stable[-1].resonance.q >= 100
+    assert found[-1] == stable[-1]
     assert len(bench.calls) - 2 < 20
+
+
+def test_refine_edge_runs_nothing_where_the_stable_end_has_enough():
+    bench = edge_bench()
+    assert refine_edge(bench, Step(0.79, bench(0.79)), Step(1.0, bench(1.0)), 20, 100) == []
+    assert len(bench.calls) == 2
 
 
 def test_refine_edge_by_count():
     bench = edge_bench()
     found = refine_edge(bench, Step(0.5, bench(0.5)), Step(1.0, bench(1.0)), 3, 1e9)
     assert len(bench.calls) - 2 == 3
-    assert [step.setting for step in found] == [0.75]
+    assert [(step.setting, step.resonance.stable) for step in found] == [
+        (0.75, True), (0.875, False), (0.8125, False)]
 
 
 @pytest.mark.parametrize("both_stable", [True, False])
@@ -348,3 +356,35 @@ def test_silent_early_window_fails():
     time, signal = ring(40)
     with pytest.raises(MeasureError, match="early envelope is 0"):
         ring_ratio(time, np.zeros_like(signal), F0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Review of the schematic landing
+# ------------------------------------------------------------------------------
+
+def test_unstable_midpoint_keeps_the_q_reached():
+    def evaluate(setting):
+        return fake(10 + 40 * setting, stable=setting != 0.5)
+
+    with pytest.raises(SearchError, match="not monotonic") as error:
+        find_q(evaluate, 23.3, [0.0, 1.0], 4)
+    assert error.value.q == 10
+
+
+def test_unmeasured_midpoint_keeps_the_q_reached():
+    def evaluate(setting):
+        if setting == 0.5:
+            raise MeasureError("peak on the first sample")
+        return fake(10 + 40 * setting)
+
+    with pytest.raises(SearchError, match="not measured") as error:
+        find_q(evaluate, 23.3, [0.0, 1.0], 4)
+    assert error.value.q == 10
+
+
+# Listed miss: stability is judged on the tallest peak alone (design review RM-8)
+@pytest.mark.xfail(strict=True, reason="a smaller mirrored pair beside the main peak is not seen")
+def test_second_peak_from_a_mirrored_pair_is_not_stable():
+    freq = np.linspace(0.7 * F0, 1.5 * F0, 8001)
+    h = pole_pair(freq, 20) + 0.3 * pole_pair(freq, 30, f0=1.25 * F0, mirrored=True)
+    assert not resonance(freq, h).stable

@@ -116,15 +116,15 @@ N -1070 -150 -1070 -110 {lab=GND}
 N -1070 -110 -1050 -110 {lab=GND}
 N -1080 -120 -1080 -90 {lab=SREF}
 N -1080 -30 -1080 -10 {lab=GND}
-N -880 -150 -860 -150 {lab=ICTRL}
-N -880 -200 -880 -150 {lab=ICTRL}
-N -880 -200 -820 -200 {lab=ICTRL}
-N -820 -200 -820 -180 {lab=ICTRL}
-N -820 -220 -820 -200 {lab=ICTRL}
+N -880 -150 -860 -150 {lab=VB}
+N -880 -200 -880 -150 {lab=VB}
+N -880 -200 -820 -200 {lab=VB}
+N -820 -200 -820 -180 {lab=VB}
+N -820 -220 -820 -200 {lab=VB}
 N -820 -150 -810 -150 {lab=GND}
 N -810 -150 -810 -110 {lab=GND}
 N -810 -110 -790 -110 {lab=GND}
-N -820 -120 -820 -90 {lab=SC}
+N -820 -120 -820 -90 {lab=SB}
 N -820 -30 -820 -10 {lab=GND}
 N -560 -200 -560 -180 {lab=PG}
 N -620 -150 -600 -150 {lab=IREF}
@@ -148,7 +148,7 @@ N -40 -150 -30 -150 {lab=VCC}
 N -30 -190 -30 -150 {lab=VCC}
 N -40 -190 -30 -190 {lab=VCC}
 N -40 -220 -40 -190 {lab=VCC}
-N -40 -120 -40 -100 {lab=R2}
+N -40 -120 -40 -100 {lab=PT}
 N -100 -150 -80 -150 {lab=PG}
 N 160 -150 180 -150 {lab=R2}
 N 160 -200 160 -150 {lab=R2}
@@ -160,12 +160,12 @@ N 230 -150 230 -110 {lab=GND}
 N 230 -110 250 -110 {lab=GND}
 N 220 -120 220 -90 {lab=SR2}
 N 220 -30 220 -10 {lab=GND}
-N 480 -200 480 -180 {lab=R2}
-N 420 -150 440 -150 {lab=ICTRL}
+N 480 -200 480 -180 {lab=R1}
+N 420 -150 440 -150 {lab=R1}
 N 480 -150 490 -150 {lab=GND}
 N 490 -150 490 -110 {lab=GND}
 N 490 -110 510 -110 {lab=GND}
-N 480 -120 480 -90 {lab=SX}
+N 480 -120 480 -90 {lab=SR1}
 N 480 -30 480 -10 {lab=GND}
 N -1080 150 -1080 170 {lab=PP}
 N -1140 200 -1120 200 {lab=IREF}
@@ -202,13 +202,6 @@ N -30 200 -30 240 {lab=GND}
 N -30 240 -10 240 {lab=GND}
 N -40 230 -40 260 {lab=SE1}
 N -40 320 -40 340 {lab=GND}
-N 220 150 220 170 {lab=E1}
-N 160 200 180 200 {lab=ICTRL}
-N 220 200 230 200 {lab=GND}
-N 230 200 230 240 {lab=GND}
-N 230 240 250 240 {lab=GND}
-N 220 230 220 260 {lab=SE1C}
-N 220 320 220 340 {lab=GND}
 N 480 150 480 170 {lab=E2}
 N 420 200 440 200 {lab=R2}
 N 480 200 490 200 {lab=GND}
@@ -354,7 +347,7 @@ sig_type=std_logic
 lab=VCC}
 C {sg13g2_pr/rppd.sym} -180 -710 0 0 {name=RLA
 w=2u
-l=3.6u
+l=3.9u
 model=rppd
 body=GND
 spiceprefix=X
@@ -362,7 +355,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 20 -710 0 0 {name=RLB
 w=2u
-l=3.6u
+l=3.9u
 model=rppd
 body=GND
 spiceprefix=X
@@ -592,30 +585,30 @@ lab=SREF}
 C {lab_pin.sym} -1080 -10 0 1 {name=l60
 sig_type=std_logic
 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} -840 -150 0 0 {name=MC
+C {sg13g2_pr/sg13_hv_nmos.sym} -840 -150 0 0 {name=MB
 l=2u
 w=10u
 ng=2
-m=1
+m=8
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -820 -220 0 1 {name=l61
 sig_type=std_logic
-lab=ICTRL}
+lab=VB}
 C {lab_pin.sym} -790 -110 0 1 {name=l62
 sig_type=std_logic
 lab=GND}
-C {sg13g2_pr/rppd.sym} -820 -60 0 0 {name=RC
+C {sg13g2_pr/rppd.sym} -820 -60 0 0 {name=RB
 w=1u
 l=10u
 model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=1}
+m=8}
 C {lab_wire.sym} -820 -100 0 0 {name=l63
 sig_type=std_logic
-lab=SC}
+lab=SB}
 C {lab_pin.sym} -820 -10 0 1 {name=l64
 sig_type=std_logic
 lab=GND}
@@ -662,11 +655,11 @@ lab=VCC}
 C {lab_pin.sym} -300 -80 0 1 {name=l71
 sig_type=std_logic
 lab=PG}
-C {sg13g2_pr/sg13_hv_pmos.sym} -60 -150 0 0 {name=MPO
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 -150 0 0 {name=MPT
 l=2u
 w=10u
 ng=2
-m=2
+m=4
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} -40 -220 0 1 {name=l72
@@ -674,7 +667,7 @@ sig_type=std_logic
 lab=VCC}
 C {lab_pin.sym} -40 -100 0 1 {name=l73
 sig_type=std_logic
-lab=R2}
+lab=PT}
 C {lab_pin.sym} -100 -150 0 0 {name=l74
 sig_type=std_logic
 lab=PG}
@@ -705,7 +698,7 @@ lab=SR2}
 C {lab_pin.sym} 220 -10 0 1 {name=l78
 sig_type=std_logic
 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -150 0 0 {name=MX
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -150 0 0 {name=MR1
 l=2u
 w=10u
 ng=2
@@ -714,14 +707,14 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 480 -200 0 1 {name=l79
 sig_type=std_logic
-lab=R2}
+lab=R1}
 C {lab_pin.sym} 420 -150 0 0 {name=l80
 sig_type=std_logic
-lab=ICTRL}
+lab=R1}
 C {lab_pin.sym} 510 -110 0 1 {name=l81
 sig_type=std_logic
 lab=GND}
-C {sg13g2_pr/rppd.sym} 480 -60 0 0 {name=RX
+C {sg13g2_pr/rppd.sym} 480 -60 0 0 {name=RR1
 w=1u
 l=10u
 model=rppd
@@ -731,7 +724,7 @@ b=0
 m=1}
 C {lab_wire.sym} 480 -100 0 0 {name=l82
 sig_type=std_logic
-lab=SX}
+lab=SR1}
 C {lab_pin.sym} 480 -10 0 1 {name=l83
 sig_type=std_logic
 lab=GND}
@@ -867,7 +860,7 @@ sig_type=std_logic
 lab=E1}
 C {lab_pin.sym} -100 200 0 0 {name=l105
 sig_type=std_logic
-lab=IREF}
+lab=R1}
 C {lab_pin.sym} -10 240 0 1 {name=l106
 sig_type=std_logic
 lab=GND}
@@ -883,36 +876,6 @@ C {lab_wire.sym} -40 250 0 0 {name=l107
 sig_type=std_logic
 lab=SE1}
 C {lab_pin.sym} -40 340 0 1 {name=l108
-sig_type=std_logic
-lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=ME1C
-l=2u
-w=10u
-ng=2
-m=20
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 150 0 1 {name=l109
-sig_type=std_logic
-lab=E1}
-C {lab_pin.sym} 160 200 0 0 {name=l110
-sig_type=std_logic
-lab=ICTRL}
-C {lab_pin.sym} 250 240 0 1 {name=l111
-sig_type=std_logic
-lab=GND}
-C {sg13g2_pr/rppd.sym} 220 290 0 0 {name=RE1C
-w=1u
-l=10u
-model=rppd
-body=GND
-spiceprefix=X
-b=0
-m=20}
-C {lab_wire.sym} 220 250 0 0 {name=l112
-sig_type=std_logic
-lab=SE1C}
-C {lab_pin.sym} 220 340 0 1 {name=l113
 sig_type=std_logic
 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=ME2
@@ -945,3 +908,74 @@ lab=SE2}
 C {lab_pin.sym} 480 340 0 1 {name=l118
 sig_type=std_logic
 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -150 0 0 {name=MPB
+l=2u
+w=10u
+ng=2
+m=2
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -180 0 1 {name=l200a
+sig_type=std_logic
+lab=VCC}
+C {lab_pin.sym} 700 -150 0 0 {name=l200b
+sig_type=std_logic
+lab=PG}
+C {lab_pin.sym} 740 -120 0 1 {name=l200c
+sig_type=std_logic
+lab=VB}
+C {lab_pin.sym} 740 -150 0 1 {name=l200d
+sig_type=std_logic
+lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -150 0 0 {name=MP1
+l=2u
+w=10u
+ng=2
+m=8
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1000 -180 0 1 {name=l201a
+sig_type=std_logic
+lab=PT}
+C {lab_pin.sym} 960 -150 0 0 {name=l201b
+sig_type=std_logic
+lab=VB}
+C {lab_pin.sym} 1000 -120 0 1 {name=l201c
+sig_type=std_logic
+lab=R1}
+C {lab_pin.sym} 1000 -150 0 1 {name=l201d
+sig_type=std_logic
+lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -150 0 0 {name=MP2
+l=2u
+w=10u
+ng=2
+m=8
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1260 -180 0 1 {name=l202a
+sig_type=std_logic
+lab=PT}
+C {lab_pin.sym} 1220 -150 0 0 {name=l202b
+sig_type=std_logic
+lab=ICTRL}
+C {lab_pin.sym} 1260 -120 0 1 {name=l202c
+sig_type=std_logic
+lab=R2}
+C {lab_pin.sym} 1260 -150 0 1 {name=l202d
+sig_type=std_logic
+lab=VCC}
+C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=RCTL
+w=1u
+l=27u
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 -180 0 1 {name=l203a
+sig_type=std_logic
+lab=ICTRL}
+C {lab_pin.sym} 1500 -120 0 1 {name=l203b
+sig_type=std_logic
+lab=VB}

@@ -36,6 +36,11 @@ SILICON_PERMITTIVITY = 11.9
 SUBSTRATE_RESISTIVITY = 0.5
 SUBSTRATE_DEPTH = 65.0
 
+# The kit gives no temperature coefficient for its metals, so the spiral's
+# series resistance takes that of bulk aluminium (per K, from 27 C), which is
+# above a thin film's and so errs towards more loss when hot.
+METAL_TEMPERATURE_COEFFICIENT = 4.0e-3
+
 # Validity ranges
 TURNS_RANGE = (2.0, 8.0)
 FILL_RANGE = (0.1, 0.8)
@@ -427,6 +432,7 @@ SUBCIRCUIT = """\
 .param c3         = {c3}
 .param c4         = {c4}
 .param bar_k      = {bar_k}
+.param tc_metal   = {tc_metal}
 
 * Geometry
 .param nseg       = {{floor(4*turns + 0.5)}}
@@ -487,9 +493,9 @@ SUBCIRCUIT = """\
 +                   *(llast >= w)*(feed > w + s)*(vside >= 1)*(fdes < fsr)}}
 .param guard      = {{1/valid}}
 
-R1    LA   n1   {{rtot/2*guard}}
+R1    LA   n1   {{rtot/2*guard}}  tc1={{tc_metal}}
 L1    n1   nm   {{ltot/2}}
-R2    nm   n2   {{rtot/2*guard}}
+R2    nm   n2   {{rtot/2*guard}}  tc1={{tc_metal}}
 L2    n2   LB   {{ltot/2}}
 CS    LA   LB   {{cs}}
 
@@ -540,6 +546,7 @@ def model_text(name="spiral.lib", table=None, kit=None):
         "kpi": math.pi, "mu0": MU_0, "eps_si": EPSILON_0 * SILICON_PERMITTIVITY,
         "rho_sub": SUBSTRATE_RESISTIVITY, "depth": SUBSTRATE_DEPTH * 1e-6,
         "fdes": DESIGN_FREQUENCY, "bar_k": BAR_CONSTANT,
+        "tc_metal": METAL_TEMPERATURE_COEFFICIENT,
         "least_turns": TURNS_RANGE[0], "most_turns": TURNS_RANGE[1],
         "least_fill": FILL_RANGE[0], "most_fill": FILL_RANGE[1],
         "spacing_ratio": MOST_SPACING_OVER_WIDTH,

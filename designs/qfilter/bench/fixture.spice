@@ -2,6 +2,11 @@
 * fixture.spice     Supplies, bias currents and loads of the filter benches
 * ==============================================================================
 
+* The kit's self-heating HBTs at -40 C can leave the operating point search
+* with no solution; 1 Tohm from every node to ground lets source stepping
+* finish and draws no more than a picoampere per volt.
+.options rshunt=1e12
+
 * supplies, IREF and ICTRL fed from VCC so that they count in its current
 vcc    vcc   0      dc {vdd}
 vccb   vccb  0      dc {vdd + vccb_offset}

@@ -22,6 +22,7 @@ set wr_vecnames
 op
 let idd_ma = -i(vcc)*1e3
 print idd_ma
+wrdata tails.txt v(xdut.se1) v(xdut.se2)
 
 * coarse sweep over the tuning range
 ac lin 801 1.6g 3.6g

@@ -7,7 +7,10 @@ hbt wcs, 3.0 V, 85 C), which no signoff corner holds.
     python3 designs/qfilter/studies/sizing_rule.py build/schematic/qfilter.spice OUT
 """
 
+import contextlib
+import io
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +21,9 @@ from otter_tank.measure import bench
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech",
               "ngspice", "models")
+# alpha Rm_max >= 1.2 (Rtot - w0 L/40) holds when Q = 40 comes by 1/1.2 of full steering
+STEER_LIMIT = 1 / 1.2
+
 CROSSING = {"mos": "ss", "res": "bcs", "cap": "wcs", "hbt": "wcs", "dio": "ss",
             "vdd": 3.0, "temp": 85}
 
@@ -41,8 +47,24 @@ def main(cells, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "header.spice").write_text(header(CROSSING))
-    return bench.main(["qrange", "--header", str(out / "header.spice"),
-                       "--cells", str(cells), "--dir", str(out / "runs")])
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = bench.main(["qrange", "--header", str(out / "header.spice"),
+                             "--cells", str(cells), "--dir", str(out / "runs")])
+    print(printed.getvalue(), end="")
+    if status:
+        return status
+
+    steer = re.search(r"^steer_q40 = (\S+)$", printed.getvalue(), re.MULTILINE)
+    if not steer:
+        print("sizing rule: the qrange bench printed no steer_q40", file=sys.stderr)
+        return 1
+    if float(steer.group(1)) > STEER_LIMIT:
+        print(f"sizing rule broken: Q = 40 needs a steering of {steer.group(1)}, "
+              f"more than {STEER_LIMIT:.4f}", file=sys.stderr)
+        return 1
+    print(f"sizing rule met: steering {steer.group(1)} for Q = 40, at most {STEER_LIMIT:.4f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -33,8 +33,8 @@ DECKS = ROOT / "designs" / "qfilter" / "bench"
 # Settings
 # ------------------------------------------------------------------------------
 
-# ICTRL of full steering, I_E1 = I_Q, is half of IREF (datasheet, section 3)
-ICTRL_FULL_UA = 50.0
+# ICTRL past full steering, I_E1 = I_Q, at every corner (datasheet, section 1)
+ICTRL_FULL_UA = 80.0
 
 SETTINGS = [step / 20 for step in range(21)]
 BISECTIONS = 10
@@ -73,14 +73,10 @@ class Runner:
         self.header = Path(header).resolve()
         self.cells = Path(cells).resolve()
         self.count = 0
-        try:
-            self.vccb_offset = float(os.environ.get("SIGNOFF_VCCB_OFFSET") or 0)
-        except ValueError:
-            raise BenchError("SIGNOFF_VCCB_OFFSET is not a number: "
-                             f"{os.environ['SIGNOFF_VCCB_OFFSET']!r}") from None
         for path in (self.header, self.cells):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        self.vccb_offset = vccb_offset(self.header)
         self.spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent"),
                               "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
         if not self.spiceinit.is_file():
@@ -98,7 +94,8 @@ class Runner:
         shutil.copy(self.spiceinit, folder / ".spiceinit")
         (folder / "header.spice").write_text(f'.include "{self.header}"\n')
         (folder / "cells.spice").write_text(f'.include "{self.cells}"\n')
-        params = dict(vccb_offset=self.vccb_offset, **params)
+        if self.vccb_offset is not None:
+            params = dict(vccb_offset=self.vccb_offset, **params)
         (folder / "setting.spice").write_text(
             "".join(f".param {name} = {value:.9g}\n" for name, value in params.items()))
 
@@ -123,29 +120,93 @@ class Runner:
         return folder
 
 
-def hbt_nets(cells):
-    """(name, collector, emitter) of every npn13G2 in the filter, as top-level nets."""
-    text = Path(cells).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    body = re.search(r"^\.subckt\s+qfilter\s+(.*?)$(.*?)^\.ends", text,
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise BenchError(f"no .subckt qfilter in {cells}")
-    ports = [port.upper() for port in body.group(1).split() if "=" not in port]
-    if sorted(ports) != sorted(PORTS):
-        raise BenchError(f"qfilter ports {ports} differ from {list(PORTS)}")
+# Kit devices and the spiral model, which hold no HBT
+LEAVES = {"cap_cmim", "cap_rfcmim", "rppd", "rhigh", "rsil", "sg13_hv_nmos", "sg13_hv_pmos",
+          "sg13_lv_nmos", "sg13_lv_pmos", "inductor2", "ntap1", "ptap1"}
+HBT_MODEL = re.compile(r"npn13g2[lv]?(_5t)?$")
 
-    def top(net):
-        return PORTS.get(net.upper(), f"xdut.{net.lower()}")
+
+def vccb_offset(header):
+    """VCCB - VCC to write into the decks, or None where the header sets it.
+
+    ngspice keeps the last of two .param lines, so a value from the header
+    must not be written again, and one from signoff's environment must agree.
+    """
+    match = re.search(r"^\.param\b.*?\bvccb_offset\s*=\s*([^\s]+)", Path(header).read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    given = os.environ.get("SIGNOFF_VCCB_OFFSET")
+    try:
+        value = float(given) if given else None
+        written = float(match.group(1)) if match else None
+    except ValueError:
+        raise BenchError(f"vccb_offset is not a number: {given!r} in SIGNOFF_VCCB_OFFSET, "
+                         f"{match.group(1) if match else None!r} in {header}") from None
+    if written is not None:
+        if value is not None and abs(value - written) > 1e-12:
+            raise BenchError(f"SIGNOFF_VCCB_OFFSET {value} differs from {written} in {header}")
+        return None
+    return 0.0 if value is None else value
+
+
+def hbt_nets(cells):
+    """(name, collector, emitter) of every npn13G2 in the filter, as top-level nets.
+
+    Subcircuits defined in the file are opened, so an HBT inside a pair cell
+    counts too. The fixture connects the filter by position, so its ports must
+    come in the fixture's order.
+    """
+    text = re.sub(r"\n\+", " ", Path(cells).read_text())
+    circuits = {match.group(1).lower(): (match.group(2).split(), match.group(3).splitlines())
+                for match in re.finditer(r"^\.subckt\s+(\S+)[ \t]*(.*?)$(.*?)^\.ends",
+                                         text, re.IGNORECASE | re.MULTILINE | re.DOTALL)}
+    if "qfilter" not in circuits:
+        raise BenchError(f"no .subckt qfilter in {cells}")
+    ports = [port.upper() for port in circuits["qfilter"][0] if "=" not in port]
+    if ports != list(PORTS):
+        raise BenchError(f"qfilter ports {ports} differ from the fixture's {list(PORTS)}")
 
     devices = []
-    for line in body.group(2).splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "npn13g2":
-            devices.append((fields[0], top(fields[1]), top(fields[3])))
+
+    def walk(circuit, nets, prefix, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuits nested deeper than 20 in {cells}")
+        for line in circuits[circuit][1]:
+            fields = [field for field in line.split() if "=" not in field]
+            if len(fields) < 2 or fields[0][0] not in "xX":
+                continue
+            name, pins, model = fields[0], fields[1:-1], fields[-1].lower()
+
+            def net(pin):
+                return nets.get(pin.lower(), f"{prefix}{pin.lower()}")
+
+            if HBT_MODEL.match(model):
+                devices.append((prefix[5:] + name, net(pins[0]), net(pins[2])))
+            elif model in circuits:
+                inner = [port.lower() for port in circuits[model][0] if "=" not in port]
+                if len(inner) != len(pins):
+                    raise BenchError(f"{name}: {len(pins)} pins for the {len(inner)} of {model}")
+                walk(model, {port: net(pin) for port, pin in zip(inner, pins)},
+                     f"{prefix}{name.lower()}.", depth + 1)
+            elif model not in LEAVES:
+                raise BenchError(f"{name}: {model} is neither defined in {cells} nor a kit device")
+
+    top = {port.lower(): node for port, node in PORTS.items()}
+    walk("qfilter", top, "xdut.", 0)
     if not devices:
         raise BenchError(f"no npn13G2 in qfilter of {cells}")
     return devices
+
+
+def tail_steering(path):
+    """(I_E1 - I_E2)/(I_E1 + I_E2) from the drops on the tails' degeneration."""
+    columns = read_columns(path)
+    try:
+        first, second = columns["v(xdut.se1)"][0], columns["v(xdut.se2)"][0]
+    except KeyError as error:
+        raise MeasureError(f"{path}: no {error}") from None
+    if first + second <= 0:
+        raise MeasureError(f"{path}: no tail current ({first:.4g} V and {second:.4g} V)")
+    return (first - second) / (first + second)
 
 
 def read_columns(path):
@@ -192,6 +253,7 @@ class Loop:
     def __init__(self, runner):
         self.runner = runner
         self.seen = {}
+        self.steering = {}
 
     def __call__(self, setting):
         if setting not in self.seen:
@@ -204,6 +266,7 @@ class Loop:
                     if sweep_name == "finest":
                         raise
             self.seen[setting] = found
+            self.steering[setting] = tail_steering(folder / "tails.txt")
             print(f"# setting {setting:.6f}  ictrl {setting * ICTRL_FULL_UA:.4f} uA  "
                   f"f0 {found.f0 / 1e9:.4f} GHz  Q {found.q:.3f}  "
                   f"{'stable' if found.stable else 'unstable'}", file=sys.stderr)
@@ -257,9 +320,10 @@ def bench_qrange(runner):
     setting, high = loop.search(Q_HIGH)
     figure("f0_drift_pct", abs(high.f0 - low.f0) / low.f0 * 100)
 
-    # With Rm linear in the setting, the sizing rule alpha Rm_max >= 1.2 (Rtot -
-    # w0 L/40) holds when Q = 40 is reached by 1/1.2 of full steering.
-    figure("steer_q40", setting)
+    # Rm is R_L (I_E1 - I_E2)/(2 I_D), so the sizing rule alpha Rm_max >= 1.2
+    # (Rtot - w0 L/40) holds when Q = 40 needs at most 1/1.2 of the tail current
+    # steered.
+    figure("steer_q40", loop.steering[setting])
 
 
 def bench_ring(runner):

@@ -51,24 +51,26 @@ def q_range(steps):
 
 
 def refine_edge(evaluate, stable, unstable, count, enough):
-    """Stable steps found by halving the way from a stable step to an unstable one.
+    """Steps found by halving the way from a stable step to an unstable one.
 
     The Q of a loop rises without bound towards its stability edge, so the
     greatest Q on a coarse grid says more about the grid than the loop. The
-    halving stops after `count` runs or at the first stable Q of `enough`.
+    halving stops after `count` runs or at the first stable Q of `enough`, and
+    runs nothing where the stable end already has it. Unstable midpoints are
+    returned too, since they move the edge.
     """
     if not stable.resonance.stable or unstable.resonance.stable:
         raise MeasureError(f"settings {stable.setting:.6g} and {unstable.setting:.6g} do "
                            "not bracket a stability edge")
     found = []
     for _ in range(count):
+        if stable.resonance.q >= enough:
+            break
         middle = (stable.setting + unstable.setting) / 2
         step = Step(middle, evaluate(middle))
+        found.append(step)
         if step.resonance.stable:
             stable = step
-            found.append(step)
-            if step.resonance.q >= enough:
-                break
         else:
             unstable = step
     return found
@@ -109,11 +111,17 @@ def find_q(evaluate, target, settings, count):
     low, high = bracket
     for _ in range(count):
         middle = (low.setting + high.setting) / 2
-        step = Step(middle, evaluate(middle))
+        try:
+            step = Step(middle, evaluate(middle))
+        except SearchError:
+            raise
+        except MeasureError as error:
+            raise SearchError(f"setting {middle:.6g} not measured ({error})",
+                              _nearest(evaluated, target).resonance.q) from None
         if not step.resonance.stable:
-            raise MeasureError(f"unstable at setting {middle:.6g} between stable settings "
-                               f"{low.setting:.6g} and {high.setting:.6g}, Q is not "
-                               "monotonic there")
+            raise SearchError(f"unstable at setting {middle:.6g} between stable settings "
+                              f"{low.setting:.6g} and {high.setting:.6g}, Q is not "
+                              "monotonic there", _nearest(evaluated, target).resonance.q)
         evaluated.append(step)
         if step.resonance.q < target:
             low = step

@@ -5,7 +5,9 @@ CLOOP INP XP 264f
 XLP XP PP ideal_coil
 VLOOP PP LOSS dc 0
 RLOSS LOSS NEG 50
-BNEG NEG GND V = -1.9e6*I(VICT)*I(VLOOP)
+BNEG NEG GND V = -1.1875e6*I(VICT)*I(VLOOP)
+BSE1 SE1 GND V = 0.5 + 0.5*I(VICT)/80u
+BSE2 SE2 GND V = 0.5 - 0.5*I(VICT)/80u
 VICT ICTRL GND dc 0
 VIREF IREF GND dc 0
 RINN INN GND 1k
