@@ -9,9 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from otter_tank.measure import MeasureError, Resonance, bench
-from otter_tank.measure.bench import (BenchError, Runner, hbt_nets, read_columns,
-                                      tail_steering, vce_largest)
+from otter_tank.measure import MeasureError, Resonance, bench, read_columns, sweep
+from otter_tank.measure.bench import BenchError, Runner, hbt_nets, tail_steering, vce_largest
 
 CASES = Path(__file__).parent / "cases" / "bench"
 
@@ -100,6 +99,21 @@ def test_search_finds_a_target_past_the_last_stable_grid_step():
     assert found.stable
     assert found.q == pytest.approx(40, rel=0.02)
     assert 0.75 < setting < 0.76
+
+
+def test_searches_share_one_sweep(monkeypatch):
+    sweeps = []
+
+    def counted(evaluate, settings):
+        sweeps.append(settings)
+        return sweep(evaluate, settings)
+
+    monkeypatch.setattr(bench, "sweep", counted)
+    loop = EdgeLoop(runner=None)
+    loop.steps()
+    loop.search(10)
+    loop.search(40)
+    assert len(sweeps) == 1
 
 
 def test_q_max_comes_from_the_refined_steps():
@@ -295,7 +309,7 @@ def test_tail_steering_keeps_its_sign(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("tails_no_se2.txt", "no 'v.xdut.se2.'"),
     ("tails_dead.txt", "no tail current"),
-    ("tails_missing.txt", "missing"),
+    ("tails_missing.txt", "not found"),
     ("op_garbled.txt", "unparsed|no "),
 ])
 def test_tail_steering_refuses(case, message):

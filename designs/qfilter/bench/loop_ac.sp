@@ -20,8 +20,6 @@ set wr_vecnames
 
 * operating point
 op
-let idd_ma = -i(vcc)*1e3
-print idd_ma
 wrdata tails.txt v(xdut.se1) v(xdut.se2)
 
 * coarse sweep over the tuning range

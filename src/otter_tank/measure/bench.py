@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, read_ac, read_tran
+from .data import MeasureError, read_ac, read_columns, read_tran
 from .resonance import ResolutionError, resonance
 from .ring import ring_ratio
 from .search import SearchError, find_q, q_range, refine_edge, sweep
@@ -209,26 +209,6 @@ def tail_steering(path):
     return (first - second) / (first + second)
 
 
-def read_columns(path):
-    """Columns of a wrdata file by name, the scale kept once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    try:
-        rows = np.array([[float(value) for value in line.split()]
-                         for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed number ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: {len(names)} names but rows of another width or not finite")
-    columns = {}
-    for index, name in enumerate(names):
-        columns.setdefault(name.lower(), rows[:, index])
-    return columns
-
-
 def vce_largest(columns, devices, path):
     largest = None
     for name, collector, emitter in devices:
@@ -254,6 +234,7 @@ class Loop:
         self.runner = runner
         self.seen = {}
         self.steering = {}
+        self.swept = None
 
     def __call__(self, setting):
         if setting not in self.seen:
@@ -274,12 +255,14 @@ class Loop:
 
     def steps(self):
         """The sweep up to its first unstable setting, then refined towards that edge."""
-        found = sweep(self, SETTINGS)
-        if not found[-1].resonance.stable:
-            if len(found) < 2:
-                raise MeasureError("unstable at the balanced setting")
-            found += refine_edge(self, found[-2], found[-1], BISECTIONS, Q_ENOUGH)
-        return found
+        if self.swept is None:
+            found = sweep(self, SETTINGS)
+            if not found[-1].resonance.stable:
+                if len(found) < 2:
+                    raise MeasureError("unstable at the balanced setting")
+                found += refine_edge(self, found[-2], found[-1], BISECTIONS, Q_ENOUGH)
+            self.swept = found
+        return list(self.swept)
 
     def search(self, target):
         """Setting and resonance of the target Q, bisected between stable settings.

@@ -24,7 +24,24 @@ def read_tran(path, name, minimum_rows=3):
     return scale, columns[:, 0]
 
 
-def _read(path, scale_name, name, width, minimum_rows):
+def read_columns(path, minimum_rows=1):
+    """Every vector of a wrdata file by its lower-case name, the first of a repeated name kept.
+
+    An operating point or a `wrdata ... all` writes a scale column per plot, so
+    a name may stand more than once.
+    """
+    header, rows = _table(path)
+    if len(rows) < minimum_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {minimum_rows} needed")
+    table = np.array([values for _, values in rows])
+    columns = {}
+    for index, name in enumerate(header):
+        columns.setdefault(name.lower(), table[:, index])
+    return columns
+
+
+def _table(path):
+    """Header and numbered rows of a wrdata file, every row as wide as the header."""
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -32,23 +49,10 @@ def _read(path, scale_name, name, width, minimum_rows):
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: data file unreadable: {error}") from None
 
-    # Header
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
         raise MeasureError(f"{path}: empty data file")
     header = numbered[0][1]
-    if header[0] != scale_name or header.count(scale_name) != 1:
-        raise MeasureError(f"{path}: no header line starting with '{scale_name}' "
-                           f"(wrdata needs wr_singlescale and wr_vecnames)")
-    found = [i for i, column in enumerate(header) if column == name]
-    if not found:
-        raise MeasureError(f"{path}: no vector {name!r} in the header")
-    if len(found) != width or found[-1] - found[0] != width - 1:
-        kind = "complex" if width == 2 else "real"
-        raise MeasureError(f"{path}: vector {name!r} fills {len(found)} columns, "
-                           f"a {kind} vector given once fills {width}")
-
-    # Rows
     rows = []
     for number, fields in numbered[1:]:
         if len(fields) != len(header):
@@ -61,14 +65,29 @@ def _read(path, scale_name, name, width, minimum_rows):
                                f"{' '.join(fields)}") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: value not finite in: {' '.join(fields)}")
-        rows.append(values)
+        rows.append((number, values))
+    return header, rows
+
+
+def _read(path, scale_name, name, width, minimum_rows):
+    header, rows = _table(path)
+    if header[0] != scale_name or header.count(scale_name) != 1:
+        raise MeasureError(f"{path}: no header line starting with '{scale_name}' "
+                           f"(wrdata needs wr_singlescale and wr_vecnames)")
+    found = [i for i, column in enumerate(header) if column == name]
+    if not found:
+        raise MeasureError(f"{path}: no vector {name!r} in the header")
+    if len(found) != width or found[-1] - found[0] != width - 1:
+        kind = "complex" if width == 2 else "real"
+        raise MeasureError(f"{path}: vector {name!r} fills {len(found)} columns, "
+                           f"a {kind} vector given once fills {width}")
     if len(rows) < minimum_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {minimum_rows} needed")
 
-    table = np.array(rows)
+    table = np.array([values for _, values in rows])
     scale = table[:, 0]
     falls = np.flatnonzero(np.diff(scale) <= 0)
     if falls.size:
-        number = numbered[falls[0] + 2][0]
+        number = rows[falls[0] + 1][0]
         raise MeasureError(f"{path}:{number}: {scale_name} does not rise strictly")
     return scale, table[:, found[0]:found[0] + width]

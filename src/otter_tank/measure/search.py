@@ -113,8 +113,6 @@ def find_q(evaluate, target, settings, count):
         middle = (low.setting + high.setting) / 2
         try:
             step = Step(middle, evaluate(middle))
-        except SearchError:
-            raise
         except MeasureError as error:
             raise SearchError(f"setting {middle:.6g} not measured ({error})",
                               _nearest(evaluated, target).resonance.q) from None
