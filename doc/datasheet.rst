@@ -16,8 +16,8 @@ input diode of a Gilbert transresistance cell. The crossed follower outputs
 drive C1 of the opposite half, so the loop sees a negative resistance alpha Rm
 that cancels most of its loss. The control current ICTRL sets Q from about 3
 to beyond 40. This draft covers the schematic, designs/qfilter/qfilter.sch,
-and its op, ac, qrange and ring benches. The layout, the extracted netlist and
-the dynamic range bench come later, so no figure here is signed off.
+and its op, ac, qrange, ring and twotone benches. The layout and the extracted
+netlist come later, so no figure here is signed off.
 
 
 1. Circuit
@@ -99,46 +99,46 @@ below. Capacitances are the kit's typical cap_cmim values (1.5 fF/um2 and
      - Size
      - Reason
    * - spiral, XLP and XLN
-     - cell spiral, 5.5 turns, 8 um wide, 2.1 um apart, 330 um across,
+     - cell spiral, 7.5 turns, 8 um wide, 2.1 um apart, 330 um across,
        20 um feeds
-     - 16.15 nH with the feeds. DR grows with L cubed, and the model's self
-       resonance of 7.04 GHz keeps one pi section valid (doc/spiral_model.rst)
+     - 23.51 nH with the feeds. A larger L takes a smaller C1 at the same
+       alpha, and C1's current sets the follower IM3 (section 4). The model
+       resonates at 5.08 GHz and takes two pi sections (doc/spiral_model.rst)
    * - C1, XC1P and XC1N
-     - cap_cmim 8 x 8 um, 97.3 fF
-     - alpha of 0.41 of the tank, which with V_RL of 0.55 V meets the
-       sizing rule of section 3
+     - cap_cmim 5.9 x 5.9 um, 53.2 fF
+     - alpha of 0.32 of the tank, as low as the Q reach of section 3 allows
    * - C2, XC2P and XC2N
-     - cap_cmim 8.5 x 8.5 um, 109.7 fF
-     - with C1 and Cx sets f0 to 2.43 GHz at the Q=20 setting at tt
+     - cap_cmim 7.2 x 7.2 um, 78.9 fF
+     - with C1 and Cx sets f0 to 2.42 GHz at the Q=20 setting at tt
    * - input diodes D, XDP and XDN
-     - npn13G2, 2 emitters, I_D = 1.8 mA
-     - DR scales with I_D cubed, and r_d = VT/I_D = 14 ohm at 27 C
+     - npn13G2, 2 emitters, I_D = 1.4 mA
+     - r_d = VT/I_D = 18 ohm at 27 C. The followers rather than the diodes
+       set the IM3 (section 4), so I_D gave current to I_F
    * - quad, XQ1 to XQ4
-     - npn13G2, 2 emitters each, I_Q = 2.0 mA
-     - two emitters lower the base and emitter resistance that adds to the
-       loop noise
+     - npn13G2, 2 emitters each, I_Q = 2.2 mA
+     - four emitters lower rb and re but add junction capacitance at node
+       P, and DR fell to 28.0 dB at tt (section 4)
    * - loads R_L, XRLA and XRLB
      - rppd 2 x 3.9 um, 546 ohm
-     - V_RL = 0.55 V at 1 mA, so Rm_max = R_L I_Q/(2 I_D) = 303 ohm. The quad
-       base-collector junction keeps 0.12 V of reverse bias at slow
+     - V_RL = R_L I_Q/2 = 0.60 V, so Rm_max = R_L I_Q/(2 I_D) = 429 ohm
    * - VTOP drop, XRTOP
      - rppd 10 x 2 um, 60 ohm
-     - V_TOP = 0.12 V, carries only the common-mode I_Q
+     - V_TOP = 0.13 V, carries only the common-mode I_Q
    * - followers, XQFA and XQFB
-     - npn13G2, 1 emitter, I_F = 0.8 mA
-     - IM3 budget of section 4. More I_F would cross the idd row
+     - npn13G2, 1 emitter, I_F = 1.2 mA
+     - the followers set the IM3 (section 4)
    * - VTOPF drop, XRTOPF and XRTOPF2
-     - rppd 4 x 2 um twice, 150 ohm each
-     - V_TOPF = 0.47 V keeps the follower VCE near 1.0 V. The middle node
-       VCASC biases the buffer cascodes
+     - rppd 6 x 2 um twice, 100 ohm each
+     - V_TOPF = 0.48 V at 2 I_F keeps the follower VCE near 1.0 V. The middle
+       node VCASC biases the buffer cascodes
    * - mirror unit
      - sg13_hv_nmos 10/2 um, 2 fingers, 50 uA, rppd 1 x 10 um below it
      - L of 2 um for matching, 0.14 V of degeneration. Every sink is a whole
-       number of units: 2 for IREF, 36 for I_D, 16 for I_F, 20 for each tail
+       number of units: 2 for IREF, 28 for I_D, 24 for I_F, 22 for each tail
        share, 40 for the buffer tail
    * - tail references, XMR1 and XMR2, tails XME1 and XME2
-     - 1 unit each, 20 units each
-     - 50 uA each at ICTRL = 0, so I_E1 = I_E2 = 1 mA
+     - 1 unit each, 22 units each
+     - 50 uA each at ICTRL = 0, so I_E1 = I_E2 = 1.1 mA
    * - PMOS mirror, XMPD, XMPT and XMPB, fed by XMPS of 1 unit
      - sg13_hv_pmos 10/2 um, 2 fingers, 2, 4 and 2
      - a 100 uA tail for the steering pair and 50 uA into VB. PT stays at
@@ -170,7 +170,7 @@ fails above 0.833.
 
 The feedback fraction counts Cx, every other capacitance at node X. The tank
 capacitance follows from f0 at ICTRL = 0, where Rm = 0 and the amplifier's
-lag does not pull f0, and the spiral's 16.15 nH. Cx is what C1 and C2 leave
+lag does not pull f0, and the spiral's 23.51 nH. Cx is what C1 and C2 leave
 of it. The figures at tt are given in the table below, from the run of
 section 5.
 
@@ -182,41 +182,279 @@ section 5.
      - Value
      - Source
    * - tank capacitance C
-     - 239 fF
-     - 1/(w0^2 L), f0 = 2.56 GHz at ICTRL = 0
+     - 166 fF
+     - 1/(w0^2 L), f0 = 2.545 GHz at ICTRL = 0
    * - Cx
-     - 32 fF
+     - 34 fF
      - C - C1 - C2, spiral and device capacitance
    * - alpha = C1/(C1 + C2 + Cx)
-     - 0.41
+     - 0.32
      - 
    * - Rtot
-     - 93 ohm
-     - w0 L/Q0 at ICTRL = 0, Q0 = 2.80
-   * - steer_q40 at tt
-     - 0.62
+     - 121 ohm
+     - w0 L/Q0 at ICTRL = 0, Q0 = 3.11
+   * - steer_q40 at tt, slow and fast
+     - 0.817, 0.848, 0.789
      - qrange bench
-   * - steer_q40 at slow, 85 C, R_L low
-     - 0.785
+   * - highest Q at slow, 85 C, R_L low
+     - 34.6 at full steering
      - make sizing-rule (ss, res bcs, cap wcs, hbt wcs, 3.0 V, 85 C)
 
 Rtot is larger than the 59 ohm of the first budget, mostly because the
-spiral's substrate branch gives Q = 6.0 at node X (design review SP-1), so the
-larger alpha and V_RL of the table in section 2 pay for it. The spiral's metal
-resistance rises by 4.0e-3 per K, the bulk aluminium value, because the kit
-gives none. The rule holds at its crossing with 6 % to spare.
+spiral's substrate branches hold its Q at node X to 4.8 (design review SP-1).
+The spiral's metal resistance rises by 4.0e-3 per K, the bulk aluminium value,
+because the kit gives none.
+
+The rule is not met. The Q=40 setting is reached at every corner of the
+specification, but with the steering of 0.848 at slow, above 0.833, and at the
+crossing, with R_L at its low end, the loop reaches only Q = 34.6. The
+dynamic range at slow and the rule pull alpha, I_D and V_RL in opposite
+directions, and every variant of section 4 that met the rule at the crossing
+left DR at slow between 32.3 and 32.6 dB. The crossing stands on
+signoff/pending under the study of crossings (design review DN-12).
 
 
-4. Follower IM3 budget
-======================
+4. Dynamic range
+================
 
-The follower term of the architecture plan (section 3.3) relative to the diode
-term is alpha^4 (I_D/I_F)^3 (1 + (Rm/w0 L)^2)^1.5. At the Q=20 setting at tt,
-Rm = (Rtot - w0 L/20)/alpha = 198 ohm and w0 L = 246 ohm, so the term is 0.66
-with I_F = 0.8 mA. The per-tone level at IM3 = -40 dBc is then 2.2 dB below
-the diode's alone. I_F = 1.0 mA would bring the term to 0.34 (1.3 dB) at 0.4 mA
-more, which puts idd at 8.08 mA at fast, over the 8 mA row. I_F therefore
-stays at 0.8 mA, and the twotone bench decides dr_q20.
+The twotone bench finds the Q=20 setting with the ac bench's search, then
+runs a noise analysis and the tones at that setting (README, section 2).
+dr_db is the smaller tone's output power at IM3 = -40 dBc over the noise
+integrated across the 3 dB band, both read differentially at OUTP and OUTN
+with the test buffer loading them. pout_dbm is that tone across 100 ohm, the
+source's differential resistance. The figures below come from the run of
+section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - dr_db (at least 35, stretch 45)
+     - 38.6
+     - 35.8
+     - 41.7
+   * - im3_dbc
+     - -40.00
+     - -40.01
+     - -40.21
+   * - input per tone, tone_mv (mV)
+     - 24.05
+     - 18.24
+     - 31.62
+   * - output per tone, vout_mv (mV, differential peak)
+     - 181.7
+     - 160.9
+     - 207.1
+   * - pout_dbm
+     - -7.8
+     - -8.9
+     - -6.7
+   * - band noise, noise_uv (uV rms)
+     - 1507
+     - 1844
+     - 1203
+   * - IM3 slope at the landing (dB per dB)
+     - 3.10
+     - 2.47
+     - 2.46
+   * - tone gain less AC gain (dB)
+     - 0.15
+     - 0.10
+     - 0.29
+   * - runs of the level search
+     - 3
+     - 3
+     - 5
+
+The noise power over the band falls on the device groups as in the following
+table, from the same runs. The quad, whose noise the loop returns at its
+enhanced gain, holds nearly three quarters at every corner, the pair on I_E1
+most of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group
+     - tt (%)
+     - slow (%)
+     - fast (%)
+   * - quad, XQ1 to XQ4
+     - 73.4
+     - 72.0
+     - 74.7
+   * - input diodes
+     - 17.1
+     - 17.5
+     - 17.1
+   * - sinks, mirror and steering
+     - 2.7
+     - 3.0
+     - 2.4
+   * - loads R_L and the VTOP drops
+     - 2.8
+     - 2.9
+     - 2.4
+   * - spiral loss
+     - 2.7
+     - 2.9
+     - 2.4
+   * - followers
+     - 0.9
+     - 1.2
+     - 0.7
+   * - source resistors
+     - 0.4
+     - 0.4
+     - 0.4
+   * - test buffer and capacitors
+     - under 0.01
+     - under 0.01
+     - under 0.01
+
+The IM3 is split by designs/qfilter/studies/im3_split.py, which runs the
+tones of the landing level on the filter as drawn and with the followers made
+linear (a unity-gain source with the follower's drop and 1/gm in series),
+each at its own Q=20 setting. What is left with linear followers is the
+diodes' part with the rest of the loop, and the followers' part is the
+difference, since the two add nearly in phase. A diode made linear the same
+way loses the emitter and base resistance that the loop gain counts on, and
+that loop no longer reaches Q = 20, so the diodes' part is not taken alone.
+The figures below come from that study at tt and slow, run on the netlist
+with the header that ``signoff run`` writes for the corner
+(build/signoff/qfilter/spec/op/CORNER/header.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Variant
+     - tt, 24.05 mV (dBc)
+     - slow, 18.24 mV (dBc)
+   * - as drawn
+     - -40.00
+     - -40.00
+   * - linear followers, the diodes' part and the rest
+     - -46.89
+     - -44.11
+   * - followers' part
+     - -45.23
+     - -48.47
+
+The plan's follower budget (architecture plan, section 3.3) gave the follower
+term as 0.66 of the diode's on the first schematic. The study on that
+schematic at tt (15.35 mV per tone) gave -40.05 dBc as drawn and -51.38 dBc
+with linear followers, a followers' part of -42.80 dBc, so there the
+followers carried most of the IM3 and the budget was far too low (design
+review DN-1). More I_F, a smaller C1 through a larger L, and a lower alpha
+each cut the follower term, and on the chosen design the two parts are near
+equal at tt while the diodes' part leads at slow.
+
+The design was changed in the attempts listed below, each a run of the
+twotone bench on a netlist of the schematic with the named sizes changed, on
+one core per corner. These runs let the bench report a slope outside 2 to 3.5
+dB per dB instead of stopping, and such a figure is marked with an asterisk.
+"-" is a corner not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Design
+     - tt (dB)
+     - slow (dB)
+     - fast (dB)
+     - Q=40 at the crossing
+   * - first schematic: 5.5 turns, alpha 0.41, I_D 1.8, I_F 0.8, I_Q 2.0 mA
+     - 33.0
+     - 30.4
+     - 36.6
+     - steering 0.785
+   * - quad of four-emitter devices
+     - 28.0 *
+     - -
+     - -
+     - -
+   * - I_D 2.0 mA
+     - 32.8
+     - -
+     - -
+     - -
+   * - I_F 1.2 mA (idd over 8 mA)
+     - 35.1
+     - -
+     - -
+     - -
+   * - I_D 1.6, I_F 1.0 mA
+     - 34.2
+     - -
+     - -
+     - -
+   * - 6.5 turns, C retuned, I_D 1.6, I_F 1.0 mA
+     - 36.2
+     - 33.5
+     - -
+     - -
+   * - 6.5 turns, I_D 1.4, I_F 1.1 mA
+     - 36.3
+     - 33.8
+     - -
+     - -
+   * - 7.5 turns, I_D 1.4, I_F 1.1 mA
+     - 37.8
+     - 35.0
+     - -
+     - -
+   * - 7.5 turns, alpha lower, I_D 1.4, I_F 1.1 mA
+     - -
+     - 35.3
+     - -
+     - -
+   * - 7.5 turns, alpha lower, I_D 1.4, I_F 1.2, I_Q 2.2 mA (chosen)
+     - 38.6
+     - 35.8
+     - 41.7
+     - Q 34.6 at most
+   * - chosen with I_D 1.2 mA
+     - 37.8 *
+     - 35.1
+     - 37.0 *
+     - steering 0.945
+   * - chosen with alpha up, I_D 1.2, I_F 1.3 mA
+     - -
+     - 32.6 *
+     - -
+     - steering 0.826
+   * - chosen with I_D 1.2 mA, R_L up 18 %, V_TOP halved
+     - -
+     - 32.3 *
+     - -
+     - steering 0.832
+   * - chosen with alpha up, I_D 1.2 mA, R_L up 10 %, V_TOP halved
+     - -
+     - 32.3 *
+     - -
+     - steering 0.809
+
+The chosen design holds dr_q20 at the three corners with 0.8 dB to spare at
+slow, inside the idd row (7.89 mA at fast), and reaches Q = 40 at every
+corner of the specification. It does not hold the sizing rule of section 3.
+The design is not weakened so that the degeneration_shorted fault is caught.
+The degeneration_shorted fault (every sink's rppd shorted) raises DR rather
+than lowering it, as the design review expected (DR-6): 39.1 dB at tt against
+38.6 dB, and 36.6 dB at slow, the worst corner, against 35.8 dB, from the
+fault run of ``signoff run``. The lost output resistance raises I_D, and the
+shared gate line keeps the mirror noise common mode. At fast the level search
+of that run ended at -40.86 dBc after five runs.
+
+One twotone run took 59 s on one core at tt (22 AC runs, the noise run and
+three transients of 103 ns at a 6.1 ps step), and ``make signoff``, build
+included, took 7.2 minutes on 8 cores, of which the spec group took 210 s and
+the faults 209 s (design review DR-11).
 
 
 5. Figures at schematic level
@@ -240,68 +478,83 @@ finds the same Q=20 setting (design review SC-1).
      - tt, 10 samples
    * - ac.f0_ghz
      - 2.2 to 2.7
-     - 2.422
-     - 2.275
-     - 2.577
-     - 2.419 to 2.430
+     - 2.418
+     - 2.288
+     - 2.554
+     - 2.416 to 2.425
    * - qrange.q_min
      - at most 10
-     - 2.80
-     - 2.38
-     - 3.40
+     - 3.11
+     - 2.75
+     - 3.61
      - 
    * - qrange.q_max
      - at least 40
-     - 134
-     - 118
-     - 194
-     - 122 to 10729
+     - 152
+     - 201
+     - 565
+     - 135 to 635
    * - ring.ratio_q40
      - at most 0.5
      - 0.045
-     - 0.045
+     - 0.046
      - 0.044
      - 
    * - op.idd_ma
      - at most 8
-     - 7.63
-     - 7.58
-     - 7.68
+     - 7.83
+     - 7.78
+     - 7.89
      - 
    * - op.vce_max (V)
      - at most 1.5
-     - 1.29
-     - 1.30
-     - 1.30
+     - 1.38
+     - 1.39
+     - 1.37
      - 
    * - op.vce_max, VCCB 0.3 V above VCC (V)
      - at most 1.5
-     - 1.33
-     - 1.31
-     - 1.35
+     - 1.38
+     - 1.40
+     - 1.37
      - 
    * - op.vce_tran_max (V)
      - printed
-     - 1.35
-     - 1.37
-     - 1.34
+     - 1.46
+     - 1.48
+     - 1.44
+     - 
+   * - twotone.dr_db
+     - at least 35
+     - 38.6
+     - 35.8
+     - 41.7
+     - 
+   * - twotone.dr_db, stretch
+     - at least 45
+     - 38.6
+     - 35.8
+     - 41.7
      - 
    * - qrange.steer_q40
      - at most 0.833, sizing rule
-     - 0.623
-     - 0.668
-     - 0.574
+     - 0.817
+     - 0.848
+     - 0.789
      - 
    * - qrange.f0_drift_pct
      - at most 3, stretch
-     - 1.24
-     - 1.48
-     - 0.98
+     - 1.35
+     - 1.60
+     - 1.08
      - 
 
 The largest DC VCE is in a lower device of the buffer stack. The transient
-VCE comes from 40 cycles of a 20 mV differential tone at f0. The dynamic range
-bench will give the VCE of its own two-tone run.
+VCE comes from 40 cycles of a 20 mV differential tone at f0. It sits
+within 0.02 V of 1.5 V at slow. OUTP lies about 0.07 V lower than on the
+first schematic (V_RL of 0.60 V and the larger follower VBE at 1.2 mA), which
+lowers the buffer's tail node and adds as much to the VCE of its lower
+devices.
 
 q_max is a stable Q of at least 100 near the stability edge, found by halving
 the way from the last stable step of the sweep to the first unstable one, so

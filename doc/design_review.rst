@@ -21,7 +21,8 @@ before any part of the filter was built, and each row names the step of the
 order of work (the architecture plan, section 12) that builds its cover.
 Section 3 holds the review of the first landing (the foundation, HbtPair and
 GuardRing), section 4 the findings of the spiral step, section 5 those of
-the filter schematic and section 6 the review of the schematic landing.
+the filter schematic, section 6 the review of the schematic landing and
+section 7 the findings of the dynamic range step.
 Section numbers in the tables of sections 1 and 2 refer to the architecture
 plan.
 
@@ -50,9 +51,11 @@ following table.
      - The follower term is carried in the budget and in the (18) code.
        alpha is near 0.35, I_F is 0.8 mA and the current is split again to
        7.5 mA (section 3).
-     - twotone bench at every corner and the (18) check with the follower
-       term. Not built yet (order of work, step 3b, twotone bench, and
-       step 4, paper analysis as code).
+     - twotone bench at tt, slow and fast in ``signoff run``, and
+       designs/qfilter/studies/im3_split.py at tt and slow (datasheet,
+       section 4). The followers carried most of the IM3 even at I_F
+       0.8 mA (DN-1). The (18) check is not built yet (order of work, step
+       4, paper analysis as code).
    * - DR-2
      - high
      - alpha Rm_max was 55.6 ohm against 54.7 ohm needed for Q = 40 at 27 C.
@@ -119,8 +122,10 @@ following table.
        is not caught it is listed as an expected miss with this analysis,
        and the datasheet gives DR with and without degeneration
        (section 3.3).
-     - [[fault]] degeneration_shorted. Not built yet (order of work,
-       step 7, filter layout and circuit faults).
+     - [[fault]] degeneration_shorted, run on the schematic by ``signoff
+       run``. Missed as expected: DR rises to 39.1 dB at tt (38.6 dB
+       with degeneration) and 36.6 dB at slow (35.8 dB), datasheet section
+       4. Listed on signoff/pending as qfilter:faults:degeneration_shorted.
    * - DR-7
      - medium
      - Current noise at node P reaches the output through Rtot - r_d rather
@@ -130,8 +135,10 @@ following table.
      - Budget corrected (section 3.3). The (16) code uses the full
        transfers and is checked against .noise of the transistor-level
        filter.
-     - (16) check, and in part the twotone bench. Not built yet (order of
-       work, step 4, paper analysis as code, and step 3b, twotone bench).
+     - Noise table of the datasheet (section 4) from the twotone bench at
+       tt, slow and fast: the quad holds 72 to 75 % of the band noise and
+       the diodes 17 %. The (16) check is not built yet (order of work,
+       step 4, paper analysis as code).
    * - DR-8
      - medium
      - Seen from node X the spiral resonates at 4.8 to 6.1 GHz with Cx of 80
@@ -179,10 +186,11 @@ following table.
      - One two-tone run is timed at the schematic step (section 8).
      - One ac run took 16.4 s (22 ngspice runs) and one ring run 19.7 s
        (22 AC runs and a 4488-point transient) at tt on the schematic, on
-       one core each (section 5). The spec group of ``signoff run`` took
-       2.0 minutes on 8 cores and 12.9 minutes of processor time. The
-       two-tone run is timed with step 3b, and again on the extracted
-       netlist in step 7.
+       one core each (section 5). One twotone run took 59 s at tt on the
+       schematic (22 AC runs, the noise run and three transients of 103 ns
+       at a 6.1 ps step), on one core, and the spec group of ``signoff
+       run`` took 210 s on 8 cores. The two-tone run is timed again on the
+       extracted netlist in step 7.
 
 
 2. Second review
@@ -695,3 +703,139 @@ listed in the following table.
      - Listed miss: test_second_peak_from_a_mirrored_pair_is_not_stable
        (strict xfail).
 
+
+
+7. Findings of the dynamic range step
+=====================================
+
+The twotone bench, the noise integration and the three circuit faults were
+built on the schematic. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DN-1
+     - high
+     - On the schematic of the previous step dr_q20 was 33.0 dB at tt,
+       30.4 dB at slow and 36.6 dB at fast, against 35 dB. The IM3 with
+       the followers made linear fell from -40.1 to -51.4 dBc at the same
+       input, so the followers, not the diodes, set the IM3.
+     - L from 16.15 to 23.51 nH (7.5 turns), I_D down to 1.4 mA, I_F up to
+       1.2 mA, alpha lower, the quad tails at 1.1 mA each (datasheet,
+       section 4, with the attempts).
+     - twotone bench at tt, slow and fast in ``signoff run``, and
+       designs/qfilter/studies/im3_split.py.
+   * - DN-2
+     - medium
+     - ngspice's integrated noise (plot noise2) reads low across a
+       resonance: 1.110 mV against 1.370 mV from the density on the filter,
+       and 0.2 dB low on a parallel RLC whose integral is known.
+     - The bench writes the densities and integrates them itself.
+     - test_parallel_rlc_noise_by_numerical_integral and
+       test_parallel_rc_noise_by_hand in tests/test_twotone.py,
+       test_twotone_bench_against_the_rlc_and_its_cubic_output in
+       tests/test_bench.py.
+   * - DN-3
+     - medium
+     - ngspice prints a control variable to six digits, so the noise sweep
+       began a few kHz inside the band and the bench stopped at slow and
+       fast. Band edges between sweep points were also dropped (120 of
+       130 MHz in a test).
+     - The band edges are rounded to six digits before the run, and the
+       integration takes the density interpolated at an edge between points.
+     - test_flat_density_with_band_edges_between_points.
+   * - DN-4
+     - medium
+     - The loop AC deck probed the tails' degeneration for the steering, so a
+       filter without those nodes could not be measured by any bench, the
+       degeneration_shorted fault included.
+     - The steering is read by a deck of its own (tails.sp) at the Q=40
+       setting, by the qrange bench alone.
+     - test_steering_is_read_at_the_q40_setting, and the
+       degeneration_shorted fault run.
+   * - DN-5
+     - medium
+     - The coarse AC sweep ended at 3.6 GHz. With the quad uncrossed the
+       loop has Q near 1.3 and with the tuning capacitors halved f0 rises
+       past 3.1 GHz, so the benches stopped with an error instead of a
+       failing figure.
+     - Coarse sweep from 1.2 to 4.6 GHz, below the spiral's two-section
+       self resonance of 5.56 GHz. A qrange run whose range ends below
+       Q = 40 prints q_min and q_max and leaves the figures that need the
+       Q=40 setting missing.
+     - quad_uncrossed fault run (q_max 1.43 at tt),
+       test_qrange_below_q40_prints_its_range_and_leaves_the_rest_missing.
+   * - DN-6
+     - medium
+     - With the tuning capacitors halved the loop reaches Q 13.8 at most at
+       tt (f0 3.12 GHz there), so there is no Q=20 setting. The ac bench
+       prints q_reached and exits 1, which signoff counts as a run with no
+       value rather than a failing f0_q20.
+     - Open. No figure is measured at a setting other than Q = 20, and the
+       design is not changed so that the fault is caught.
+     - Listed on signoff/pending as qfilter:faults:tuning_cap_halved.
+   * - DN-7
+     - medium
+     - Twice the follower current through the VTOPF drop lowered VCASC and
+       VTOPF by 0.12 V, which put the follower collector near its base and
+       the buffer cascode at 1.46 V with VCCB 0.3 V above VCC.
+     - XRTOPF and XRTOPF2 widened from 4 to 6 um, which keeps the 0.47 V
+       drop at I_F = 1.2 mA.
+     - op bench, vce_max_vccb row.
+   * - DN-8
+     - low
+     - The level search closed a bracket from the two runs nearest the
+       target even when both lay below it. At fast, IM3 dips between 20 and
+       27 mV, and five runs missed the window. With a flat IM3 it ran one
+       level four times.
+     - A bracket is closed between its tightest ends, and the later of two
+       equally near runs leads.
+     - test_a_bracket_is_closed_between_its_tightest_ends and the tests
+       after it, test_flat_im3_fails_after_exactly_5_runs.
+   * - DN-9
+     - low
+     - intermodulation() passed a NaN sideband through, as NaN or as the
+       other sideband's figure.
+     - Every amplitude must be finite.
+     - test_nan_sideband_is_refused.
+   * - DN-10
+     - low
+     - The transient's step shifts the loop's resonance by about 0.1 %,
+       which moves IM3 by 0.08 dB and the tone by 0.6 % on the RLC stand-in.
+     - Kept. A run with a four times finer step gave -39.92 dBc against
+       -40.00 dBc, and the hand figure is -39.92 dBc.
+     - test_twotone_bench_against_the_rlc_and_its_cubic_output, with
+       0.15 dB for IM3.
+   * - DN-12
+     - high
+     - The dynamic range and the sizing rule pull alpha, I_D and V_RL in
+       opposite directions. The chosen design reaches Q = 40 at every
+       corner, but with a steering of 0.848 at slow, and at the crossing of
+       the sizing rule (ss, res bcs, cap wcs, hbt wcs, 3.0 V, 85 C) only
+       Q = 34.6. Every variant that met the rule at the crossing left DR at
+       slow at 32.3 to 32.6 dB.
+     - Open. dr_q20 is a row of the specification and the rule is the
+       plan's margin, so dr_q20 was kept.
+     - ``make sizing-rule`` (fails), datasheet sections 3 and 4. Listed on
+       signoff/pending under unbuilt:study:crossings.
+   * - DN-11
+     - low
+     - The spiral model's figures took Q at LA on one pi section (3.79) at
+       the 7.5-turn point, where the SPICE model takes two (4.81).
+     - Q is taken on the model's own network.
+     - test_planned_quality_is_that_of_the_simulated_network.
+   * - DN-13
+     - low
+     - With the degeneration shorted, IM3 at fast is flat from 20 to 30 mV
+       per tone and convex above, and the level search ended at
+       -40.86 dBc after its five runs. The clean filter at fast lands on its
+       fifth run.
+     - Open. The run limit of five is the bench's rule.
+     - Listed miss: test_flat_then_convex_im3_lands_in_five_runs (strict
+       xfail).

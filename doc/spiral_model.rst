@@ -15,8 +15,10 @@ and SUB in the order of the kit's inductor symbol. The inductance follows the
 current sheet expression, the series resistance the kit's sheet resistances
 with a skin effect correction, and the shunt branches the oxide and substrate
 elements of Yue and Wong. Every kit value is read from the kit's layer table
-and TopVia2 rules when the model is generated. The planned spiral has 5.5
+and TopVia2 rules when the model is generated. The planned spiral has 7.5
 turns, 8 um width, 2.1 um spacing, 330 um outer size and 20 um feed lines.
+It replaced a spiral of 5.5 turns at the same width, spacing, outer size and
+feeds, to raise L for the filter's dynamic range.
 
 
 1. Geometry
@@ -80,7 +82,7 @@ The subcircuit takes the instance parameters below, all sizes in metres.
      - 2.1e-6
    * - turns
      - turns, a multiple of 0.25
-     - 5.5
+     - 7.5
    * - dout
      - outer size of the spiral
      - 330e-6
@@ -101,7 +103,7 @@ on the current sheet approximation),
 
 with davg = (outer + din)/2, rho the fill ratio and the square coefficients
 c1 = 1.27, c2 = 2.07, c3 = 0.18 and c4 = 0.13. At the planned point
-din = 223.1 um, davg = 276.55 um and rho = 0.19327, which gives 16.09 nH.
+din = 182.7 um, davg = 256.35 um and rho = 0.28730, which gives 23.44 nH.
 
 Each feed line and the underpass adds its own inductance as a straight bar of
 rectangular section (Greenhouse, "Design of Planar Rectangular
@@ -196,13 +198,16 @@ Spiral primitive, and not through the back of the die. A 330 um square on a
 half space of silicon behaves like a disc of 187 um radius (the disc of equal
 capacitance, 0.566 times the side), whose spreading resistance rho_sub/(4 a)
 is about 670 ohm. The plate form above gives the same Rsi over the 0.049 mm2
-of metal of the planned spiral at a depth of about 65 um, and t_sub = 65 um is
-kept for every geometry.
+of metal of the former 5.5-turn spiral at a depth of about 65 um, and
+t_sub = 65 um is kept for every geometry. The 7.5-turn spiral has the same
+outer size and 0.062 mm2 of metal, for which the same match would give about
+83 um, inside the range of the table below.
 
 The effect of this assumption was run with both values halved and doubled.
 The following table gives how far the self resonance (section 5) and the
-resonance of a tank move, the tank being the planned spiral tuned to 2.45 GHz
-by a fixed capacitance of 222 fF across LA. The figures come from
+resonance of a tank move, the tank being the planned spiral, as its two-section
+model, tuned to 2.45 GHz by a fixed capacitance of 140 fF across LA. The
+figures come from
 ``python3 -m otter_tank.spiral_model build/models/inductor2.spice`` and are held by
 ``test_substrate_halved_or_doubled_moves_f0_by_the_stated_amounts``.
 
@@ -214,17 +219,22 @@ by a fixed capacitance of 222 fF across LA. The figures come from
      - Self resonance
      - 2.45 GHz tank
    * - rho_sub halved
-     - -4.9 %
-     - -2.7 %
+     - -8.4 %
+     - -3.8 %
    * - rho_sub doubled
-     - +1.3 %
-     - +1.1 %
+     - +2.4 %
+     - +1.5 %
    * - t_sub halved
-     - -17.3 %
-     - -3.1 %
+     - -17.7 %
+     - -4.5 %
    * - t_sub doubled
-     - +24.8 %
-     - +3.0 %
+     - +25.3 %
+     - +2.4 %
+
+With t_sub doubled the self resonance rises to 6.36 GHz, above twice 2.7 GHz,
+so the model returns to a single section and the tank moves less than it would
+as a ladder. Kept at two sections, the same tank moves by +4.3 %. The other
+three changes keep the ladder.
 
 
 5. Self resonance and sections
@@ -251,8 +261,11 @@ node and LB. The ladder is used up to the self resonance itself. Beyond it the
 geometry is refused. The SPICE model makes the same choice from the same
 closed form.
 
-The planned point takes a single section, because its self resonance of
-7.04 GHz puts half of it at 3.52 GHz, above 2.7 GHz. A spiral of 7 turns and
+The planned point takes the ladder of two sections. Its self resonance of
+5.08 GHz puts half of it at 2.54 GHz, below 2.7 GHz, and the ladder resonates
+at 5.56 GHz seen from LA. The former 5.5-turn spiral, which the tests keep as
+their reference geometry, takes a single section, because its self resonance
+of 7.04 GHz puts half of it at 3.52 GHz, above 2.7 GHz. A spiral of 7 turns and
 400 um at the same width and spacing resonates at 4.04 GHz and takes the
 ladder. Its ladder resonates at 4.47 GHz seen from LA.
 
@@ -366,20 +379,25 @@ inside the subcircuit, so one model serves every instance. The network holds
 only the model's own resistors, inductors and capacitors.
 
 The tests write the model, run it in ngspice and compare it with the Python
-values. The DC resistance and the low frequency inductance Im(Z)/omega must
-agree within 1 %, and the self resonance from an AC sweep within 5 % of the
-closed form for the planned point. For the 7 turn ladder of section 5 the
-sweep must agree within 1 % with the ladder's resonance and lie more than 5 %
-from the single-section closed form, which shows the ladder was chosen.
+values. Arithmetic checks use a fixed reference geometry, the former 5.5-turn
+spiral (5.5 turns, 8 um width, 2.1 um spacing, 330 um outer size, 20 um
+feeds), so that their figures do not follow the planned point. At the
+reference geometry, which takes a single section, the DC resistance and the
+low frequency inductance Im(Z)/omega must agree within 1 %, and the self
+resonance from an AC sweep within 5 % of the closed form. For the planned
+point and the 7 turn spiral of section 5, both ladders, the DC resistance and
+the low frequency inductance must agree within 1 %, and the sweep must agree
+within 1 % with the ladder's resonance and lie more than 5 % from the
+single-section closed form, which shows the ladder was chosen.
 
 
 9. Figures at the planned point
 ===============================
 
-The figures at the planned point are listed below. All come from
-``python3 -m otter_tank.spiral_model build/models/inductor2.spice``, run with PDK_ROOT set
-and PYTHONPATH=src. Q at LA is Im(Z)/Re(Z) of the model at LA with LB and SUB
-grounded, with the resistance taken at 2.45 GHz.
+The figures at the planned point of 7.5 turns are listed below. All come
+from ``python3 -m otter_tank.spiral_model build/models/inductor2.spice``, run
+with PDK_ROOT=/opt/pdk and PYTHONPATH=src. Q at LA is Im(Z)/Re(Z) at LA with
+LB and SUB grounded, with the resistance taken at 2.45 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -389,57 +407,65 @@ grounded, with the resistance taken at 2.45 GHz.
      - Value
      - Unit
    * - L of the body, current sheet
-     - 16.09
+     - 23.44
      - nH
    * - L of the body, Greenhouse sum
-     - 15.72
+     - 22.91
      - nH
    * - L total with feeds and underpass
-     - 16.15
+     - 23.51
      - nH
    * - R at 2.7 GHz (model)
-     - 17.87
+     - 22.55
      - ohm
    * - R at 2.45 GHz
-     - 17.36
+     - 21.90
      - ohm
    * - Q of the metal (omega L/R) at 2.45 GHz
-     - 14.3
+     - 16.5
      -
-   * - Q at LA at 2.45 GHz
-     - 6.0
+   * - Q at LA at 2.45 GHz, on the model's two sections
+     - 4.81
      -
    * - Cox, total
-     - 158.1
+     - 199.9
      - fF
    * - Cs
-     - 4.15
+     - 5.81
      - fF
    * - Csi, total
-     - 79.5
+     - 100.4
      - fF
    * - Rsi, total
-     - 662
+     - 525
      - ohm
    * - self resonance
-     - 7.04
+     - 5.08
      - GHz
    * - pi sections
-     - 1
+     - 2
      -
 
 The Greenhouse sum lies 2.3 % below the current sheet value. Note that the
-substrate branch costs more than half of the Q. Near 2.45 GHz the time
+substrate branches cost more than two thirds of the Q. Near 2.45 GHz the time
 constant of Rsi with Cox and Csi sits close to the loss peak of a 50 ohm cm
-substrate, so the spiral seen from LA has a Q near 6, where the metal alone
-gives 14. The same branch brings about 34 fF per side at 2.45 GHz, plus Cs.
+substrate, so the spiral seen from LA has a Q of 4.8, where the metal alone
+gives 16.5. The same branches bring about 86 fF in total at 2.45 GHz, plus Cs.
 
-Magic gives a second value of the oxide capacitance. For the planned spiral
-cell the pex step of ``signoff run signoff/qfilter.toml`` reports 160.7 fF of
-wiring capacitance found by Magic, against the model's Cox of 158.1 fF, 1.6 %
-apart. Magic's figure also holds fringe capacitance and the cell's guard ring,
-which the model leaves out, so the two are expected to differ by a few percent
-in that direction.
+The SPICE model makes its section choice at 2.7 GHz, so the command takes Q
+at 2.45 GHz on that network too, with R at 2.45 GHz. A single section would
+read 3.8 there, because 2.45 GHz lies just below half the self resonance. An
+ngspice AC point at 2.45 GHz on the generated model, whose R is taken at
+2.7 GHz, gives 4.75 (``test_planned_quality_is_that_of_the_simulated_network``).
+
+Magic gives a second value of the oxide capacitance. It was measured on the
+former 5.5-turn spiral cell, for which the pex step of
+``signoff run signoff/qfilter.toml`` reported 160.7 fF of wiring capacitance
+found by Magic, against that spiral's model Cox of 158.1 fF, 1.6 % apart.
+Magic's figure also holds fringe capacitance and the cell's guard ring, which
+the model leaves out, so the two are expected to differ by a few percent in
+that direction. The figure for the 7.5-turn cell comes from the next signoff
+pex run.
 
 
 10. Not modelled

@@ -7,6 +7,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from otter_tank.measure import MeasureError, Resonance, bench, read_columns, sweep
@@ -88,7 +89,6 @@ class EdgeLoop(bench.Loop):
 
     def __call__(self, setting):
         self.calls = getattr(self, "calls", 0) + 1
-        self.steering[setting] = setting
         q = 0.39 / abs(0.76 - setting) if setting != 0.76 else 1e9
         return Resonance(f0=2.4e9, q=q, bw=2.4e9 / q, stable=setting < 0.76,
                          phase_slope=-1e-8 if setting < 0.76 else 1e-8, index=1)
@@ -259,12 +259,56 @@ def test_vccb_offset_refuses_a_disagreement_or_a_garbled_value(tmp_path, monkeyp
                CASES / "rlc_cells.spice")
 
 
+class TailsRunner:
+    """Stands in for the ngspice runner of the tails deck."""
+
+    def __init__(self):
+        self.runs = []
+
+    def run(self, deck, **params):
+        self.runs.append((deck, params))
+        return CASES
+
+
 def test_unstable_ictrl_is_the_least_setting_found_unstable(monkeypatch, capsys):
     # Halving from 0.75 towards 0.80 finds 0.7625 unstable first
     monkeypatch.setattr(bench, "Loop", EdgeLoop)
-    bench.bench_qrange(None)
+    monkeypatch.setattr(bench, "tail_steering", lambda path: 0.5)
+    bench.bench_qrange(TailsRunner())
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["unstable_ictrl_ua"]) == pytest.approx(0.7625 * bench.ICTRL_FULL_UA)
+
+
+class NegativeLoop(bench.Loop):
+    """Q = 2.8/(1 + setting), stable everywhere: the quad's feedback turned negative."""
+
+    def __call__(self, setting):
+        q = 2.8 / (1 + setting)
+        return Resonance(f0=2.4e9, q=q, bw=2.4e9 / q, stable=True, phase_slope=-1e-8, index=1)
+
+
+def test_qrange_below_q40_prints_its_range_and_leaves_the_rest_missing(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "Loop", NegativeLoop)
+    runner = TailsRunner()
+    bench.bench_qrange(runner)
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["q_max"]) == pytest.approx(2.8)
+    assert float(printed["q_min"]) == pytest.approx(1.4)
+    assert "f0_drift_pct" not in printed and "steer_q40" not in printed
+    assert "not measured" in captured.err
+    assert runner.runs == []
+
+
+def test_steering_is_read_at_the_q40_setting(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "Loop", EdgeLoop)
+    monkeypatch.setattr(bench, "tail_steering", lambda path: 0.5)
+    runner = TailsRunner()
+    bench.bench_qrange(runner)
+    (deck, params), = runner.runs
+    setting = params["ictrl_ua"] / bench.ICTRL_FULL_UA
+    assert deck == "tails"
+    assert 0.39 / (0.76 - setting) == pytest.approx(40, rel=0.02)
 
 
 def load_sizing_rule():
@@ -315,3 +359,48 @@ def test_tail_steering_keeps_its_sign(tmp_path):
 def test_tail_steering_refuses(case, message):
     with pytest.raises(MeasureError, match=message):
         tail_steering(CASES / case)
+
+
+# ------------------------------------------------------------------------------
+# Two tones on a series RLC read through a cubic
+# ------------------------------------------------------------------------------
+
+CUBIC = 8e4
+BOLTZMANN = 1.380649e-23
+
+
+def loop_impedance(frequency, resistance):
+    omega = 2 * math.pi * frequency
+    return resistance + 1j * (omega * 16e-9 - 1 / (omega * 264e-15))
+
+
+def test_twotone_bench_against_the_rlc_and_its_cubic_output(tmp_path, capsys):
+    status, figures = run_bench(tmp_path, "twotone", capsys, cells="rlc_tone_cells.spice")
+    assert status == 0
+    assert abs(figures["im3_dbc"] + 40) <= 0.5
+
+    # The loop is linear, so each tone's current is the source over the loop
+    # impedance, and y = i - a i^3 gives the sidebands and the compression
+    resistance = 100.001 - 1.1875e6 * figures["ictrl_ua"] * 1e-6
+    f0 = figures["f0_ghz"] * 1e9
+    lower, upper = bench.tone_pair(f0, f0 / figures["q"])
+    source = figures["tone_mv"] * 1e-3 / 2
+    first, second = (source / abs(loop_impedance(f, resistance)) for f in (lower, upper))
+    tones = [first * (1 - CUBIC * (0.75 * first**2 + 1.5 * second**2)),
+             second * (1 - CUBIC * (0.75 * second**2 + 1.5 * first**2))]
+    sides = [0.75 * CUBIC * first**2 * second / tones[0],
+             0.75 * CUBIC * second**2 * first / tones[1]]
+    # The transient's step shifts the resonance by about 0.1 %, 0.08 dB of IM3 here
+    assert figures["im3_dbc"] == pytest.approx(20 * math.log10(max(sides)), abs=0.15)
+    assert figures["vout_mv"] == pytest.approx(200 * min(tones) * 1e3, rel=0.01)
+    compression = 20 * math.log10(tones[0] / first)
+    assert figures["gain_error_db"] == pytest.approx(compression, abs=0.1)
+    assert 2.0 <= figures["im3_slope"] <= 2.2
+
+    # 100 ohm of noisy loss in the loop, rsp and RLOSS, read through 200 ohm
+    band = np.linspace(f0 - f0 / figures["q"] / 2, f0 + f0 / figures["q"] / 2, 20001)
+    density = 4 * BOLTZMANN * 300.15 * 100 * (200 / np.abs(loop_impedance(band, resistance))) ** 2
+    noise = math.sqrt(np.trapezoid(density, band))
+    assert figures["noise_uv"] == pytest.approx(noise * 1e6, rel=0.02)
+    assert figures["dr_db"] == pytest.approx(
+        10 * math.log10((figures["vout_mv"] * 1e-3) ** 2 / 2 / noise ** 2), abs=0.01)

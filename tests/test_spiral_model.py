@@ -2,6 +2,7 @@
 # test_spiral_model.py  Spiral model arithmetic, limits and ngspice run
 # ==============================================================================
 
+import dataclasses
 import math
 import os
 import re
@@ -20,8 +21,14 @@ from otter_tank.spiral_model import (PLANNED, centreline, current_sheet_inductan
                                      pi_elements, via_count, write_model)
 
 CASES = Path(__file__).parent / "cases"
-BODY = {key: PLANNED[key] for key in ("turns", "width", "spacing", "outer")}
+BODY_KEYS = ("turns", "width", "spacing", "outer")
+BODY = {key: PLANNED[key] for key in BODY_KEYS}
 LADDER = dict(PLANNED, turns=7.0, outer=400.0)
+
+# The former 5.5-turn planned spiral. Arithmetic checks keep this fixed geometry
+# so that their figures do not follow later changes of PLANNED.
+REFERENCE = {"turns": 5.5, "width": 8.0, "spacing": 2.1, "outer": 330.0, "feed": 20.0}
+REFERENCE_BODY = {key: REFERENCE[key] for key in BODY_KEYS}
 
 
 def outer_for_fill(fill, turns=5.5, width=8.0, spacing=2.1):
@@ -82,8 +89,8 @@ def test_missing_layer_fails_with_the_path():
 # ------------------------------------------------------------------------------
 
 
-def test_centreline_of_the_planned_spiral():
-    path = centreline(**PLANNED)
+def test_centreline_of_the_reference_spiral():
+    path = centreline(**REFERENCE)
     a0, pitch, edge = 322.0, 10.1, 165.0
     assert len(path) == 22 + 3
     assert path[0] == ("TopMetal2", (-a0 / 2, -edge - 20.0), (-a0 / 2, -a0 / 2))
@@ -129,14 +136,14 @@ def test_closed_form_lengths_match_the_centreline(turns):
 # ------------------------------------------------------------------------------
 
 
-def test_planned_body_inductance_matches_the_arithmetic():
+def test_reference_body_inductance_matches_the_arithmetic():
     inner = 330 - 2 * 5.5 * 8 - 2 * 4.5 * 2.1
     assert inner == pytest.approx(223.1)
     average = (330 + 223.1) / 2 * 1e-6
     fill = (330 - 223.1) / (330 + 223.1)
     expected = (4e-7 * math.pi * 5.5 ** 2 * average * 1.27 / 2
                 * (math.log(2.07 / fill) + 0.18 * fill + 0.13 * fill ** 2))
-    assert current_sheet_inductance(**BODY) == pytest.approx(expected, rel=1e-12)
+    assert current_sheet_inductance(**REFERENCE_BODY) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(16.1e-9, rel=0.005)
 
 
@@ -222,7 +229,7 @@ def test_planned_resistance_from_the_kit_values():
 ])
 def test_just_past_each_limit_raises(geometry, field, message):
     with pytest.raises(ValueError, match=message) as error:
-        pi_elements(**dict(PLANNED, **geometry))
+        pi_elements(**dict(REFERENCE, **geometry))
     assert str(error.value).startswith(field)
 
 
@@ -236,9 +243,9 @@ def test_just_past_each_limit_raises(geometry, field, message):
     dict(feed=10.11),
 ])
 def test_just_inside_each_limit_is_accepted(geometry):
-    fill = fill_ratio(*(dict(PLANNED, **geometry)[k] for k in BODY))
+    fill = fill_ratio(*(dict(REFERENCE, **geometry)[k] for k in BODY_KEYS))
     assert 0.1 <= fill <= 0.8
-    pi_elements(**dict(PLANNED, **geometry))
+    pi_elements(**dict(REFERENCE, **geometry))
 
 
 def test_sections_follow_the_self_resonance():
@@ -250,10 +257,21 @@ def test_sections_follow_the_self_resonance():
         pi_elements(**PLANNED, frequency=1.01 * resonance)
 
 
-def test_planned_point_takes_one_section():
+def test_reference_point_takes_one_section():
+    reference = pi_elements(**REFERENCE)
+    assert reference.sections == 1
+    assert 2.7e9 < reference.self_resonance / 2
+    assert reference.self_resonance == pytest.approx(7.036e9, rel=1e-3)
+
+
+def test_planned_point_takes_two_sections():
+    # 7.5 turns: closed form 5.077 GHz, so 2.7 GHz lies between 2.539 GHz and
+    # 5.077 GHz, and the two-section ladder resonates at 5.560 GHz seen from LA
     planned = pi_elements(**PLANNED)
-    assert planned.sections == 1
-    assert 2.7e9 < planned.self_resonance / 2
+    assert planned.sections == 2
+    assert planned.self_resonance / 2 < 2.7e9 < planned.self_resonance
+    assert planned.self_resonance == pytest.approx(5.077e9, rel=1e-3)
+    assert planned.resonance() == pytest.approx(5.560e9, rel=1e-3)
 
 
 def test_ladder_where_one_section_is_invalid_keeps_the_totals():
@@ -271,8 +289,9 @@ def test_ladder_where_one_section_is_invalid_keeps_the_totals():
 
 
 def test_single_section_resonance_is_the_closed_form():
-    planned = pi_elements(**PLANNED)
-    assert planned.resonance() == pytest.approx(planned.self_resonance, rel=1e-6)
+    reference = pi_elements(**REFERENCE)
+    assert reference.sections == 1
+    assert reference.resonance() == pytest.approx(reference.self_resonance, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -283,10 +302,10 @@ def test_single_section_resonance_is_the_closed_form():
 def test_substrate_halved_or_doubled_moves_f0_by_the_stated_amounts():
     moves = model.substrate_sensitivity()
     expected = {
-        ("resistivity", 0.5): (-0.049, -0.027),
-        ("resistivity", 2.0): (0.013, 0.011),
-        ("depth", 0.5): (-0.173, -0.031),
-        ("depth", 2.0): (0.248, 0.030),
+        ("resistivity", 0.5): (-0.084, -0.038),
+        ("resistivity", 2.0): (0.024, 0.015),
+        ("depth", 0.5): (-0.177, -0.045),
+        ("depth", 2.0): (0.253, 0.024),
     }
     for key, (resonance, tank) in expected.items():
         assert moves[key][0] == pytest.approx(resonance, abs=0.001)
@@ -362,20 +381,24 @@ def run_model(folder, geometry):
 
 
 def test_ngspice_matches_the_closed_form(tmp_path):
-    result, values = run_model(tmp_path, PLANNED)
+    result, values = run_model(tmp_path, REFERENCE)
     assert result.returncode == 0, result.stdout + result.stderr
     assert None not in values.values(), result.stdout
-    planned = pi_elements(**PLANNED)
-    assert values["v(dc)"] / 1e-3 == pytest.approx(planned.resistance, rel=0.01)
-    assert values["low"] == pytest.approx(planned.inductance, rel=0.01)
-    assert values["resonance"] == pytest.approx(planned.self_resonance, rel=0.05)
+    reference = pi_elements(**REFERENCE)
+    assert reference.sections == 1
+    assert values["v(dc)"] / 1e-3 == pytest.approx(reference.resistance, rel=0.01)
+    assert values["low"] == pytest.approx(reference.inductance, rel=0.01)
+    assert values["resonance"] == pytest.approx(reference.self_resonance, rel=0.05)
 
 
-def test_ngspice_takes_the_ladder_where_one_section_is_invalid(tmp_path):
-    result, values = run_model(tmp_path, LADDER)
+@pytest.mark.parametrize("geometry", [LADDER, PLANNED], ids=["seven_turns", "planned"])
+def test_ngspice_takes_the_ladder_where_one_section_is_invalid(tmp_path, geometry):
+    result, values = run_model(tmp_path, geometry)
     assert result.returncode == 0, result.stdout + result.stderr
     assert None not in values.values(), result.stdout
-    ladder = pi_elements(**LADDER)
+    ladder = pi_elements(**geometry)
+    assert ladder.sections == 2
+    assert values["v(dc)"] / 1e-3 == pytest.approx(ladder.resistance, rel=0.01)
     assert values["low"] == pytest.approx(ladder.inductance, rel=0.01)
     assert values["resonance"] == pytest.approx(ladder.resonance(), rel=0.01)
     assert abs(values["resonance"] / ladder.self_resonance - 1) > 0.05
@@ -385,3 +408,13 @@ def test_ngspice_stops_on_an_instance_outside_the_range(tmp_path):
     result, values = run_model(tmp_path, dict(PLANNED, turns=8.25))
     assert result.returncode != 0 or values["resonance"] is None
     assert "inf" in result.stdout + result.stderr
+
+
+# Q at LA was once taken on one section at 2.45 GHz (3.79), the model's network has two
+def test_planned_quality_is_that_of_the_simulated_network():
+    figures = {label: value for label, value, _ in model.planned_figures()}
+    centre = pi_elements(**PLANNED, frequency=2.45e9)
+    ladder = dataclasses.replace(centre, sections=pi_elements(**PLANNED).sections)
+    assert ladder.sections == 2
+    assert ladder.quality(2.45e9) == pytest.approx(4.806, rel=1e-3)
+    assert figures["Q at LA, 2.45 GHz"] == pytest.approx(ladder.quality(2.45e9), rel=0.01)

@@ -244,14 +244,14 @@ lab=ICTRL
 sim_pinnumber=11}
 C {sg13g2_pr/cap_cmim.sym} -1100 -760 0 0 {name=C2P
 model=cap_cmim
-w=8.5u
-l=8.5u
+w=7.2u
+l=7.2u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -980 -760 0 0 {name=C1P
 model=cap_cmim
-w=8u
-l=8u
+w=5.9u
+l=5.9u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} -1100 -810 0 0 {name=l1
@@ -266,7 +266,7 @@ lab=XP}
 C {inductor2.sym} -820 -700 0 0 {name=LP
 w=8u
 s=2.1u
-turns=5.5
+turns=7.5
 dout=330u
 feed=20u}
 C {lab_pin.sym} -760 -700 0 1 {name=l4
@@ -290,14 +290,14 @@ sig_type=std_logic
 lab=PP}
 C {sg13g2_pr/cap_cmim.sym} -1100 -460 0 0 {name=C2N
 model=cap_cmim
-w=8.5u
-l=8.5u
+w=7.2u
+l=7.2u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -980 -460 0 0 {name=C1N
 model=cap_cmim
-w=8u
-l=8u
+w=5.9u
+l=5.9u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} -1100 -510 0 0 {name=l9
@@ -312,7 +312,7 @@ lab=XN}
 C {inductor2.sym} -820 -400 0 0 {name=LN
 w=8u
 s=2.1u
-turns=5.5
+turns=7.5
 dout=330u
 feed=20u}
 C {lab_pin.sym} -760 -400 0 1 {name=l12
@@ -417,7 +417,7 @@ C {lab_pin.sym} 220 -500 0 1 {name=l30
 sig_type=std_logic
 lab=E2}
 C {sg13g2_pr/rppd.sym} 540 -800 0 0 {name=RTOPF
-w=4u
+w=6u
 l=2u
 model=rppd
 body=GND
@@ -447,7 +447,7 @@ C {lab_pin.sym} 540 -730 0 1 {name=l35b
 sig_type=std_logic
 lab=VTOPF}
 C {sg13g2_pr/rppd.sym} 640 -800 0 0 {name=RTOPF2
-w=4u
+w=6u
 l=2u
 model=rppd
 body=GND
@@ -732,7 +732,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -1100 200 0 0 {name=MDP
 l=2u
 w=10u
 ng=2
-m=36
+m=28
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -1080 150 0 1 {name=l84
@@ -751,7 +751,7 @@ model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=36}
+m=28}
 C {lab_wire.sym} -1080 250 0 0 {name=l87
 sig_type=std_logic
 lab=SDP}
@@ -762,7 +762,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -840 200 0 0 {name=MDN
 l=2u
 w=10u
 ng=2
-m=36
+m=28
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -820 150 0 1 {name=l89
@@ -781,7 +781,7 @@ model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=36}
+m=28}
 C {lab_wire.sym} -820 250 0 0 {name=l92
 sig_type=std_logic
 lab=SDN}
@@ -792,7 +792,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -580 200 0 0 {name=MFA
 l=2u
 w=10u
 ng=2
-m=16
+m=24
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -560 150 0 1 {name=l94
@@ -811,7 +811,7 @@ model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=16}
+m=24}
 C {lab_wire.sym} -560 250 0 0 {name=l97
 sig_type=std_logic
 lab=SFA}
@@ -822,7 +822,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -320 200 0 0 {name=MFB
 l=2u
 w=10u
 ng=2
-m=16
+m=24
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -300 150 0 1 {name=l99
@@ -841,7 +841,7 @@ model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=16}
+m=24}
 C {lab_wire.sym} -300 250 0 0 {name=l102
 sig_type=std_logic
 lab=SFB}
@@ -852,7 +852,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -60 200 0 0 {name=ME1
 l=2u
 w=10u
 ng=2
-m=20
+m=22
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} -40 150 0 1 {name=l104
@@ -871,7 +871,7 @@ model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=20}
+m=22}
 C {lab_wire.sym} -40 250 0 0 {name=l107
 sig_type=std_logic
 lab=SE1}
@@ -882,7 +882,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=ME2
 l=2u
 w=10u
 ng=2
-m=20
+m=22
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 480 150 0 1 {name=l114
@@ -901,7 +901,7 @@ model=rppd
 body=GND
 spiceprefix=X
 b=0
-m=20}
+m=22}
 C {lab_wire.sym} 480 250 0 0 {name=l117
 sig_type=std_logic
 lab=SE2}

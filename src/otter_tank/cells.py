@@ -10,7 +10,7 @@ CELLS = (
     HbtPair(name="hbt_pair_least", emitters=1, dummies=0, spacing=0.31),
     HbtPair(name="hbt_pair_most", emitters=10, dummies=4, spacing=20.0),
     GuardRing(name="guard_ring", box=(0.0, 0.0, 20.0, 20.0), width=0.5, nwell=True),
-    Spiral(name="spiral", turns=5.5, width=8.0, spacing=2.1, outer=330.0, feed=20.0),
+    Spiral(name="spiral", turns=7.5, width=8.0, spacing=2.1, outer=330.0, feed=20.0),
     Spiral(name="spiral_least", turns=2.0, width=2.0, spacing=2.0, outer=20.0, feed=7.03),
     Spiral(name="spiral_most", turns=8.0, width=8.0, spacing=2.1, outer=300.0, feed=40.0),
     Spiral(name="spiral_wide", turns=2.0, width=30.0, spacing=30.0, outer=272.0, feed=63.03),

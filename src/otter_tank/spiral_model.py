@@ -4,7 +4,7 @@
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .itf import EPSILON_0, ITF_TYPICAL, read_itf
@@ -49,7 +49,7 @@ MOST_SPACING_OVER_WIDTH = 3.0
 # Fixed-point steps of the self resonance inside the SPICE model
 RESONANCE_STEPS = 12
 
-PLANNED = {"turns": 5.5, "width": 8.0, "spacing": 2.1, "outer": 330.0, "feed": 20.0}
+PLANNED = {"turns": 7.5, "width": 8.0, "spacing": 2.1, "outer": 330.0, "feed": 20.0}
 
 DIRECTIONS = ((1, 0), (0, 1), (-1, 0), (0, -1))
 
@@ -612,6 +612,7 @@ def substrate_sensitivity(centre=2.45e9):
 def planned_figures():
     body = [PLANNED[key] for key in ("turns", "width", "spacing", "outer")]
     model = pi_elements(**PLANNED)
+    # The model takes its sections at 2.7 GHz, so Q at 2.45 GHz is taken on that network
     centre = pi_elements(**PLANNED, frequency=2.45e9)
     omega = 2 * math.pi * 2.45e9
     rows = [
@@ -621,7 +622,7 @@ def planned_figures():
         ("R at 2.7 GHz", model.resistance, "ohm"),
         ("R at 2.45 GHz", centre.resistance, "ohm"),
         ("Q of the metal, 2.45 GHz", omega * centre.inductance / centre.resistance, ""),
-        ("Q at LA, 2.45 GHz", centre.quality(2.45e9), ""),
+        ("Q at LA, 2.45 GHz", replace(centre, sections=model.sections).quality(2.45e9), ""),
         ("Cox", model.cox * 1e15, "fF"),
         ("Cs", model.cs * 1e15, "fF"),
         ("Csi", model.csi * 1e15, "fF"),

@@ -18,12 +18,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point
-op
-wrdata tails.txt v(xdut.se1) v(xdut.se2)
-
-* coarse sweep over the tuning range
-ac lin 801 1.6g 3.6g
+* coarse sweep wide enough for the 3 dB band of a Q near 1
+ac lin 1361 1.2g 4.6g
 let loop = (v(xdut.xlp.n1) - v(xdut.xlp.nm))/j(frequency)
 let magnitude = abs(loop)
 wrdata coarse.txt loop

@@ -1,9 +1,9 @@
 # ==============================================================================
-# bench.py          Filter benches: op, ac, qrange and ring
+# bench.py          Filter benches: op, ac, qrange, ring and twotone
 # ==============================================================================
 """Run one bench of the filter at the corner that signoff has set up.
 
-    python3 -m otter_tank.measure.bench {op,ac,qrange,ring}
+    python3 -m otter_tank.measure.bench {op,ac,qrange,ring,twotone}
 
 signoff calls this once per corner and sample, with SIGNOFF_HEADER (models,
 temperature, vdd), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR (the run
@@ -12,6 +12,7 @@ Figures go to standard output as "name = value".
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -21,10 +22,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, read_ac, read_columns, read_tran
+from .data import MeasureError, read_ac, read_columns, read_raw, read_spectrum, read_tran
 from .resonance import ResolutionError, resonance
 from .ring import ring_ratio
 from .search import SearchError, find_q, q_range, refine_edge, sweep
+from .twotone import (LevelError, Run, band_noise, check_gain, check_slope, device_noise,
+                      dynamic_range, group_shares, intermodulation, level_search, power_dbm,
+                      slope, tone_amplitudes)
 
 ROOT = Path(__file__).resolve().parents[3]
 DECKS = ROOT / "designs" / "qfilter" / "bench"
@@ -48,6 +52,28 @@ BURST_CYCLES = 10
 BURST_MV = 2.0
 TONE_CYCLES = 40
 TONE_MV = 20.0
+
+# Two tones on 20 MHz bins of a 50 ns record, after 20 time constants 2Q/w0
+RECORD_BIN_HZ = 20e6
+RECORD_POINTS = 2048
+SETTLE_TIME_CONSTANTS = 20
+TONE_START_MV = 20.0
+
+# Device groups of the noise table, by schematic instance
+NOISE_GROUPS = {
+    "spiral":     ("xlp", "xln"),
+    "diodes":     ("xdp", "xdn"),
+    "quad":       ("xq1", "xq2", "xq3", "xq4"),
+    "followers":  ("xqfa", "xqfb"),
+    "loads":      ("xrla", "xrlb", "xrtop", "xrtopf", "xrtopf2"),
+    "sinks":      ("xmdp", "xrdp", "xmdn", "xrdn", "xmfa", "xrfa", "xmfb", "xrfb",
+                   "xme1", "xre1", "xme2", "xre2", "xmref", "xrref", "xmb", "xrb",
+                   "xmps", "xrps", "xmpd", "xmpt", "xmpb", "xmp1", "xmp2", "xmr1",
+                   "xrr1", "xmr2", "xrr2", "xrctl"),
+    "buffer":     ("xqbi1", "xqbi2", "xqbc1", "xqbc2", "xmbt", "xrbt"),
+    "capacitors": ("xc1p", "xc1n", "xc2p", "xc2n"),
+    "source":     ("rsp", "rsn"),
+}
 
 PORTS = {"VCC": "vcc", "VCCB": "vccb", "GND": "0", "INP": "inp", "INN": "inn",
          "OUTP": "outp", "OUTN": "outn", "BUFP": "bufp", "BUFN": "bufn",
@@ -233,7 +259,6 @@ class Loop:
     def __init__(self, runner):
         self.runner = runner
         self.seen = {}
-        self.steering = {}
         self.swept = None
 
     def __call__(self, setting):
@@ -247,7 +272,6 @@ class Loop:
                     if sweep_name == "finest":
                         raise
             self.seen[setting] = found
-            self.steering[setting] = tail_steering(folder / "tails.txt")
             print(f"# setting {setting:.6f}  ictrl {setting * ICTRL_FULL_UA:.4f} uA  "
                   f"f0 {found.f0 / 1e9:.4f} GHz  Q {found.q:.3f}  "
                   f"{'stable' if found.stable else 'unstable'}", file=sys.stderr)
@@ -299,6 +323,13 @@ def bench_qrange(runner):
     unstable = [step.setting for step in steps if not step.resonance.stable]
     if unstable:
         figure("unstable_ictrl_ua", min(unstable) * ICTRL_FULL_UA)
+
+    # A range that ends below Q = 40 has failed on q_max already, and the
+    # settings below cannot be searched for, so their figures stay missing.
+    if q_max < Q_HIGH:
+        print(f"# f0_drift_pct and steer_q40 not measured: the stable range ends at Q "
+              f"{q_max:.4g}, below {Q_HIGH:g}", file=sys.stderr)
+        return
     _, low = loop.search(Q_LOW)
     setting, high = loop.search(Q_HIGH)
     figure("f0_drift_pct", abs(high.f0 - low.f0) / low.f0 * 100)
@@ -306,7 +337,8 @@ def bench_qrange(runner):
     # Rm is R_L (I_E1 - I_E2)/(2 I_D), so the sizing rule alpha Rm_max >= 1.2
     # (Rtot - w0 L/40) holds when Q = 40 needs at most 1/1.2 of the tail current
     # steered.
-    figure("steer_q40", loop.steering[setting])
+    folder = runner.run("tails", ictrl_ua=setting * ICTRL_FULL_UA)
+    figure("steer_q40", tail_steering(folder / "tails.txt"))
 
 
 def bench_ring(runner):
@@ -343,7 +375,82 @@ def bench_op(runner):
           file=sys.stderr)
 
 
-BENCHES = {"op": bench_op, "ac": bench_ac, "qrange": bench_qrange, "ring": bench_ring}
+def tone_pair(f0, bw):
+    """Two tones on adjacent record bins, their middle nearest f0, both in the 3 dB band."""
+    lower = round(f0 / RECORD_BIN_HZ - 0.5) * RECORD_BIN_HZ
+    upper = lower + RECORD_BIN_HZ
+    if lower <= f0 - bw / 2 or upper >= f0 + bw / 2:
+        raise MeasureError(f"tones {lower / 1e9:.4f} and {upper / 1e9:.4f} GHz fall outside "
+                           f"the 3 dB band {(f0 - bw / 2) / 1e9:.4f} to "
+                           f"{(f0 + bw / 2) / 1e9:.4f} GHz")
+    return lower, upper
+
+
+def bench_twotone(runner):
+    setting, found = Loop(runner).search(Q_SET)
+    ictrl = setting * ICTRL_FULL_UA
+    f1, f2 = tone_pair(found.f0, found.bw)
+    # ngspice prints a control variable to six digits, so the band edges are kept to six
+    low, high = (float(f"{edge:.6g}") for edge in (found.f0 - found.bw / 2, found.f0 + found.bw / 2))
+
+    # Small-signal gain at the tones, and the output noise over the band
+    folder = runner.run("noise", ictrl_ua=ictrl, f1=f1, f2=f2, band_low=low, band_high=high)
+    frequency, gain = read_ac(folder / "gain.txt", "out")
+    for wanted, got in ((f1, frequency[0]), (f2, frequency[-1])):
+        if abs(got - wanted) > 1e-6 * wanted:
+            raise MeasureError(f"{folder / 'gain.txt'}: {got:.9g} Hz where {wanted:.9g} Hz was asked")
+    small_signal = (20 * math.log10(abs(gain[0])), 20 * math.log10(abs(gain[-1])))
+    noise = band_noise(*read_spectrum(folder / "noise.txt", "onoise_spectrum"), low, high)
+    devices = device_noise(read_raw(folder / "noise.raw"), low, high)
+    shares = group_shares(devices, NOISE_GROUPS, "other")
+
+    # Input level for IM3 = -40 dBc
+    settle = SETTLE_TIME_CONSTANTS * 2 * found.q / (2 * math.pi * found.f0)
+    sidebands = (2 * f1 - f2, 2 * f2 - f1)
+
+    def measure(level_db):
+        tone_mv = 10 ** (level_db / 20) * 1e3
+        folder = runner.run("twotone", ictrl_ua=ictrl, f1=f1, f2=f2, tone_mv=tone_mv,
+                            record=1 / RECORD_BIN_HZ, record_points=RECORD_POINTS,
+                            settle=settle)
+        time, out = read_tran(folder / "tones.txt", "out")
+        if time.size != RECORD_POINTS + 1:
+            raise MeasureError(f"{folder / 'tones.txt'}: {time.size} samples, "
+                               f"{RECORD_POINTS + 1} expected")
+        tones = tone_amplitudes(time[:-1], out[:-1], (f1, f2) + sidebands)
+        im3, side = intermodulation(*tones)
+        print(f"# tones {tone_mv:.4f} mV  IM3 {im3:.3f} dBc ({side} sideband)", file=sys.stderr)
+        return Run(level_db, im3, (abs(tones[0]), abs(tones[1])))
+
+    runs = level_search(measure, 20 * math.log10(TONE_START_MV * 1e-3))
+    last = runs[-1]
+    tone_in = 10 ** (last.level_db / 20)
+    rise = slope(runs)
+    errors = [20 * math.log10(amplitude / tone_in) - ac
+              for amplitude, ac in zip(last.tones, small_signal)]
+    figure("im3_dbc", last.im3_dbc)
+    figure("im3_slope", rise)
+    figure("gain_error_db", max(errors, key=abs))
+    figure("tone_mv", tone_in * 1e3)
+    figure("tone_runs", len(runs))
+    check_slope(rise)
+    for amplitude, ac, name in zip(last.tones, small_signal, ("lower tone", "upper tone")):
+        check_gain(20 * math.log10(amplitude / tone_in), ac, name)
+
+    output = min(last.tones)
+    figure("dr_db", dynamic_range(output, noise))
+    figure("pout_dbm", power_dbm(output))
+    figure("vout_mv", output * 1e3)
+    figure("noise_uv", noise * 1e6)
+    figure("f0_ghz", found.f0 / 1e9)
+    figure("q", found.q)
+    figure("ictrl_ua", ictrl)
+    for group, share in shares.items():
+        figure(f"noise_{group}_pct", share)
+
+
+BENCHES = {"op": bench_op, "ac": bench_ac, "qrange": bench_qrange, "ring": bench_ring,
+           "twotone": bench_twotone}
 
 
 def main(argv=None):
@@ -362,6 +469,11 @@ def main(argv=None):
         BENCHES[arguments.bench](runner)
     except SearchError as error:
         print(f"q_reached = {error.q:.6g}")
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    except LevelError as error:
+        print(f"tone_mv_reached = {10 ** (error.nearest.level_db / 20) * 1e3:.6g}")
+        print(f"im3_reached_dbc = {error.nearest.im3_dbc:.6g}")
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     except (MeasureError, BenchError) as error:

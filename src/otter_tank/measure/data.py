@@ -24,6 +24,69 @@ def read_tran(path, name, minimum_rows=3):
     return scale, columns[:, 0]
 
 
+def read_spectrum(path, name, minimum_rows=3):
+    """Frequency and the real vector `name` from a wrdata file of a noise analysis."""
+    scale, columns = _read(path, "frequency", name, 1, minimum_rows)
+    return scale, columns[:, 0]
+
+
+def read_raw(path):
+    """Scale and vectors of an ASCII raw file of one real plot, by lower-case name.
+
+    A name written twice keeps its first vector, as read_columns() does.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: raw file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: raw file unreadable: {error}") from None
+
+    fields = {}
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if key in ("Variables", "Values"):
+            break
+        if colon:
+            fields[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no Variables section")
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: complex plot, a real one is read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no readable variable and point counts") from None
+
+    names = []
+    for offset in range(1, count + 1):
+        parts = lines[number + offset].split() if number + offset < len(lines) else []
+        if len(parts) < 2 or parts[0] != str(offset - 1):
+            raise MeasureError(f"{path}:{number + offset + 1}: variable {offset - 1} not listed")
+        names.append(parts[1].lower())
+    start = number + count + 1
+    if start >= len(lines) or lines[start].strip() != "Values:":
+        raise MeasureError(f"{path}:{start + 1}: no Values section after the variables")
+
+    words = " ".join(lines[start + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} values, {points} points of {count} "
+                           f"variables need {points * (count + 1)}")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed number among the values") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: points are not numbered 0 to {points - 1}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: value not finite")
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, table[:, index + 1])
+    return columns
+
+
 def read_columns(path, minimum_rows=1):
     """Every vector of a wrdata file by its lower-case name, the first of a repeated name kept.
 

@@ -1,0 +1,297 @@
+# ==============================================================================
+# twotone.py        Coherent tones, IM3, level search and band noise
+# ==============================================================================
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from .data import MeasureError
+
+# A tone 1e-4 of a bin off its bin leaks 1 % of a -40 dBc sideband into the next
+# bin. wrdata prints time to nine digits, so the step wanders by some 1e-5.
+BIN_TOLERANCE = 1e-4
+GRID_TOLERANCE = 1e-3
+
+TARGET_DBC = -40.0
+WINDOW_DB = 0.5
+RUN_LIMIT = 5
+SLOPE_LEAST = 2.0
+SLOPE_MOST = 3.5
+SLOPE_SPACING_DB = 0.2
+GAIN_LIMIT_DB = 1.0
+
+ASSUMED_SLOPE = 2.0
+FIRST_STEP_DB = 1.0
+STEP_MOST_DB = 10.0
+
+REFERENCE_OHM = 100.0
+BOLTZMANN = 1.380649e-23
+
+
+class LevelError(MeasureError):
+    """No input level landed in the window. `runs` holds what was measured."""
+
+    def __init__(self, message, runs):
+        nearest = min(runs, key=lambda run: abs(run.im3_dbc - TARGET_DBC))
+        super().__init__(f"{message}; nearest run {nearest.level_db:.3f} dBV per tone "
+                         f"at {nearest.im3_dbc:.3f} dBc")
+        self.runs = runs
+        self.nearest = nearest
+
+
+class Run(NamedTuple):
+    level_db: float
+    im3_dbc: float
+    tones: tuple
+
+
+# ------------------------------------------------------------------------------
+# Coherent record
+# ------------------------------------------------------------------------------
+
+def tone_amplitudes(time, signal, frequencies):
+    """Complex amplitude of `signal` at each frequency, every one on a bin of the record.
+
+    The record holds N samples at a fixed step, its length N times the step,
+    so the closing sample of a periodic record is left out by the caller.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
+        raise MeasureError(f"time and signal differ in shape or hold fewer than 8 samples: "
+                           f"{time.shape}, {signal.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("time or signal not finite")
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if step <= 0 or np.max(np.abs(steps - step)) > GRID_TOLERANCE * step:
+        raise MeasureError(f"samples are not on a fixed step (from {steps.min():.6g} "
+                           f"to {steps.max():.6g} s)")
+
+    count = time.size
+    length = count * step
+    phase = 2 * np.pi * (time - time[0])
+    found = []
+    for frequency in frequencies:
+        bins = frequency * length
+        if not (math.isfinite(bins) and bins > 0):
+            raise MeasureError(f"frequency {frequency} is not a positive number")
+        if bins >= count / 2:
+            raise MeasureError(f"{frequency:.6g} Hz lies above half the sample rate "
+                               f"{0.5 / step:.6g} Hz")
+        if abs(bins - round(bins)) > BIN_TOLERANCE:
+            raise MeasureError(f"record is not coherent: {frequency:.6g} Hz is {bins:.6f} "
+                               f"bins of a {length:.6g} s record")
+        found.append(2 / count * np.sum(signal * np.exp(-1j * phase * frequency)))
+    return found
+
+
+def intermodulation(lower_tone, upper_tone, lower_side, upper_side):
+    """IM3 in dBc, the larger sideband relative to its neighbouring tone, and which one."""
+    for name, value in (("lower tone", lower_tone), ("upper tone", upper_tone),
+                        ("lower sideband", lower_side), ("upper sideband", upper_side)):
+        if not math.isfinite(abs(value)):
+            raise MeasureError(f"{name} is not finite")
+    for name, value in (("lower tone", lower_tone), ("upper tone", upper_tone)):
+        if not abs(value) > 0:
+            raise MeasureError(f"{name} has no amplitude")
+    ratios = {"lower": abs(lower_side) / abs(lower_tone),
+              "upper": abs(upper_side) / abs(upper_tone)}
+    side = max(ratios, key=ratios.get)
+    if ratios[side] == 0:
+        raise MeasureError("neither sideband has any amplitude")
+    return 20 * math.log10(ratios[side]), side
+
+
+# ------------------------------------------------------------------------------
+# Input level for IM3 = -40 dBc
+# ------------------------------------------------------------------------------
+
+def next_level(runs, target=TARGET_DBC):
+    """Input level of the next run, from the runs so far.
+
+    One run is stepped with the cubic's slope of 2, by at least FIRST_STEP_DB
+    so that a slope can be measured. Once runs lie on both sides of the target,
+    the next interpolates between the nearest on each side. Until then it
+    extrapolates from the two runs nearest the target, with their slope held
+    between 1 and 4 dB per dB.
+    """
+    if not runs:
+        raise MeasureError("no run to step from")
+    if len(runs) == 1:
+        run = runs[0]
+        step = (target - run.im3_dbc) / ASSUMED_SLOPE
+        if abs(step) < FIRST_STEP_DB:
+            step = math.copysign(FIRST_STEP_DB, step)
+        return run.level_db + max(-STEP_MOST_DB, min(STEP_MOST_DB, step))
+
+    # A bracket is closed from its two tightest ends, since IM3 may dip on the way up
+    below = [run for run in runs if run.im3_dbc < target]
+    above = [run for run in runs if run.im3_dbc > target]
+    if below and above:
+        low = max(below, key=lambda run: run.im3_dbc)
+        high = min(above, key=lambda run: run.im3_dbc)
+        if high.level_db > low.level_db:
+            rise = (high.im3_dbc - low.im3_dbc) / (high.level_db - low.level_db)
+            return low.level_db + (target - low.im3_dbc) / rise
+
+    # Of runs equally near the target the later one leads, so no level is run twice
+    order = sorted(range(len(runs)), key=lambda index: (abs(runs[index].im3_dbc - target), -index))
+    nearest = [runs[index] for index in order[:2]]
+    first, second = sorted(nearest, key=lambda run: run.level_db)
+    if second.level_db - first.level_db <= 0:
+        raise MeasureError(f"two runs at one level {first.level_db:.4f} dBV")
+    slope = (second.im3_dbc - first.im3_dbc) / (second.level_db - first.level_db)
+    slope = max(1.0, min(4.0, slope))
+    base = nearest[0]
+    step = (target - base.im3_dbc) / slope
+    return base.level_db + max(-STEP_MOST_DB, min(STEP_MOST_DB, step))
+
+
+def level_search(measure, start_db, target=TARGET_DBC, window=WINDOW_DB, limit=RUN_LIMIT):
+    """Runs of `measure(level_db) -> Run` until one lands within the window of the target.
+
+    The last run is the landing one. Raises LevelError after `limit` runs.
+    """
+    if limit < 2:
+        raise MeasureError(f"run limit {limit} leaves no room for a slope")
+    runs = []
+    level = start_db
+    for _ in range(limit):
+        run = measure(level)
+        runs.append(run)
+        if len(runs) >= 2 and abs(run.im3_dbc - target) <= window:
+            return runs
+        level = next_level(runs, target)
+    raise LevelError(f"IM3 of {target:g} +- {window:g} dBc not reached in {limit} runs", runs)
+
+
+def slope(runs):
+    """IM3 slope in dB per dB between the last run and the nearest level at least SLOPE_SPACING_DB away."""
+    last = runs[-1]
+    others = [run for run in runs[:-1]
+              if abs(run.level_db - last.level_db) >= SLOPE_SPACING_DB]
+    if not others:
+        raise MeasureError(f"no run {SLOPE_SPACING_DB} dB or more from the last level "
+                           f"{last.level_db:.3f} dBV to take a slope from")
+    other = min(others, key=lambda run: abs(run.level_db - last.level_db))
+    return (last.im3_dbc - other.im3_dbc) / (last.level_db - other.level_db)
+
+
+def check_slope(value):
+    if not SLOPE_LEAST <= value <= SLOPE_MOST:
+        raise MeasureError(f"IM3 rises {value:.3f} dB per dB, outside {SLOPE_LEAST:g} to "
+                           f"{SLOPE_MOST:g}")
+
+
+def check_gain(tone_db, small_signal_db, name="tone"):
+    error = tone_db - small_signal_db
+    if not abs(error) <= GAIN_LIMIT_DB:
+        raise MeasureError(f"{name} gain {tone_db:.3f} dB differs from the small-signal "
+                           f"{small_signal_db:.3f} dB by {error:+.3f} dB, more than "
+                           f"{GAIN_LIMIT_DB:g} dB")
+    return error
+
+
+# ------------------------------------------------------------------------------
+# Noise and dynamic range
+# ------------------------------------------------------------------------------
+
+def band_noise(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) integrated from `low` to `high`."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape:
+        raise MeasureError(f"frequency and density differ in shape: {frequency.shape}, "
+                           f"{density.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("frequency or density not finite")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not rise strictly")
+    if not 0 < low < high:
+        raise MeasureError(f"band {low:.6g} to {high:.6g} Hz is empty")
+    slack = 1e-6 * high
+    if frequency.size < 3 or frequency[0] > low + slack or frequency[-1] < high - slack:
+        raise MeasureError(f"data from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz does "
+                           f"not cover the band {low:.6g} to {high:.6g} Hz")
+
+    closed = (frequency >= low - slack) & (frequency <= high + slack)
+    inside = (frequency > low + slack) & (frequency < high - slack)
+    if np.count_nonzero(closed) < 3:
+        raise MeasureError(f"fewer than 3 points inside the band {low:.6g} to {high:.6g} Hz")
+
+    # Band edges between sweep points take the power interpolated there
+    power = density ** 2
+    points = np.concatenate(([low], frequency[inside], [high]))
+    values = np.concatenate(([np.interp(low, frequency, power)], power[inside],
+                             [np.interp(high, frequency, power)]))
+    return math.sqrt(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))))
+
+
+def dynamic_range(tone_amplitude, noise_rms):
+    """Per-tone output power over the band noise, in dB."""
+    if not tone_amplitude > 0:
+        raise MeasureError(f"tone amplitude {tone_amplitude} is not positive")
+    if not noise_rms > 0:
+        raise MeasureError(f"band noise {noise_rms} is not positive")
+    return 10 * math.log10(tone_amplitude ** 2 / 2 / noise_rms ** 2)
+
+
+def power_dbm(amplitude, resistance=REFERENCE_OHM):
+    """Power of a sine of peak `amplitude` across `resistance`, in dBm."""
+    if not amplitude > 0:
+        raise MeasureError(f"amplitude {amplitude} is not positive")
+    return 10 * math.log10(amplitude ** 2 / 2 / resistance / 1e-3)
+
+
+def device_noise(columns, low, high, output="onoise_spectrum"):
+    """Band noise of each device from the noise densities of a noise analysis, by instance.
+
+    A device's total density is the vector whose name heads its parts
+    (name_ib, name_thermal and so on). Instances of the filter are named by
+    their own name under xdut, fixture parts by theirs. The device totals must
+    add up to the output's band noise in power within 2 %.
+    """
+    if "frequency" not in columns or output not in columns:
+        raise MeasureError(f"no frequency or {output} among the noise vectors")
+    frequency = columns["frequency"]
+    names = sorted(name for name in columns
+                   if name.startswith("onoise_") and name != output)
+    totals = [name for name in names
+              if any(other.startswith(name + "_") for other in names)]
+    if not totals:
+        raise MeasureError("no device totals among the noise vectors")
+
+    found = {}
+    for name in totals:
+        device = name[len("onoise_"):]
+        parts = device.split(".")
+        instance = parts[parts.index("xdut") + 1] if "xdut" in parts[:-1] else device
+        power = band_noise(frequency, columns[name], low, high) ** 2
+        found[instance] = found.get(instance, 0.0) + power
+
+    total = band_noise(frequency, columns[output], low, high) ** 2
+    if abs(sum(found.values()) - total) > 0.02 * total:
+        raise MeasureError(f"device noise adds up to {math.sqrt(sum(found.values())):.6g} V, "
+                           f"the output's is {math.sqrt(total):.6g} V")
+    return {instance: math.sqrt(power) for instance, power in found.items()}
+
+
+def group_shares(noise, groups, rest):
+    """Share in percent of the band noise power of each group of instances.
+
+    `groups` maps a group to instance names, `rest` names the group of
+    whatever is not listed.
+    """
+    total = sum(value ** 2 for value in noise.values())
+    if not total > 0:
+        raise MeasureError("no noise to share")
+    owner = {instance: group for group, members in groups.items() for instance in members}
+    shares = dict.fromkeys(list(groups) + [rest], 0.0)
+    for instance, value in noise.items():
+        shares[owner.get(instance, rest)] += 100 * value ** 2 / total
+    return shares

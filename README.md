@@ -28,8 +28,8 @@ The signed-off sizes are in `src/otter_tank/cells.py`. The cell hbt_pair uses
 two-emitter devices, as planned for the filter's quad and input diodes, and
 hbt_pair_least and hbt_pair_most are drawn at the ends of the field ranges
 (1 and 10 emitters, 0 and 4 dummies, 0.31 and 20 um spacing). The cell spiral
-is the filter's tank inductor (5.5 turns, 8 um wide, 2.1 um apart, 330 um
-across, 20 um feed lines, about 16 nH), and spiral_least, spiral_most and
+is the filter's tank inductor (7.5 turns, 8 um wide, 2.1 um apart, 330 um
+across, 20 um feed lines, about 23.5 nH), and spiral_least, spiral_most and
 spiral_wide lie at the ends of its ranges. The kit has no inductor model, so
 the spiral's closed-form model (doc/spiral_model.rst) is generated from the
 kit's layer table into `build/models/inductor2.spice` and included in every
@@ -43,18 +43,28 @@ build netlists it with the kit's xschemrc into `build/schematic/qfilter.spice`
 as `.subckt qfilter`. Sizes and their reasons, and the figures at schematic
 level, are in doc/datasheet.rst.
 
-Four benches under `designs/qfilter/bench/` measure it, each a plain ngspice
+Five benches under `designs/qfilter/bench/` measure it, each a plain ngspice
 deck with a `.control` script run by `python3 -m otter_tank.measure.bench
 NAME`, which signoff calls once per corner and mismatch sample. The driver
 runs one ngspice process per control setting, each on one thread, and reads
-Q, stability and the ring from the data they write (src/otter_tank/measure).
+Q, stability, the ring, the tones and the noise from the data they write
+(src/otter_tank/measure).
 
-| Bench  | Deck                | Figures                                       |
-|--------|---------------------|-----------------------------------------------|
-| op     | op.sp               | idd_ma, vce_max, vce_tran_max, f0_ghz         |
-| ac     | loop_ac.sp          | f0_ghz, q, bw_mhz, ictrl_ua                   |
-| qrange | loop_ac.sp          | q_min, q_max, f0_drift_pct, steer_q40         |
-| ring   | loop_ac.sp, ring.sp | ratio_q40                                     |
+| Bench   | Deck                              | Figures                                        |
+|---------|-----------------------------------|------------------------------------------------|
+| op      | op.sp                             | idd_ma, vce_max, vce_tran_max, f0_ghz          |
+| ac      | loop_ac.sp                        | f0_ghz, q, bw_mhz, ictrl_ua                    |
+| qrange  | loop_ac.sp, tails.sp              | q_min, q_max, f0_drift_pct, steer_q40          |
+| ring    | loop_ac.sp, ring.sp               | ratio_q40                                      |
+| twotone | loop_ac.sp, noise.sp, twotone.sp  | dr_db, im3_dbc, pout_dbm, noise_uv, noise shares by device group |
+
+The twotone bench drives two equal tones on adjacent bins of a 50 ns record
+(20 MHz apart, their middle nearest f0) after 20 time constants 2Q/w0 of the
+Q=20 setting, and searches the input level for IM3 = -40 dBc in at most five
+runs. The output noise is integrated from the density over the 3 dB band by
+the bench, because ngspice's own integral reads low across a resonance.
+`designs/qfilter/studies/im3_split.py` splits the IM3 into its diode and
+follower parts.
 
 Q is read from the spiral current. Each setting decides stability first from
 the sign of the phase slope through the peak. A sweep stops at its first
@@ -99,6 +109,13 @@ of the locked pending list and add rows whose reason starts with 'tool:'.
 `signoff lock` compares both with the lock, and `signoff run` does so where the
 lock is present.
 
+The faults of the specification are `[[fault]]` entries of
+`signoff/qfilter.toml`, each a patch under `tests/faults` applied to a copy of
+the project. Three are planted in the filter's drawing (tuning capacitors
+halved, quad collectors uncrossed, sink degeneration shorted) and two in the
+primitives (a guard ring deleted, a spiral turn short). A fault that is not
+caught stands on `signoff/pending` with its figures.
+
 ## 5. Repository
 
 The repository is laid out as follows.
@@ -110,7 +127,7 @@ The repository is laid out as follows.
 | src/otter_tank/spiral_model.py | the spiral's closed-form model and its SPICE writer         |
 | src/otter_tank/itf.py          | the kit's layer table (ITF) reader                          |
 | src/otter_tank/checks/         | layout checks (guard rings, spiral geometry)                |
-| src/otter_tank/measure/        | bench driver, Q, stability, search and ring measurements    |
+| src/otter_tank/measure/        | bench driver, Q, stability, search, ring, tones and noise   |
 | scripts/                       | GDS build (KLayout) and view writer                         |
 | views/                         | committed SPICE, LEF, model and filter netlist, generated   |
 | designs/qfilter/               | filter schematic, benches and studies                       |
