@@ -343,7 +343,7 @@ with the header that ``signoff run`` writes for the corner
      - -44.11
    * - followers' part
      - -45.23
-     - -48.47
+     - -48.48
 
 The plan's follower budget (architecture plan, section 3.3) gave the follower
 term as 0.66 of the diode's on the first schematic. The study on that

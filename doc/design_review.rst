@@ -65,11 +65,12 @@ following table.
        rule alpha Rm_max >= 1.2 (Rtot - w0 L/40) at slow, 85 C and R_L low
        (section 2.2). The PTAT bias proposed there as the first remedy is
        withdrawn (SR-2).
-     - qrange bench at every corner, run at schematic level in section 5:
-       Q = 40 is reached at a steering of 0.623 (tt), 0.668 (slow) and
-       0.574 (fast), and the rule needs at most 0.833. ``make
-       sizing-rule`` (ss, res bcs, cap wcs, hbt wcs, 3.0 V, 85 C) gives
-       0.785. The other crossings are run in order of work, step 8.
+     - qrange bench at every corner (datasheet, section 5): Q = 40 is
+       reached at a steering of 0.817 (tt), 0.848 (slow) and 0.789 (fast),
+       and the rule needs at most 0.833. ``make sizing-rule`` (ss, res bcs,
+       cap wcs, hbt wcs, 3.0 V, 85 C) reaches Q 34.6 at most, so the rule
+       is open again since the dynamic range step (DN-12). The other
+       crossings are run in order of work, step 8.
    * - DR-3
      - high
      - The feedback fraction was taken as C1/(C1 + C2) without Cx. With
@@ -163,9 +164,9 @@ following table.
      - Cascode base near the middle of the stack and the tail sized for that
        corner (section 2.5). This assumes VCCB equal to VCC and is extended
        to a supply difference by SR-1.
-     - op bench of section 5: vce_max 1.29 V (tt), 1.30 V (slow) and
-       1.30 V (fast), the largest in the buffer stack, and 1.34 to 1.37 V
-       during a tone at f0. The row vce_max_vccb holds it with VCCB
+     - op bench (datasheet, section 5): vce_max 1.38 V (tt), 1.39 V (slow)
+       and 1.37 V (fast), the largest in the buffer stack, and 1.44 to
+       1.48 V during a tone at f0. The row vce_max_vccb holds it with VCCB
        0.3 V below and above VCC. The crossings are run in step 8.
    * - DR-10
      - low
@@ -595,7 +596,8 @@ listed in the following table.
      - The model takes bulk aluminium's 4.0e-3 per K (the kit gives none),
        and R_L grows from 3.6 to 3.9 um, V_RL from 0.51 to 0.55 V.
      - ``make sizing-rule``, steering of 0.785 for Q = 40 at slow, 85 C and
-       R_L low, and test_spiral_metal_resistance_rises_with_temperature.
+       R_L low on the schematic of that step (open again since DN-12), and
+       test_spiral_metal_resistance_rises_with_temperature.
    * - RC-2
      - medium
      - I_E1 was a fixed half of I_Q plus 20 times ICTRL with no bound, so

@@ -72,7 +72,8 @@ unstable setting, and a search bisects a fixed number of times on a bracket
 whose ends were both found stable, and fails, printing the Q it reached, when
 it has no bracket or ends more than 2 % from its target. `make sizing-rule`
 runs the qrange bench at slow, 85 C and R_L low, the crossing of the sizing
-rule (doc/datasheet.rst, section 3).
+rule (doc/datasheet.rst, section 3). On the present schematic it fails, with
+Q 34.6 at most there (design review DN-12).
 
 ## 3. Set-up
 
