@@ -396,7 +396,7 @@ single-section closed form, which shows the ladder was chosen.
 
 The figures at the planned point of 7.5 turns are listed below. All come
 from ``python3 -m otter_tank.spiral_model build/models/inductor2.spice``, run
-with PDK_ROOT=/opt/pdk and PYTHONPATH=src. Q at LA is Im(Z)/Re(Z) at LA with
+with $PDK_ROOT set and PYTHONPATH=src. Q at LA is Im(Z)/Re(Z) at LA with
 LB and SUB grounded, with the resistance taken at 2.45 GHz.
 
 .. list-table::

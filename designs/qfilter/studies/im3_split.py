@@ -26,8 +26,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "src"))
 
-from otter_tank.measure import bench, read_columns, read_tran, tone_amplitudes
-from otter_tank.measure.twotone import intermodulation
+from otter_tank.measure import bench, read_columns
 
 THERMAL_VOLTAGE_PER_KELVIN = 8.617333e-5
 UNIT_CURRENT = 50e-6
@@ -70,14 +69,8 @@ def temperature(header):
 def im3_at(cells, header, tone_mv, folder):
     runner = bench.Runner(folder, header, cells)
     setting, found = bench.Loop(runner).search(bench.Q_SET)
-    f1, f2 = bench.tone_pair(found.f0, found.bw)
-    settle = bench.SETTLE_TIME_CONSTANTS * 2 * found.q / (2 * math.pi * found.f0)
-    run = runner.run("twotone", ictrl_ua=setting * bench.ICTRL_FULL_UA, f1=f1, f2=f2,
-                     tone_mv=tone_mv, record=1 / bench.RECORD_BIN_HZ,
-                     record_points=bench.RECORD_POINTS, settle=settle)
-    time, out = read_tran(run / "tones.txt", "out")
-    tones = tone_amplitudes(time[:-1], out[:-1], (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
-    return intermodulation(*tones)[0], found.f0
+    im3, _, _ = bench.two_tones(runner, setting * bench.ICTRL_FULL_UA, found, tone_mv)
+    return im3, found.f0
 
 
 def main(cells, header, tone_mv, out):

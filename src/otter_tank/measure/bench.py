@@ -386,6 +386,25 @@ def tone_pair(f0, bw):
     return lower, upper
 
 
+def two_tones(runner, ictrl, found, tone_mv):
+    """IM3 in dBc, its sideband and the output tones of one coherent two-tone record.
+
+    The tones are those of tone_pair() for the resonance `found`, applied
+    after SETTLE_TIME_CONSTANTS of 2Q/w0.
+    """
+    f1, f2 = tone_pair(found.f0, found.bw)
+    settle = SETTLE_TIME_CONSTANTS * 2 * found.q / (2 * math.pi * found.f0)
+    folder = runner.run("twotone", ictrl_ua=ictrl, f1=f1, f2=f2, tone_mv=tone_mv,
+                        record=1 / RECORD_BIN_HZ, record_points=RECORD_POINTS, settle=settle)
+    time, out = read_tran(folder / "tones.txt", "out")
+    if time.size != RECORD_POINTS + 1:
+        raise MeasureError(f"{folder / 'tones.txt'}: {time.size} samples, "
+                           f"{RECORD_POINTS + 1} expected")
+    tones = tone_amplitudes(time[:-1], out[:-1], (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
+    im3, side = intermodulation(*tones)
+    return im3, side, (abs(tones[0]), abs(tones[1]))
+
+
 def bench_twotone(runner):
     setting, found = Loop(runner).search(Q_SET)
     ictrl = setting * ICTRL_FULL_UA
@@ -405,37 +424,26 @@ def bench_twotone(runner):
     shares = group_shares(devices, NOISE_GROUPS, "other")
 
     # Input level for IM3 = -40 dBc
-    settle = SETTLE_TIME_CONSTANTS * 2 * found.q / (2 * math.pi * found.f0)
-    sidebands = (2 * f1 - f2, 2 * f2 - f1)
-
     def measure(level_db):
         tone_mv = 10 ** (level_db / 20) * 1e3
-        folder = runner.run("twotone", ictrl_ua=ictrl, f1=f1, f2=f2, tone_mv=tone_mv,
-                            record=1 / RECORD_BIN_HZ, record_points=RECORD_POINTS,
-                            settle=settle)
-        time, out = read_tran(folder / "tones.txt", "out")
-        if time.size != RECORD_POINTS + 1:
-            raise MeasureError(f"{folder / 'tones.txt'}: {time.size} samples, "
-                               f"{RECORD_POINTS + 1} expected")
-        tones = tone_amplitudes(time[:-1], out[:-1], (f1, f2) + sidebands)
-        im3, side = intermodulation(*tones)
+        im3, side, tones = two_tones(runner, ictrl, found, tone_mv)
         print(f"# tones {tone_mv:.4f} mV  IM3 {im3:.3f} dBc ({side} sideband)", file=sys.stderr)
-        return Run(level_db, im3, (abs(tones[0]), abs(tones[1])))
+        return Run(level_db, im3, tones)
 
     runs = level_search(measure, 20 * math.log10(TONE_START_MV * 1e-3))
     last = runs[-1]
     tone_in = 10 ** (last.level_db / 20)
     rise = slope(runs)
-    errors = [20 * math.log10(amplitude / tone_in) - ac
-              for amplitude, ac in zip(last.tones, small_signal)]
+    gains = [20 * math.log10(amplitude / tone_in) for amplitude in last.tones]
+    errors = [gain - ac for gain, ac in zip(gains, small_signal)]
     figure("im3_dbc", last.im3_dbc)
     figure("im3_slope", rise)
     figure("gain_error_db", max(errors, key=abs))
     figure("tone_mv", tone_in * 1e3)
     figure("tone_runs", len(runs))
     check_slope(rise)
-    for amplitude, ac, name in zip(last.tones, small_signal, ("lower tone", "upper tone")):
-        check_gain(20 * math.log10(amplitude / tone_in), ac, name)
+    for gain, ac, name in zip(gains, small_signal, ("lower tone", "upper tone")):
+        check_gain(gain, ac, name)
 
     output = min(last.tones)
     figure("dr_db", dynamic_range(output, noise))

@@ -30,17 +30,24 @@ def read_spectrum(path, name, minimum_rows=3):
     return scale, columns[:, 0]
 
 
+def paired(first, second, least, names):
+    """Two equal 1-D arrays of at least `least` finite samples, as floats."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < least:
+        raise MeasureError(f"{names[0]} and {names[1]} differ in shape or hold fewer than "
+                           f"{least} samples: {first.shape}, {second.shape}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{names[0]} or {names[1]} not finite")
+    return first, second
+
+
 def read_raw(path):
     """Scale and vectors of an ASCII raw file of one real plot, by lower-case name.
 
     A name written twice keeps its first vector, as read_columns() does.
     """
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: raw file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: raw file unreadable: {error}") from None
+    lines = _lines(path, "raw file")
 
     fields = {}
     for number, line in enumerate(lines):
@@ -103,15 +110,18 @@ def read_columns(path, minimum_rows=1):
     return columns
 
 
+def _lines(path, what):
+    try:
+        return Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: {what} unreadable: {error}") from None
+
+
 def _table(path):
     """Header and numbered rows of a wrdata file, every row as wide as the header."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: data file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: data file unreadable: {error}") from None
-
+    lines = _lines(path, "data file")
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
         raise MeasureError(f"{path}: empty data file")

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .data import MeasureError
+from .data import MeasureError, paired
 
 EARLY = (5, 15)
 LATE = (45, 55)
@@ -17,13 +17,7 @@ def ring_ratio(time, signal, f0, start):
     The envelope is the largest |signal| sample in the window. A ratio below 1
     is a decaying ring, exp(-pi * 40 / Q) for a pole pair of quality Q.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise MeasureError(f"time and signal differ in shape or are too short: "
-                           f"{time.shape}, {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("time or signal not finite")
+    time, signal = paired(time, signal, 2, ("time", "signal"))
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise strictly")
     if not (np.isfinite(f0) and f0 > 0):

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .data import MeasureError
+from .data import MeasureError, paired
 
 # A tone 1e-4 of a bin off its bin leaks 1 % of a -40 dBc sideband into the next
 # bin. wrdata prints time to nine digits, so the step wanders by some 1e-5.
@@ -57,13 +57,7 @@ def tone_amplitudes(time, signal, frequencies):
     The record holds N samples at a fixed step, its length N times the step,
     so the closing sample of a periodic record is left out by the caller.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
-        raise MeasureError(f"time and signal differ in shape or hold fewer than 8 samples: "
-                           f"{time.shape}, {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("time or signal not finite")
+    time, signal = paired(time, signal, 8, ("time", "signal"))
     steps = np.diff(time)
     step = (time[-1] - time[0]) / (time.size - 1)
     if step <= 0 or np.max(np.abs(steps - step)) > GRID_TOLERANCE * step:
@@ -201,13 +195,7 @@ def check_gain(tone_db, small_signal_db, name="tone"):
 
 def band_noise(frequency, density, low, high):
     """RMS of a noise density (per root hertz) integrated from `low` to `high`."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape:
-        raise MeasureError(f"frequency and density differ in shape: {frequency.shape}, "
-                           f"{density.shape}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasureError("frequency or density not finite")
+    frequency, density = paired(frequency, density, 1, ("frequency", "density"))
     if np.any(density < 0):
         raise MeasureError("negative noise density")
     if np.any(np.diff(frequency) <= 0):
