@@ -128,9 +128,10 @@ below. Capacitances are the kit's typical cap_cmim values (1.5 fF/um2 and
      - npn13G2, 1 emitter, I_F = 1.2 mA
      - the followers set the IM3 (section 4)
    * - VTOPF drop, XRTOPF and XRTOPF2
-     - rppd 6 x 2 um twice, 100 ohm each
-     - V_TOPF = 0.48 V at 2 I_F keeps the follower VCE near 1.0 V. The middle
-       node VCASC biases the buffer cascodes
+     - rppd 4.5 x 2 um (131 ohm) and 9 x 2 um (65 ohm)
+     - V_TOPF = 0.47 V at 2 I_F keeps the follower VCE near 1.0 V. The node
+       VCASC between them, 0.32 V below VCC, biases the buffer cascodes and
+       splits the buffer stack between its two devices
    * - mirror unit
      - sg13_hv_nmos 10/2 um, 2 fingers, 50 uA, rppd 1 x 10 um below it
      - L of 2 um for matching, 0.14 V of degeneration. Every sink is a whole
@@ -153,9 +154,11 @@ below. Capacitances are the kit's typical cap_cmim values (1.5 fF/um2 and
        XRCTL turns ICTRL into the gate difference
    * - test buffer, XQBI1/2 and XQBC1/2
      - npn13G2, 2 emitters each, tail 2 mA
-     - drives 50 ohm loads. Cascode bases on VCASC keep both VCE of the
-       stack under 1.36 V at tt, slow and fast with VCCB 0.3 V below or
-       above VCC, and under 1.42 V at the slow-cold crossing
+     - drives 50 ohm loads. With the cascode bases on VCASC every VCE of the
+       stack stays under 1.43 V at DC and under 1.46 V while the filter
+       carries its landing tones, at tt, slow and fast with VCCB 0.3 V
+       below, at or above VCC (section 5). The slow-cold crossing is
+       section 6
 
 
 3. Sizing rule and feedback fraction
@@ -221,7 +224,10 @@ The twotone bench finds the Q=20 setting with the ac bench's search, then
 runs a noise analysis and the tones at that setting (README, section 2).
 dr_db is the smaller tone's output power at IM3 = -40 dBc over the noise
 integrated across the 3 dB band, both read differentially at OUTP and OUTN
-with the test buffer loading them. pout_dbm is that tone across 100 ohm, the
+with the test buffer loading them. The level search climbs from 12 mV per
+tone until two runs no more than 2 dB apart bracket the lowest crossing of
+-40 dBc, and the input level and the output tones are interpolated in dB to
+exactly -40.0 dBc between them. pout_dbm is that tone across 100 ohm, the
 source's differential resistance. The figures below come from the run of
 section 5.
 
@@ -234,21 +240,25 @@ section 5.
      - slow
      - fast
    * - dr_db (at least 35, stretch 45)
-     - 38.6
-     - 35.8
-     - 41.7
-   * - im3_dbc
-     - -40.00
-     - -40.01
-     - -40.21
-   * - input per tone, tone_mv (mV)
-     - 24.05
-     - 18.24
-     - 31.62
+     - 38.62
+     - 35.81
+     - 41.72
+   * - IM3 of the bracketing runs (dBc)
+     - -40.14, -37.04
+     - -40.29, -37.78
+     - -40.65, -34.32
+   * - bracket (dB of input level)
+     - 1.00
+     - 1.00
+     - 1.94
+   * - input per tone at -40.0 dBc, tone_mv (mV)
+     - 24.07
+     - 18.25
+     - 31.70
    * - output per tone, vout_mv (mV, differential peak)
      - 181.7
-     - 160.9
-     - 207.1
+     - 161.0
+     - 207.5
    * - pout_dbm
      - -7.8
      - -8.9
@@ -256,15 +266,15 @@ section 5.
    * - band noise, noise_uv (uV rms)
      - 1507
      - 1844
-     - 1203
-   * - IM3 slope at the landing (dB per dB)
+     - 1204
+   * - IM3 slope across the bracket (dB per dB)
      - 3.10
-     - 2.47
-     - 2.46
+     - 2.51
+     - 3.27
    * - tone gain less AC gain (dB)
-     - 0.15
-     - 0.10
-     - 0.29
+     - 0.14
+     - 0.09
+     - 0.28
    * - runs of the level search
      - 3
      - 3
@@ -445,30 +455,34 @@ slow, inside the idd row (7.89 mA at fast), and reaches Q = 40 at every
 corner of the specification. It does not hold the sizing rule of section 3.
 The design is not weakened so that the degeneration_shorted fault is caught.
 The degeneration_shorted fault (every sink's rppd shorted) raises DR rather
-than lowering it, as the design review expected (DR-6): 39.1 dB at tt against
-38.6 dB, and 36.6 dB at slow, the worst corner, against 35.8 dB, from the
-fault run of ``signoff run``. The lost output resistance raises I_D, and the
-shared gate line keeps the mirror noise common mode. At fast the level search
-of that run ended at -40.86 dBc after five runs.
+than lowering it, as the design review expected (DR-6): 39.2 dB at tt against
+38.6 dB, 36.6 dB at slow, the worst corner, against 35.8 dB, and 42.3 dB at
+fast against 41.7 dB, from the fault run of ``make signoff``. The lost output
+resistance raises I_D, and the shared gate line keeps the mirror noise common
+mode.
 
-One twotone run took 59 s on one core at tt (22 AC runs, the noise run and
-three transients of 103 ns at a 6.1 ps step), and ``make signoff``, build
-included, took 7.2 minutes on 8 cores, of which the spec group took 210 s and
-the faults 209 s (design review DR-11).
+One twotone run took 116 s on one core at tt (24 AC runs, the noise run,
+three tone records of 103 ns at a 6.1 ps step and three records at the
+landing level for VCE), and one ring run 99 s. ``make signoff``, build
+included, took 10.5 minutes on 8 cores and 30.5 minutes of processor time,
+of which the spec group took 255 s and the faults 368 s (design review
+DR-11).
 
 
 5. Figures at schematic level
 =============================
 
 The benches run on the xschem netlist at the three corners of the
-specification, with 10 mismatch samples at tt for f0_q20 and q_max. The
-figures below come from ``signoff run signoff/qfilter.toml --only spec`` on the
-schematic of this draft, and f0 at slow and fast from the op bench, which
-finds the same Q=20 setting (design review SC-1).
+specification, with 10 mismatch samples at tt for f0_q20, f0_q20_setting and
+q_max. The figures below come from ``make signoff`` on the schematic of this
+draft (the spec group of ``signoff run signoff/qfilter.toml``), and f0 and Q
+at slow and fast from the op bench, which finds the same Q=20 setting (design
+review SC-1). The setting rows hold the Q of that setting within 2 % of 20,
+so no figure taken at another setting can pass.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 14 14 14 22
+   :widths: 24 16 13 13 13 21
 
    * - Figure
      - Limit
@@ -482,82 +496,160 @@ finds the same Q=20 setting (design review SC-1).
      - 2.288
      - 2.554
      - 2.416 to 2.425
+   * - ac.q and op.q, the Q=20 setting
+     - 19.6 to 20.4
+     - 19.998
+     - 20.002
+     - 20.004
+     - 19.998 to 20.004
    * - qrange.q_min
      - at most 10
      - 3.11
      - 2.75
      - 3.61
-     - 
+     -
    * - qrange.q_max
      - at least 40
      - 152
      - 201
-     - 565
-     - 135 to 635
-   * - ring.ratio_q40
+     - 564
+     - 135 to 631
+   * - qrange.unstable_ictrl_ua (uA)
+     - printed
+     - 52
+     - 56
+     - 48
+     - 48 to 60
+   * - ring.ratio_q40, worst burst
      - at most 0.5
      - 0.045
+     - 0.047
      - 0.046
-     - 0.044
-     - 
+     -
    * - op.idd_ma
      - at most 8
      - 7.83
      - 7.78
      - 7.89
-     - 
+     -
    * - op.vce_max (V)
      - at most 1.5
-     - 1.38
-     - 1.39
-     - 1.37
-     - 
-   * - op.vce_max, VCCB 0.3 V above VCC (V)
+     - 1.30
+     - 1.31
+     - 1.30
+     -
+   * - op.vce_max, VCCB 0.3 V below and above VCC (V)
      - at most 1.5
-     - 1.38
-     - 1.40
-     - 1.37
-     - 
-   * - op.vce_tran_max (V)
+     - 1.30, 1.41
+     - 1.31, 1.40
+     - 1.30, 1.43
+     -
+   * - twotone.vce_signal_max (V)
+     - at most 1.5
+     - 1.447
+     - 1.454
+     - 1.448
+     -
+   * - op.quad_vcb_min (V)
      - printed
-     - 1.46
-     - 1.48
-     - 1.44
-     - 
+     - 0.127
+     - 0.032
+     - 0.230
+     -
+   * - twotone.quad_vcb_signal_min (V)
+     - printed
+     - -0.097
+     - -0.168
+     - -0.019
+     -
    * - twotone.dr_db
      - at least 35
      - 38.6
      - 35.8
      - 41.7
-     - 
+     -
    * - twotone.dr_db, stretch
      - at least 45
      - 38.6
      - 35.8
      - 41.7
-     - 
+     -
    * - qrange.steer_q40
      - at most 0.833, sizing rule
      - 0.817
      - 0.848
      - 0.789
-     - 
+     -
    * - qrange.f0_drift_pct
      - at most 3, stretch
      - 1.35
      - 1.60
      - 1.08
-     - 
+     -
 
-The largest DC VCE is in a lower device of the buffer stack. The transient
-VCE comes from 40 cycles of a 20 mV differential tone at f0. It sits
-within 0.02 V of 1.5 V at slow. OUTP lies about 0.07 V lower than on the
-first schematic (V_RL of 0.60 V and the larger follower VBE at 1.2 mA), which
-lowers the buffer's tail node and adds as much to the VCE of its lower
-devices.
+The largest DC VCE is in a lower device of the buffer stack, and with VCCB
+0.3 V above VCC in a cascode. vce_signal_max is the largest VCE of any HBT
+over a two-tone record at the corner's own landing level (section 4), with
+VCCB 0.3 V below, at and above VCC. The signal adds about 0.14 V to the
+lower devices and about 0.04 V to the cascodes, so VCASC sits 0.32 V below
+VCC, where at tt the lower device peaks at 1.445 V and the cascode at
+1.447 V with VCCB 0.3 V above VCC (design review RV-1).
+
+The quad's base-collector junctions are reversed by 32 mV at DC at slow and
+go 0.17 V forward at the peaks of the landing tones there, 0.10 V at tt. No
+row holds these figures. They are printed so that the layout's IR drops on
+VTOP and the quad bases show in them (design review RV-6).
+
+The ring bench bursts at the Q=40 setting with 2 mV, with the corner's
+landing level and with 10 dB more (76, 58 and 100 mV at tt, slow and fast),
+and every ring decays with a ratio of 0.044 to 0.047. A decaying ring at
+Q = 40 gives exp(-40 pi/40) = 0.043.
 
 q_max is a stable Q of at least 100 near the stability edge, found by halving
 the way from the last stable step of the sweep to the first unstable one, so
 its value beyond 100 says where the halving stopped rather than anything of
-the design. A decaying ring at Q = 40 gives exp(-40 pi/40) = 0.043, which the
-ring figures match.
+the design.
+
+A draw of 40 mismatch samples at tt with seed 20261220, which CI does not
+use (``signoff sim signoff/qfilter.toml ac qrange --corner tt --samples 40
+--seed 20261220``), gave f0 2.410 to 2.425 GHz, q_max at least 106 and
+steer_q40 0.775 to 0.862 in every sample.
+
+
+6. Slow and cold crossing
+=========================
+
+The crossing of ss MOS, wcs resistors, capacitors and HBTs, 3.0 V and -40 C
+is not a corner of the specification, and the study of the crossings is
+open on signoff/pending. It was run once by hand with the op and twotone
+benches on the schematic of this draft, with a header written as for ``make
+sizing-rule``. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - op.vce_max, VCCB 0.3 V below, at and above VCC (V)
+     - 1.392, 1.393, 1.498
+     - at most 1.5
+   * - twotone.vce_signal_max (V)
+     - 1.501
+     - at most 1.5
+   * - twotone.dr_db (dB)
+     - 28.8
+     - at least 35
+   * - twotone.tone_mv, landing (mV per tone)
+     - 7.91
+     - 
+   * - op.idd_ma (mA)
+     - 7.75
+     - at most 8
+
+The buffer cascode takes 1.50 V with VCCB 0.3 V above VCC, because the
+higher VBE at -40 C adds to both devices of the stack. DR falls to 28.8 dB,
+with IM3 at -32.8 dBc already at 12 mV per tone, against DR rising at cold at
+the fast corner. Both figures fail, and the cause is being studied with the
+other crossings.

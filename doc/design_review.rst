@@ -21,8 +21,9 @@ before any part of the filter was built, and each row names the step of the
 order of work (the architecture plan, section 12) that builds its cover.
 Section 3 holds the review of the first landing (the foundation, HbtPair and
 GuardRing), section 4 the findings of the spiral step, section 5 those of
-the filter schematic, section 6 the review of the schematic landing and
-section 7 the findings of the dynamic range step.
+the filter schematic, section 6 the review of the schematic landing,
+section 7 the findings of the dynamic range step and section 8 the review
+of the schematic landings.
 Section numbers in the tables of sections 1 and 2 refer to the architecture
 plan.
 
@@ -96,8 +97,9 @@ following table.
      - tests/test_measure.py (a stable pole pair and its mirrored twin, a
        sweep that stops at the first unstable step, an unstable midpoint
        inside a stable bracket) and the qrange and ring benches of
-       section 5, whose sweeps stop at their first unstable setting, 32 to
-       40 uA.
+       section 5, whose sweeps stop at their first unstable setting, 52 uA
+       at tt, 56 uA at slow, 48 uA at fast and 48 to 60 uA over the tt
+       samples.
    * - DR-5
      - medium
      - At a fast and hot crossing with R_L at -10 % the largest Q is about
@@ -112,7 +114,8 @@ following table.
        ring data ending just before and after cycle 55) and the ac, qrange
        and ring benches of section 5: the Q=40 setting reads 40.01, 40.02
        and 40.02 and its ring ratio 0.045, 0.045 and 0.044 at tt, slow and
-       fast. The IM3 window comes with step 3b, twotone bench.
+       fast. The IM3 window of -40 +- 0.5 dBc gave way to a bracket of at
+       most 2 dB interpolated to -40.0 dBc (RV-4).
    * - DR-6
      - medium
      - Shorting the sink degeneration moves DR by only 0.04 to 0.5 dB. The
@@ -124,9 +127,10 @@ following table.
        and the datasheet gives DR with and without degeneration
        (section 3.3).
      - [[fault]] degeneration_shorted, run on the schematic by ``signoff
-       run``. Missed as expected: DR rises to 39.1 dB at tt (38.6 dB
-       with degeneration) and 36.6 dB at slow (35.8 dB), datasheet section
-       4. Listed on signoff/pending as qfilter:faults:degeneration_shorted.
+       run``. Missed as expected: DR rises to 39.2 dB at tt (38.6 dB
+       with degeneration), 36.6 dB at slow (35.8 dB) and 42.3 dB at fast
+       (41.7 dB), datasheet section 4. Listed on signoff/pending as
+       qfilter:faults:degeneration_shorted.
    * - DR-7
      - medium
      - Current noise at node P reaches the output through Rtot - r_d rather
@@ -153,8 +157,8 @@ following table.
      - Model half: ``test_sections_follow_the_self_resonance``,
        ``test_ladder_where_one_section_is_invalid_keeps_the_totals`` and
        ``test_ngspice_takes_the_ladder_where_one_section_is_invalid`` in
-       tests/test_spiral_model.py. The planned spiral resonates at 7.04 GHz
-       on its own and takes one section. The extractor half is not built yet
+       tests/test_spiral_model.py. The filter's 7.5-turn spiral resonates
+       at 5.08 GHz on its own and takes two sections. The extractor half is not built yet
        (order of work, step 6, parasitic extractor), and its test can run on
        the filter only once the filter layout exists in step 7.
    * - DR-9
@@ -164,10 +168,10 @@ following table.
      - Cascode base near the middle of the stack and the tail sized for that
        corner (section 2.5). This assumes VCCB equal to VCC and is extended
        to a supply difference by SR-1.
-     - op bench (datasheet, section 5): vce_max 1.38 V (tt), 1.39 V (slow)
-       and 1.37 V (fast), the largest in the buffer stack, and 1.44 to
-       1.48 V during a tone at f0. The row vce_max_vccb holds it with VCCB
-       0.3 V below and above VCC. The crossings are run in step 8.
+     - op bench (datasheet, section 5): vce_max 1.30 V (tt), 1.31 V (slow) and 1.30 V (fast), the largest in the
+       buffer stack. The row vce_max_vccb holds it with VCCB 0.3 V below and
+       above VCC, and vce_max_signal under the landing tones (RV-1). The
+       crossings are run in step 8.
    * - DR-10
      - low
      - The extractor as first described wrote only wire R and C, with no way
@@ -190,8 +194,10 @@ following table.
        one core each (section 5). One twotone run took 59 s at tt on the
        schematic (22 AC runs, the noise run and three transients of 103 ns
        at a 6.1 ps step), on one core, and the spec group of ``signoff
-       run`` took 210 s on 8 cores. The two-tone run is timed again on the
-       extracted netlist in step 7.
+       run`` took 210 s on 8 cores. With the VCE records of RV-1 and the
+       bursts of RV-3 one twotone run takes 116 s and one ring run 99 s at
+       tt on one core, and the spec group 255 s on 8 cores. The two-tone
+       run is timed again on the extracted netlist in step 7.
 
 
 2. Second review
@@ -260,9 +266,10 @@ rule adopted.
        (for example a smaller V_TOP, as in the feasibility run of
        section 3.3), through alpha, or through I_D weighed against DR,
        inside the 8 mA idd row.
-     - Built. I_D and I_F are whole units of the IREF mirror, and the rule
-       is met through V_RL (0.55 V) and alpha (0.41), checked by the
-       qrange bench at every corner and by ``make sizing-rule``.
+     - Built. I_D and I_F are whole units of the IREF mirror. The rule was
+       met through V_RL (0.55 V) and alpha (0.41) on the first schematic.
+       The dynamic range step took V_RL to 0.60 V and alpha to 0.32, and
+       the rule is broken there (DN-12): ``make sizing-rule`` fails.
 
 
 3. Review of the first landing
@@ -445,8 +452,9 @@ filter's budget and on sign-off itself.
        under the spiral (the subject of Yue and Wong's paper), a larger
        V_RL, or a smaller alpha. The model's substrate branch is the part
        to confirm first.
-     - Met at schematic level with alpha 0.41 and V_RL 0.55 V (SC-3).
-       The shield stays the remedy if the extracted filter falls short.
+     - Met on the first schematic with alpha 0.41 and V_RL 0.55 V (SC-3).
+       The dynamic range step moved to alpha 0.32 and V_RL 0.60 V, where the
+       sizing rule is broken (DN-12), so the shield is the next remedy.
    * - SP-2
      - low
      - The spiral brings about 34 fF per side at 2.45 GHz (plus Cs of
@@ -779,9 +787,9 @@ built on the schematic. The findings are listed in the following table.
        tt (f0 3.12 GHz there), so there is no Q=20 setting. The ac bench
        prints q_reached and exits 1, which signoff counts as a run with no
        value rather than a failing f0_q20.
-     - Open. No figure is measured at a setting other than Q = 20, and the
-       design is not changed so that the fault is caught.
-     - Listed on signoff/pending as qfilter:faults:tuning_cap_halved.
+     - Closed by RV-2. The ac and op benches print f0 at the nearest stable
+       setting with its Q, and the setting rows hold that Q to 20.
+     - RV-2.
    * - DN-7
      - medium
      - Twice the follower current through the VTOPF drop lowered VCASC and
@@ -838,6 +846,156 @@ built on the schematic. The findings are listed in the following table.
        per tone and convex above, and the level search ended at
        -40.86 dBc after its five runs. The clean filter at fast lands on its
        fifth run.
-     - Open. The run limit of five is the bench's rule.
-     - Listed miss: test_flat_then_convex_im3_lands_in_five_runs (strict
-       xfail).
+     - Closed by RV-4. The search climbs to the lowest crossing and
+       interpolates within a bracket of 2 dB.
+     - test_flat_then_convex_im3_lands in tests/test_twotone.py, from 12
+       and from 20 mV, and the degeneration_shorted fault run (RV-4).
+
+
+8. Review of the schematic landings
+===================================
+
+One review read the landings of the spiral, the filter schematic and the
+dynamic range benches and reproduced the benches' figures by runs of its own.
+A review of the plan's changes found three faults that land here too (PR-3,
+PR-4 and PR-5 of the plan's review), and each is named beside the finding it
+joins. The figures of the last column come from ``make signoff`` on the
+schematic of this step (datasheet, section 5) unless the row names another
+run. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1, PR-5
+     - serious
+     - Only the DC operating point was judged against the 1.5 V VCE limit.
+       At slow with VCCB 0.3 V above VCC, the Q=20 setting and the twotone
+       landing level (two tones of 18.24 mV), the buffer's lower device
+       XQBI1/2 peaked at 1.542 V against 1.394 V at DC. The first run of the
+       new row gave 1.521 to 1.525 V at tt. One fixed level above every
+       corner's landing would have stood 4.8 dB above slow's.
+     - Row vce_max_signal (twotone.vce_signal_max, at most 1.5 V) takes the
+       largest instantaneous VCE of any HBT over a two-tone record at the
+       corner's own interpolated landing level, with VCCB 0.3 V below, at
+       and above VCC. The VTOPF drop is split 131 to 65 ohm instead of 98
+       to 98 (XRTOPF 4.5 um, XRTOPF2 9 um wide), which lowers VCASC by
+       about 0.08 V. A split of 147 to 49 ohm, 0.12 V lower, left the
+       cascode at 1.485 V at fast with VCCB 0.3 V above VCC, so the stack
+       was balanced between the two devices.
+     - Row vce_max_signal: 1.447 V (tt), 1.454 V (slow) and 1.448 V (fast),
+       against 1.521 to 1.525 V at tt before the split moved.
+       test_twotone_bench_against_the_rlc_and_its_cubic_output holds the
+       figure to a stand-in whose VCE is 2.25 V plus OUTP, OUTP worked from
+       the tones' loop currents through the cubic. At the slow-cold
+       crossing the cascode still reaches 1.501 V (datasheet, section 6),
+       listed under unbuilt:study:crossings.
+   * - RV-2, PR-4
+     - serious
+     - With C1 and C2 halved the loop reaches Q 11 to 16 at most, the ac
+       bench found no Q=20 setting and exited 1, and signoff counted the
+       crash as no catch (DN-6).
+     - Where the search finds no bracket, the ac and op benches print their
+       figures at the stable setting whose Q is nearest 20, with that Q as
+       ac.q or op.q, and exit 0. Rows f0_q20_setting (ac.q, 10 samples) and
+       f0_q20_setting_corners (op.q, every corner) hold that Q within 2 % of
+       20, so no figure taken at another setting passes on its own. The
+       fault now names spec:f0_q20_corners, and quad_uncrossed
+       spec:q_max_corners, 6 runs where the sampled rows took 20.
+     - faults:tuning_cap_halved is caught by spec:f0_q20_corners: f0 3.10,
+       2.95 and 3.24 GHz at Q 13.8, 12.0 and 15.1 (tt, slow, fast), and
+       quad_uncrossed by spec:q_max_corners (q_max 1.33 to 1.62). Tests in
+       tests/test_bench.py: a loop that brackets Q = 20, loops that stay
+       under it and above it (ac exits 0 with the nearest setting's f0 and
+       Q), the op bench at the nearest setting, the twotone and ring benches
+       refusing it, and the setting rows at Q 19.59, 19.61, 20.39 and 20.41.
+   * - RV-3
+     - serious
+     - At the landing the tone gain sits 0.10 to 0.29 dB above the AC gain
+       and the IM3 slope reaches 3.1 dB per dB, so the loop's negative
+       resistance grows with amplitude. The ring bench burst only 2 mV, so
+       a setting stable for small signals could hold an oscillation after a
+       large input.
+     - The ring bench bursts at the Q=40 setting with 2 mV, with the
+       twotone landing level found by the same level search at the Q=20
+       setting, and with 10 dB more. ratio_q40 is the worst ratio of the
+       three.
+     - ring.ratio_q40 is 0.045 (tt), 0.047 (slow) and 0.046 (fast), the
+       worst of bursts of 2 mV, the landing level and 10 dB above (76, 58
+       and 100 mV). No burst latched. test_worst_ratio_in_both_orders, and
+       test_ring_bench_against_the_series_rlc, where every burst of the
+       linear stand-in loop decays as exp(-40 pi/Q).
+   * - RV-4, PR-3
+     - medium
+     - The level search stopped anywhere within -40 +- 0.5 dBc, which moved
+       DR by about +-0.2 dB, needed all five runs at fast, and ended at
+       -40.86 dBc on the degeneration fault at fast (DN-13). IM3 need not
+       rise steadily, so a search closing on the runs nearest the target
+       could land on a later crossing.
+     - The search climbs from 12 mV per tone, under every corner's landing,
+       to the lowest crossing of -40 dBc in order of level. It ends once
+       two runs no more than 2 dB apart bracket the crossing, and DR, the
+       level and the tone gains are interpolated in dB to exactly -40.0 dBc
+       between them. A bracket within 4 dB is split where either outcome
+       closes it. The bench fails only when six runs find no such bracket.
+     - tests/test_twotone.py: straight IM3 of slopes 1.7 to 3.5 landing
+       exactly, a cubic at its worked level within 0.05 dB (twice the cubic
+       3 dB lower), an IM3 with a dip landing on its lowest crossing, the
+       flat-then-convex IM3 of DN-13, no crossing at all (fails after six
+       runs), a bracket of 2.00 dB taken and one of 2.01 dB refused.
+       On the filter the search takes 3, 3 and 5 runs at tt, slow and fast
+       and DR is 38.62, 35.81 and 41.72 dB. The degeneration fault at fast
+       now lands in 5 runs.
+   * - RV-5
+     - low
+     - Stale figures: the buffer VCE in datasheet sections 2 and 5, the
+       sweep edge of DR-4, the spiral's self resonance in DR-8, the sizing
+       rule's means in SR-2, and qfilter:spec:dr_q20 twice on
+       signoff/pending.
+     - Each is mended, and the datasheet names the run of every changed
+       figure.
+     - This document, doc/datasheet.rst and signoff/pending, read again
+       after the run of this step.
+   * - RV-6
+     - watch
+     - At slow the quad's base-collector junction sits only 28 mV reversed
+       at DC (PP 2.173 V, CA 2.202 V) and goes about 0.13 V forward at the
+       landing swing.
+     - Printed as figures with no row: op.quad_vcb_min at DC and
+       twotone.quad_vcb_signal_min under the landing tones, recorded in the
+       datasheet so that the layout's IR drops show in them.
+     - op.quad_vcb_min 0.127 V (tt), 0.032 V (slow), 0.230 V (fast);
+       twotone.quad_vcb_signal_min -0.097, -0.168 and -0.019 V (datasheet,
+       section 5). Hand figures of both in test_op_bench_against_hand_figures
+       and test_twotone_bench_against_the_rlc_and_its_cubic_output.
+   * - RV-7
+     - serious
+     - In sample 5 of a 40-sample draw at tt with seed 20261220
+       (612200005), ngspice found no operating point at ICTRL 4 uA ("trouble
+       with xdut.xdp", every node NaN) after 0 uA had converged, and both
+       the ac and qrange benches failed.
+     - The circuit has one state. A single ngspice run sweeping ICTRL from
+       0 to 10 uA and back converges at every step and both ways agree
+       within 0.3 uV, a power-up ramp settles on the same point, and a
+       nodeset from 0 uA converges at once. From nothing, the VBIC
+       self-heating received a NaN temperature at scattered settings (3.8,
+       3.9, 4, 50, 55, 60, 62, 78 and 80 uA) and no stepping recovered.
+       Every run now starts its operating point from a .nodeset of the
+       solved setting nearest its own (loop_ac writes it with wrnodev). The
+       figures at tt moved by at most 4e-7 in f0 and 4.3e-5 in Q, within
+       Newton's stopping tolerance. The first setting of a bench still
+       starts from nothing.
+     - test_mismatch_sample_solves_4ua_from_the_0ua_setting in
+       tests/test_qfilter_sim.py, on the sample with the netlist and spiral
+       model of the review kept in tests/cases/bench/rv7 (it first checks
+       that the start from nothing still fails there), and the nodeset
+       tests of tests/test_bench.py. The draw of 40 samples with seed
+       20261220 (``signoff sim signoff/qfilter.toml ac qrange --corner tt
+       --samples 40 --seed 20261220``) passes in every sample on the
+       schematic of this step: f0 2.410 to 2.425 GHz, q_max at least 106,
+       steer_q40 0.775 to 0.862.

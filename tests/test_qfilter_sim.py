@@ -9,6 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from otter_tank.measure import bench
+from otter_tank.measure.bench import BenchError, Runner
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "schematic" / "qfilter.spice"
 SPIRAL = ROOT / "build" / "models" / "inductor2.spice"
@@ -151,3 +154,40 @@ def test_spiral_metal_resistance_rises_with_temperature(tmp_path):
     # 4.0e-3 per K over 58 K
     assert spiral_resistance(tmp_path, 85) / spiral_resistance(tmp_path, 27) == \
         pytest.approx(1 + 4.0e-3 * 58, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch sample that lost its operating point
+# ------------------------------------------------------------------------------
+
+# The netlist and spiral model of the review are kept with the sample, since
+# a later drawing moves the settings where the start from nothing fails
+REVIEWED = ROOT / "tests" / "cases" / "bench" / "rv7"
+
+
+def sample_header(tmp_path):
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    path = tmp_path / "header.spice"
+    path.write_text(os.path.expandvars((REVIEWED / "sample_612200005.spice").read_text())
+                    + f'.include "{REVIEWED / "inductor2.spice"}"\n')
+    return path
+
+
+def test_mismatch_sample_solves_4ua_from_the_0ua_setting(tmp_path):
+    header = sample_header(tmp_path)
+    cells = REVIEWED / "qfilter.spice"
+
+    # The case is only worth keeping while the op from nothing still fails
+    with pytest.raises(BenchError, match="operating point could not be simulated"):
+        Runner(tmp_path / "cold", header, cells).run("tails", ictrl_ua=4)
+
+    runner = Runner(tmp_path / "runs", header, cells)
+    loop = bench.Loop(runner)
+    loop(0)
+    found = loop(4 / bench.ICTRL_FULL_UA)
+    nodeset = (tmp_path / "runs" / "002_loop_ac" / "nodeset.spice").read_text()
+    assert nodeset.startswith("* solved at ictrl 0 uA")
+    assert found.stable
+    assert found.f0 == pytest.approx(2.5184e9, rel=1e-3)
+    assert found.q == pytest.approx(3.741, rel=0.01)

@@ -16,7 +16,7 @@ from otter_tank.measure import (LevelError, MeasureError, Run, band_noise, dynam
                                 read_spectrum, tone_amplitudes)
 from otter_tank.measure.bench import tone_pair
 from otter_tank.measure.twotone import (check_gain, check_slope, device_noise, group_shares,
-                                        next_level, slope)
+                                        landing, lowest_bracket, next_level, slope)
 
 CASES = Path(__file__).parent / "cases" / "twotone"
 
@@ -229,81 +229,138 @@ def test_im3_of_unequal_tones_against_the_neighbouring_tone():
 # ------------------------------------------------------------------------------
 
 class Device:
-    """Stand-in for the two-tone run, counting the levels it is asked for."""
+    """Stand-in for the two-tone run, counting the levels it is asked for.
 
-    def __init__(self, im3_of):
+    Its output tones are the input level less `loss_db`, so an interpolated
+    tone shows the level it was interpolated at.
+    """
+
+    def __init__(self, im3_of, loss_db=0.0):
         self.im3_of = im3_of
+        self.loss_db = loss_db
         self.levels = []
 
     def __call__(self, level_db):
         self.levels.append(level_db)
-        return Run(level_db, self.im3_of(level_db), (1.0, 1.0))
+        tone = 10 ** ((level_db - self.loss_db) / 20)
+        return Run(level_db, self.im3_of(level_db), (tone, tone))
 
 
-def straight(level_db, rise=2.6, landing_db=-20.0):
-    return rise * (level_db - landing_db) - 40.0
+def db(millivolts):
+    return 20 * math.log10(millivolts * 1e-3)
 
 
-def polynomial(a3, a5):
+def straight(rise, landing_db):
+    return lambda level_db: rise * (level_db - landing_db) - 40.0
+
+
+def assert_bracketed(landed, device):
+    assert len(landed.runs) <= 6
+    assert [run.level_db for run in landed.runs] == device.levels
+    assert landed.below.im3_dbc < -40.0 <= landed.above.im3_dbc
+    assert 0 < landed.above.level_db - landed.below.level_db <= 2.0
+    assert landed.below.level_db < landed.level_db <= landed.above.level_db
+
+
+# The corners' landings on the schematic, 18.24 to 31.62 mV, and one each side
+@pytest.mark.parametrize("rise", [1.7, 2.0, 2.5, 3.1, 3.5])
+@pytest.mark.parametrize("landing_mv", [12.5, 18.24, 24.05, 31.62, 45.0])
+def test_straight_im3_lands_exactly(rise, landing_mv):
+    device = Device(straight(rise, db(landing_mv)), loss_db=-12.0)
+    landed = level_search(device, db(12.0))
+    assert_bracketed(landed, device)
+    assert landed.level_db == pytest.approx(db(landing_mv), abs=1e-9)
+    assert 20 * math.log10(landed.tones[0]) == pytest.approx(db(landing_mv) + 12.0, abs=1e-9)
+    assert slope(landed) == pytest.approx(rise, rel=1e-9)
+
+
+def polynomial(a3, a5=0.0):
     def im3(level_db):
         amplitude = 10 ** (level_db / 20)
         return intermodulation(*two_tones((amplitude, amplitude), a3, a5))[0]
     return im3
 
 
-def assert_landed(runs, device):
-    assert len(runs) <= 5
-    assert [run.level_db for run in runs] == device.levels
-    assert abs(runs[-1].im3_dbc + 40) <= 0.5
-    assert all(abs(run.im3_dbc + 40) > 0.5 for run in runs[1:-1])
+@pytest.mark.parametrize("a3", [-2.0, 2.0, -30.0])
+def test_cubic_lands_at_the_hand_level(a3):
+    # Exact sideband over tone: 3/4 a3 A^2 / (1 + 9/4 a3 A^2) = +-0.01
+    sign = math.copysign(1.0, a3)
+    amplitude = math.sqrt(0.01 / (abs(a3) * (0.75 - 2.25 * 0.01 * sign)))
+    start = 20 * math.log10(amplitude) - 8.0
+    device = Device(polynomial(a3))
+    landed = level_search(device, start)
+    assert_bracketed(landed, device)
+    assert landed.level_db == pytest.approx(20 * math.log10(amplitude), abs=0.05)
+
+    # twice the cubic lands 3 dB lower, which the tolerance tells apart
+    doubled = level_search(Device(polynomial(2 * a3)), start)
+    assert doubled.level_db - landed.level_db == pytest.approx(-3.01, abs=0.1)
 
 
-@pytest.mark.parametrize("start_db", [-40.0, -27.0, -12.0, 0.0])
-def test_straight_im3_lands(start_db):
-    device = Device(straight)
-    runs = level_search(device, start_db)
-    assert_landed(runs, device)
-    assert slope(runs) == pytest.approx(2.6, rel=1e-9)
+def test_fifth_order_im3_lands():
+    device = Device(polynomial(-2 / 3, -16.0))
+    landed = level_search(device, -40.0)
+    assert_bracketed(landed, device)
+    check_slope(slope(landed))
 
 
-@pytest.mark.parametrize("a3, a5, start_db", [
-    (-2 / 3, -16.0, -40.0),
-    (-2 / 3, -16.0, -20.0),
-    (2 / 3, 16.0, -40.0),
-])
-def test_cubic_and_fifth_order_im3_lands(a3, a5, start_db):
-    device = Device(polynomial(a3, a5))
-    runs = level_search(device, start_db)
-    assert_landed(runs, device)
-    check_slope(slope(runs))
+# IM3 crosses -40 dBc at 20 mV, peaks at 24 mV, dips to -41.5 dBc near 30 mV
+# and crosses again at 35 mV. A search that closes on the runs nearest the
+# target can land on the second crossing.
+BUMP = [(10.0, -52.0), (20.0, -40.0), (24.0, -38.0), (30.0, -41.5), (35.0, -40.0),
+        (45.0, -34.0)]
 
 
-def test_first_run_landing_still_makes_a_run_for_the_slope():
-    device = Device(straight)
-    runs = level_search(device, -20.0)
-    assert runs[0].im3_dbc == pytest.approx(-40.0)
-    assert len(runs) >= 2
-    assert abs(runs[1].level_db - runs[0].level_db) >= 1.0
-    assert_landed(runs, device)
-    assert slope(runs) == pytest.approx(2.6, rel=1e-9)
+def bump(level_db):
+    return float(np.interp(level_db, [db(level) for level, _ in BUMP],
+                           [im3 for _, im3 in BUMP]))
 
 
-def test_flat_im3_fails_after_exactly_5_runs():
+def test_im3_with_a_dip_takes_the_lowest_crossing():
+    device = Device(bump)
+    landed = level_search(device, db(12.0))
+    assert_bracketed(landed, device)
+    assert landed.level_db == pytest.approx(db(20.0), abs=0.2)
+
+
+# IM3 of the degeneration_shorted fault at fast, flat from 20 to 30 mV and
+# convex above, as run by signoff (design review DN-13)
+FAST_FAULT = [(20.0, -42.897), (23.6299, -41.957), (29.6030, -41.843), (33.0409, -40.864),
+              (36.6010, -38.283)]
+
+
+@pytest.mark.parametrize("start_mv", [12.0, 20.0])
+def test_flat_then_convex_im3_lands(start_mv):
+    levels = [db(level) for level, _ in FAST_FAULT]
+    device = Device(lambda level_db: float(np.interp(level_db, levels,
+                                                     [im3 for _, im3 in FAST_FAULT])))
+    landed = level_search(device, db(start_mv))
+    assert_bracketed(landed, device)
+    assert db(33.0409) < landed.level_db < db(36.6010)
+
+
+def test_flat_im3_fails_after_exactly_6_runs():
     device = Device(lambda level_db: -120.0)
-    with pytest.raises(LevelError, match=r"not reached in 5 runs; nearest run -40.000 dBV "
-                                         r"per tone at -120.000 dBc") as error:
+    with pytest.raises(LevelError, match=r"no bracket of -40 dBc within 2 dB in 6 runs; "
+                                         r"nearest run -40.000 dBV per tone at -120.000 dBc"):
         level_search(device, -40.0)
-    assert len(device.levels) == 5
-    assert len(error.value.runs) == 5
-    # ties once led back to the first run, which ran -30 dBV four times
-    assert len(set(device.levels)) == 5
+    assert len(device.levels) == 6
+    assert len(set(device.levels)) == 6
+
+
+def test_im3_over_the_target_everywhere_fails():
+    device = Device(lambda level_db: -30.0)
+    with pytest.raises(LevelError) as error:
+        level_search(device, -30.0)
+    assert len(error.value.runs) == 6
+    assert max(device.levels) == -30.0
+    assert device.levels == sorted(device.levels, reverse=True)
 
 
 def test_rising_im3_that_never_lands_names_the_nearest_level():
     device = Device(lambda level_db: -100.0 + 0.5 * level_db)
     with pytest.raises(LevelError) as error:
         level_search(device, -40.0)
-    assert len(device.levels) == 5
     nearest = error.value.nearest
     assert nearest.level_db == max(device.levels)
     assert f"nearest run {nearest.level_db:.3f} dBV per tone at {nearest.im3_dbc:.3f} dBc" \
@@ -316,9 +373,107 @@ def test_level_error_nearest_either_order(order):
     assert LevelError("no landing", runs).nearest.level_db == -25.0
 
 
-def test_level_search_without_room_for_a_slope_is_refused():
-    with pytest.raises(MeasureError, match="leaves no room for a slope"):
-        level_search(Device(straight), -20.0, limit=1)
+def test_level_search_without_room_for_a_bracket_is_refused():
+    with pytest.raises(MeasureError, match="leaves no room for a bracket"):
+        level_search(Device(straight(2.0, -20.0)), -20.0, limit=1)
+
+
+# A first run at -43 dBc climbs by 3/2 + 0.5 dB, so its second run brackets
+# the target 2.00 dB apart, and one at -43.02 dBc 2.01 dB apart
+@pytest.mark.parametrize("first_dbc, count", [(-43.0, 2), (-43.02, 3)])
+def test_bracket_just_past_2_db_takes_another_run(first_dbc, count):
+    device = Device(straight(2.0, -30.0 + (-40.0 - first_dbc) / 2.0))
+    landed = level_search(device, -30.0)
+    assert len(landed.runs) == count
+
+
+# ------------------------------------------------------------------------------
+# Brackets and landing
+# ------------------------------------------------------------------------------
+
+LOW_RUN = Run(-36.0, -46.0, (0.1, 0.1))
+BELOW = Run(-30.0, -41.0, (0.2, 0.3))
+ABOVE = Run(-29.0, -39.0, (0.4, 0.3))
+HIGH_RUN = Run(-20.0, -30.0, (0.9, 0.9))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_bracket_in_either_order(order):
+    runs = [LOW_RUN, HIGH_RUN, BELOW, ABOVE][::order]
+    assert lowest_bracket(runs) == (BELOW, ABOVE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_bracket_takes_the_first_crossing_in_level(order):
+    # -41 dBc at -25 dBV lies under the second crossing
+    runs = [BELOW, ABOVE, Run(-25.0, -41.0, (0.5, 0.5)), HIGH_RUN][::order]
+    assert lowest_bracket(runs) == (BELOW, ABOVE)
+
+
+def test_lowest_bracket_with_one_side_empty():
+    assert lowest_bracket([LOW_RUN, BELOW]) == (BELOW, None)
+    assert lowest_bracket([HIGH_RUN, ABOVE]) == (None, ABOVE)
+
+
+def test_landing_by_hand():
+    landed = landing(BELOW, ABOVE)
+    assert landed.level_db == pytest.approx(-29.5, abs=1e-12)
+    assert landed.tones == pytest.approx((math.sqrt(0.08), 0.3), rel=1e-12)
+    assert slope(landed) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_landing_on_the_upper_run():
+    upper = Run(-29.0, -40.0, (0.4, 0.3))
+    assert landing(BELOW, upper).level_db == pytest.approx(-29.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("below, above, message", [
+    (ABOVE, BELOW, "do not bracket"),
+    (BELOW, Run(-29.0, -40.01, (0.4, 0.3)), "do not bracket"),
+    (Run(-29.0, -41.0, (0.2, 0.3)), Run(-30.0, -39.0, (0.4, 0.3)), "does not rise"),
+    (BELOW, Run(-29.0, -39.0, (0.4,)), "different tones"),
+    (BELOW, Run(-29.0, -39.0, (0.0, 0.3)), "not positive"),
+])
+def test_landing_refuses(below, above, message):
+    with pytest.raises(MeasureError, match=message):
+        landing(below, above)
+
+
+@pytest.mark.parametrize("below, above", [
+    (Run(-30.0, -44.0, ()), Run(-26.5, -37.0, ())),
+    (Run(-30.0, -40.5, ()), Run(-26.0, -32.0, ())),
+    (Run(-30.0, -48.0, ()), Run(-26.0, -39.9, ())),
+])
+def test_a_bracket_within_4_db_closes_in_one_run_either_way(below, above):
+    level = next_level([below, above])
+    assert below.level_db < level < above.level_db
+    assert above.level_db - level <= 2.0 and level - below.level_db <= 2.0
+
+
+def test_a_wide_bracket_is_split_at_the_estimate():
+    below, above = Run(-40.0, -52.0, ()), Run(-34.0, -36.0, ())
+    assert next_level([below, above]) == pytest.approx(-40.0 + 12.0 / 16.0 * 6.0)
+
+
+def test_a_wide_bracket_keeps_1_db_from_its_ends():
+    below, above = Run(-40.0, -40.01, ()), Run(-34.0, -20.0, ())
+    assert next_level([below, above]) == pytest.approx(-39.0)
+
+
+def test_climb_holds_its_step_between_1_and_6_db():
+    assert next_level([Run(-40.0, -41.0, ())]) == pytest.approx(-39.0)
+    assert next_level([Run(-40.0, -90.0, ())]) == pytest.approx(-34.0)
+
+
+def test_climb_takes_the_slope_of_its_two_highest_runs():
+    # 9 dBc over 6 dB is 1.5 dB per dB, so 6 dBc to go is a step of 4 dB plus 0.5
+    runs = [Run(-46.0, -55.0, ()), Run(-40.0, -46.0, ()), Run(-50.0, -70.0, ())]
+    assert next_level(runs) == pytest.approx(-40.0 + 4.0 + 0.5)
+
+
+def test_no_run_to_step_from_is_refused():
+    with pytest.raises(MeasureError, match="no run to step from"):
+        next_level([])
 
 
 # ------------------------------------------------------------------------------
@@ -334,28 +489,6 @@ def test_slope_outside_the_limits_fails(value):
 @pytest.mark.parametrize("value", [2.0, 3.5])
 def test_slope_on_the_limits_passes(value):
     check_slope(value)
-
-
-LAST = Run(-20.0, -40.0, ())
-NEAR = Run(-20.1, -40.5, ())     # 0.1 dB away, too close
-SPACED = Run(-20.3, -40.9, ())   # nearest at 0.2 dB or more, slope 3.0
-FAR = Run(-25.0, -50.0, ())      # slope 2.0
-
-
-@pytest.mark.parametrize("earlier", [[FAR, SPACED, NEAR], [NEAR, SPACED, FAR],
-                                     [SPACED, FAR, NEAR]])
-def test_slope_against_the_nearest_run_at_least_0_2_db_away(earlier):
-    assert slope(earlier + [LAST]) == pytest.approx(3.0, rel=1e-9)
-
-
-@pytest.mark.parametrize("gap, rise", [(0.21, 2.0), (0.19, None)])
-def test_slope_spacing_limit(gap, rise):
-    runs = [Run(-20.0 - gap, -40.0 - 2.0 * gap, ()), LAST]
-    if rise is None:
-        with pytest.raises(MeasureError, match="to take a slope from"):
-            slope(runs)
-    else:
-        assert slope(runs) == pytest.approx(rise, rel=1e-9)
 
 
 @pytest.mark.parametrize("error", [1.01, -1.01])
@@ -666,41 +799,3 @@ def test_dynamic_range_of_non_positive_input_is_refused(tone, noise):
 def test_power_of_non_positive_amplitude_is_refused(amplitude):
     with pytest.raises(MeasureError, match="is not positive"):
         power_dbm(amplitude)
-
-
-def db(millivolts):
-    return 20 * math.log10(millivolts * 1e-3)
-
-
-def test_a_bracket_is_closed_between_its_tightest_ends():
-    # The fast corner's runs: IM3 dips between 20 and 27 mV, so the two runs
-    # nearest -40 dBc both lay below it and the step overshot to -39.41 dBc
-    runs = [Run(db(20.0), -45.072, ()), Run(db(26.7809), -42.866, ()),
-            Run(db(37.2511), -35.550, ()), Run(db(30.4770), -41.004, ())]
-    level = next_level(runs)
-    assert db(30.4770) < level < db(37.2511)
-    assert level == pytest.approx(db(30.4770) + 1.004 / (5.454 / (db(37.2511) - db(30.4770))),
-                                  abs=1e-9)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_a_bracket_takes_the_tightest_ends_in_either_order(order):
-    runs = [Run(-40.0, -48.0, ()), Run(-36.0, -42.0, ()), Run(-30.0, -30.0, ()),
-            Run(-33.0, -36.0, ())][::order]
-    assert next_level(runs) == pytest.approx(-36.0 + 2.0 / 2.0)
-
-
-# Listed miss: IM3 of the degeneration_shorted fault at fast, flat from 20 to
-# 30 mV and convex above, as run by signoff; regula falsi needs a sixth run
-FAST_FAULT = [(20.0, -42.897), (23.6299, -41.957), (29.6030, -41.843), (33.0409, -40.864),
-              (36.6010, -38.283)]
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: an IM3 flat over 3.4 dB of input and "
-                                       "convex above it takes six runs to land")
-def test_flat_then_convex_im3_lands_in_five_runs():
-    levels = [db(level) for level, _ in FAST_FAULT]
-    device = Device(lambda level_db: float(np.interp(level_db, levels,
-                                                     [im3 for _, im3 in FAST_FAULT])))
-    runs = level_search(device, db(20.0))
-    assert abs(runs[-1].im3_dbc + 40) <= 0.5

@@ -417,7 +417,7 @@ C {lab_pin.sym} 220 -500 0 1 {name=l30
 sig_type=std_logic
 lab=E2}
 C {sg13g2_pr/rppd.sym} 540 -800 0 0 {name=RTOPF
-w=6u
+w=4.5u
 l=2u
 model=rppd
 body=GND
@@ -447,7 +447,7 @@ C {lab_pin.sym} 540 -730 0 1 {name=l35b
 sig_type=std_logic
 lab=VTOPF}
 C {sg13g2_pr/rppd.sym} 640 -800 0 0 {name=RTOPF2
-w=6u
+w=9u
 l=2u
 model=rppd
 body=GND

@@ -9,6 +9,7 @@ qfilter loop current AC at one control setting
 .include cells.spice
 .include setting.spice
 .include fixture.spice
+.include nodeset.spice
 
 vsp  source_p  0  dc 0 ac 0.5
 vsn  source_n  0  dc 0 ac -0.5
@@ -17,6 +18,10 @@ vsn  source_n  0  dc 0 ac -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* operating point for the runs at later settings
+op
+wrnodev solution.ic
 
 * coarse sweep wide enough for the 3 dB band of a Q near 1
 ac lin 1361 1.2g 4.6g

@@ -10,6 +10,7 @@ qfilter output noise over the 3 dB band
 .include cells.spice
 .include setting.spice
 .include fixture.spice
+.include nodeset.spice
 
 vsp  source_p  0  dc 0 ac 0.5
 vsn  source_n  0  dc 0 ac -0.5

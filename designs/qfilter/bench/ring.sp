@@ -8,6 +8,7 @@ qfilter free ring after a burst at f0
 .include cells.spice
 .include setting.spice
 .include fixture.spice
+.include nodeset.spice
 
 .param burst_end = {burst_cycles/f0}
 .param time_step = {1/(f0*64)}

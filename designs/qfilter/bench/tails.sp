@@ -7,6 +7,7 @@ qfilter tail currents at one setting
 .include cells.spice
 .include setting.spice
 .include fixture.spice
+.include nodeset.spice
 
 vsp  source_p  0  dc 0
 vsn  source_n  0  dc 0

@@ -9,6 +9,7 @@ qfilter two tones in the 3 dB band
 .include cells.spice
 .include setting.spice
 .include fixture.spice
+.include nodeset.spice
 
 .param sample_step = {record/record_points}
 .param max_step = {sample_step/4}

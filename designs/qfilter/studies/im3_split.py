@@ -83,8 +83,7 @@ def main(cells, header, tone_mv, out):
     # Operating point of the drawn filter at its Q=20 setting
     runner = bench.Runner(out / "point", header, cells)
     setting, found = bench.Loop(runner).search(bench.Q_SET)
-    folder = runner.run("op", ictrl_ua=setting * bench.ICTRL_FULL_UA, f0=found.f0,
-                        tone_cycles=bench.TONE_CYCLES, tone_mv=bench.TONE_MV)
+    folder = runner.run("op", ictrl_ua=setting * bench.ICTRL_FULL_UA)
     point = read_columns(folder / "op.txt")
 
     variants = {"as drawn": text, "linear followers": linear_followers(text, point, thermal)}

@@ -19,6 +19,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -50,14 +51,19 @@ Q_ENOUGH = 100.0
 
 BURST_CYCLES = 10
 BURST_MV = 2.0
-TONE_CYCLES = 40
-TONE_MV = 20.0
+BURST_ABOVE_DB = 10.0
 
-# Two tones on 20 MHz bins of a 50 ns record, after 20 time constants 2Q/w0
+# Two tones on 20 MHz bins of a 50 ns record, after 20 time constants 2Q/w0.
+# The level search starts under every corner's landing and climbs.
 RECORD_BIN_HZ = 20e6
 RECORD_POINTS = 2048
 SETTLE_TIME_CONSTANTS = 20
-TONE_START_MV = 20.0
+TONE_START_MV = 12.0
+
+# VCCB - VCC of the runs for the largest VCE under signal
+VCCB_OFFSETS = {"low": -0.3, "mid": 0.0, "high": 0.3}
+
+QUAD = ("xq1", "xq2", "xq3", "xq4")
 
 # Device groups of the noise table, by schematic instance
 NOISE_GROUPS = {
@@ -91,7 +97,13 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 class Runner:
-    """Runs the bench decks in numbered folders under one run folder."""
+    """Runs the bench decks in numbered folders under one run folder.
+
+    A run at a setting starts its operating point from the node voltages of
+    the nearest setting solved before, which loop_ac leaves in solution.ic.
+    From nothing, Newton's method can drive the self-heating HBTs to NaN at
+    scattered settings of a mismatch sample, and no stepping recovers.
+    """
 
     def __init__(self, folder, header, cells, decks=DECKS):
         self.folder = Path(folder)
@@ -99,6 +111,7 @@ class Runner:
         self.header = Path(header).resolve()
         self.cells = Path(cells).resolve()
         self.count = 0
+        self.solutions = {}
         for path in (self.header, self.cells):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -120,10 +133,12 @@ class Runner:
         shutil.copy(self.spiceinit, folder / ".spiceinit")
         (folder / "header.spice").write_text(f'.include "{self.header}"\n')
         (folder / "cells.spice").write_text(f'.include "{self.cells}"\n')
+        # A run that names its own VCCB offset keeps it, since ngspice takes the last .param
         if self.vccb_offset is not None:
-            params = dict(vccb_offset=self.vccb_offset, **params)
+            params = {"vccb_offset": self.vccb_offset, **params}
         (folder / "setting.spice").write_text(
             "".join(f".param {name} = {value:.9g}\n" for name, value in params.items()))
+        (folder / "nodeset.spice").write_text(self.nodeset(params.get("ictrl_ua")))
 
         environment = dict(os.environ, PDK="ihp-sg13g2")
         with open(folder / "ngspice.log", "w") as log:
@@ -143,7 +158,20 @@ class Runner:
         if status or errors:
             shown = "; ".join(errors[:3]) or f"exit status {status}"
             raise BenchError(f"ngspice failed in {folder}: {shown}")
+
+        solution = folder / "solution.ic"
+        if "ictrl_ua" in params and solution.is_file():
+            self.solutions[params["ictrl_ua"]] = solution.read_text()
         return folder
+
+    def nodeset(self, ictrl_ua):
+        """.nodeset lines of the solved setting nearest ictrl_ua; none before the first."""
+        if ictrl_ua is None or not self.solutions:
+            return "* no setting solved yet\n"
+        nearest = min(self.solutions, key=lambda solved: abs(solved - ictrl_ua))
+        lines = [f".nodeset {line[4:]}\n" for line in self.solutions[nearest].splitlines()
+                 if line.startswith(".ic ")]
+        return f"* solved at ictrl {nearest:.9g} uA\n" + "".join(lines)
 
 
 # Kit devices and the spiral model, which hold no HBT
@@ -174,8 +202,15 @@ def vccb_offset(header):
     return 0.0 if value is None else value
 
 
+class Hbt(NamedTuple):
+    name: str
+    collector: str
+    base: str
+    emitter: str
+
+
 def hbt_nets(cells):
-    """(name, collector, emitter) of every npn13G2 in the filter, as top-level nets.
+    """Name and terminal nets of every npn13G2 in the filter, as top-level nets.
 
     Subcircuits defined in the file are opened, so an HBT inside a pair cell
     counts too. The fixture connects the filter by position, so its ports must
@@ -206,7 +241,7 @@ def hbt_nets(cells):
                 return nets.get(pin.lower(), f"{prefix}{pin.lower()}")
 
             if HBT_MODEL.match(model):
-                devices.append((prefix[5:] + name, net(pins[0]), net(pins[2])))
+                devices.append(Hbt(prefix[5:] + name, net(pins[0]), net(pins[1]), net(pins[2])))
             elif model in circuits:
                 inner = [port.lower() for port in circuits[model][0] if "=" not in port]
                 if len(inner) != len(pins):
@@ -235,18 +270,38 @@ def tail_steering(path):
     return (first - second) / (first + second)
 
 
+def _difference(columns, device, high, low, path):
+    try:
+        values = [columns[net] if net != "0" else 0.0 for net in (high, low)]
+    except KeyError as error:
+        raise MeasureError(f"{path}: no node {error} of {device.name}") from None
+    return np.asarray(values[0]) - np.asarray(values[1])
+
+
 def vce_largest(columns, devices, path):
+    """(VCE, name) of the largest collector-emitter voltage of any device at any time."""
     largest = None
-    for name, collector, emitter in devices:
-        try:
-            high = columns[collector] if collector != "0" else 0.0
-            low = columns[emitter] if emitter != "0" else 0.0
-        except KeyError as error:
-            raise MeasureError(f"{path}: no node {error} of {name}") from None
-        value = float(np.max(np.asarray(high) - np.asarray(low)))
+    for device in devices:
+        value = float(np.max(_difference(columns, device, device.collector, device.emitter, path)))
         if largest is None or value > largest[0]:
-            largest = (value, name)
+            largest = (value, device.name)
     return largest
+
+
+def vcb_least(columns, devices, names, path):
+    """(VCB, name) of the least collector-base voltage of the devices named, at any time.
+
+    A negative value is a base-collector junction biased forward.
+    """
+    chosen = [device for device in devices if device.name.lower() in names]
+    if len(chosen) != len(names):
+        raise MeasureError(f"{path}: {len(chosen)} of the devices {', '.join(names)} found")
+    least = None
+    for device in chosen:
+        value = float(np.min(_difference(columns, device, device.collector, device.base, path)))
+        if least is None or value < least[0]:
+            least = (value, device.name)
+    return least
 
 
 # ------------------------------------------------------------------------------
@@ -302,12 +357,26 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def setting_or_nearest(loop, target):
+    """Setting and resonance of the target Q, or else of the stable setting nearest it.
+
+    A figure taken at another setting is printed with the Q it was taken at,
+    and the setting rows hold that Q within 2 % of the target, so such a
+    figure never passes on its own.
+    """
+    try:
+        return loop.search(target)
+    except SearchError as error:
+        print(f"# {error}; the figures below are taken at that setting", file=sys.stderr)
+        return error.nearest.setting, error.nearest.resonance
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
 def bench_ac(runner):
-    setting, found = Loop(runner).search(Q_SET)
+    setting, found = setting_or_nearest(Loop(runner), Q_SET)
     figure("f0_ghz", found.f0 / 1e9)
     figure("q", found.q)
     figure("bw_mhz", found.bw / 1e6)
@@ -341,37 +410,59 @@ def bench_qrange(runner):
     figure("steer_q40", tail_steering(folder / "tails.txt"))
 
 
+def worst_ratio(ratios):
+    """Name of the burst whose ring decays least."""
+    if not ratios:
+        raise MeasureError("no burst to judge")
+    for name, value in ratios.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"ring ratio of the {name} burst is {value}")
+    return max(ratios, key=ratios.get)
+
+
 def bench_ring(runner):
-    setting, found = Loop(runner).search(Q_HIGH)
-    folder = runner.run("ring", ictrl_ua=setting * ICTRL_FULL_UA, f0=found.f0,
-                        burst_cycles=BURST_CYCLES, burst_mv=BURST_MV)
-    time, loop = read_tran(folder / "ring.txt", "loop")
-    figure("ratio_q40", ring_ratio(time, loop, found.f0, BURST_CYCLES / found.f0))
+    loop = Loop(runner)
+    setting, found = loop.search(Q_HIGH)
+    landed = landing_level(runner, loop)
+    tone_mv = 10 ** (landed.level_db / 20) * 1e3
+    bursts = {"small": BURST_MV, "landing": tone_mv,
+              "above": tone_mv * 10 ** (BURST_ABOVE_DB / 20)}
+
+    ratios = {}
+    for name, burst_mv in bursts.items():
+        folder = runner.run("ring", ictrl_ua=setting * ICTRL_FULL_UA, f0=found.f0,
+                            burst_cycles=BURST_CYCLES, burst_mv=burst_mv)
+        time, current = read_tran(folder / "ring.txt", "loop")
+        ratios[name] = ring_ratio(time, current, found.f0, BURST_CYCLES / found.f0)
+        figure(f"ratio_{name}", ratios[name])
+        figure(f"burst_{name}_mv", burst_mv)
+    worst = worst_ratio(ratios)
+    figure("ratio_q40", ratios[worst])
     figure("ring_q", found.q)
     figure("ring_f0_ghz", found.f0 / 1e9)
+    print(f"# the {worst} burst of {bursts[worst]:.4g} mV rings longest", file=sys.stderr)
 
 
 def bench_op(runner):
-    setting, found = Loop(runner).search(Q_SET)
-    folder = runner.run("op", ictrl_ua=setting * ICTRL_FULL_UA, f0=found.f0,
-                        tone_cycles=TONE_CYCLES, tone_mv=TONE_MV)
+    setting, found = setting_or_nearest(Loop(runner), Q_SET)
+    folder = runner.run("op", ictrl_ua=setting * ICTRL_FULL_UA)
     devices = hbt_nets(runner.cells)
     point = read_columns(folder / "op.txt")
-    tone = read_columns(folder / "tone.txt")
     if "i(vcc)" in point:
         supply = point["i(vcc)"]
     elif "vcc#branch" in point:
         supply = point["vcc#branch"]
     else:
         raise MeasureError(f"{folder / 'op.txt'}: no VCC current")
-    dc, dc_name = vce_largest(point, devices, folder / "op.txt")
-    peak, peak_name = vce_largest(tone, devices, folder / "tone.txt")
+    largest, largest_name = vce_largest(point, devices, folder / "op.txt")
+    reverse, reverse_name = vcb_least(point, devices, QUAD, folder / "op.txt")
     figure("idd_ma", -float(supply[0]) * 1e3)
-    figure("vce_max", dc)
-    figure("vce_tran_max", peak)
+    figure("vce_max", largest)
+    figure("quad_vcb_min", reverse)
     figure("ictrl_ua", setting * ICTRL_FULL_UA)
     figure("f0_ghz", found.f0 / 1e9)
-    print(f"# largest DC VCE in {dc_name}, largest VCE of the tone in {peak_name}",
+    figure("q", found.q)
+    print(f"# largest DC VCE in {largest_name}, least quad VCB in {reverse_name}",
           file=sys.stderr)
 
 
@@ -386,27 +477,49 @@ def tone_pair(f0, bw):
     return lower, upper
 
 
-def two_tones(runner, ictrl, found, tone_mv):
-    """IM3 in dBc, its sideband and the output tones of one coherent two-tone record.
+def tone_settings(ictrl, found, tone_mv):
+    """Deck parameters of two tones of `tone_mv` each, for the resonance `found`.
 
-    The tones are those of tone_pair() for the resonance `found`, applied
-    after SETTLE_TIME_CONSTANTS of 2Q/w0.
+    The tones are those of tone_pair(), applied after SETTLE_TIME_CONSTANTS
+    of 2Q/w0.
     """
     f1, f2 = tone_pair(found.f0, found.bw)
     settle = SETTLE_TIME_CONSTANTS * 2 * found.q / (2 * math.pi * found.f0)
-    folder = runner.run("twotone", ictrl_ua=ictrl, f1=f1, f2=f2, tone_mv=tone_mv,
-                        record=1 / RECORD_BIN_HZ, record_points=RECORD_POINTS, settle=settle)
+    return dict(ictrl_ua=ictrl, f1=f1, f2=f2, tone_mv=tone_mv, record=1 / RECORD_BIN_HZ,
+                record_points=RECORD_POINTS, settle=settle)
+
+
+def two_tones(runner, ictrl, found, tone_mv):
+    """IM3 in dBc, its sideband and the output tones of one coherent two-tone record."""
+    settings = tone_settings(ictrl, found, tone_mv)
+    folder = runner.run("twotone", **settings)
     time, out = read_tran(folder / "tones.txt", "out")
     if time.size != RECORD_POINTS + 1:
         raise MeasureError(f"{folder / 'tones.txt'}: {time.size} samples, "
                            f"{RECORD_POINTS + 1} expected")
+    f1, f2 = settings["f1"], settings["f2"]
     tones = tone_amplitudes(time[:-1], out[:-1], (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
     im3, side = intermodulation(*tones)
     return im3, side, (abs(tones[0]), abs(tones[1]))
 
 
+def landing_level(runner, loop):
+    """Landing of the level search for IM3 = -40 dBc at the Q=20 setting."""
+    setting, found = loop.search(Q_SET)
+    ictrl = setting * ICTRL_FULL_UA
+
+    def measure(level_db):
+        tone_mv = 10 ** (level_db / 20) * 1e3
+        im3, side, tones = two_tones(runner, ictrl, found, tone_mv)
+        print(f"# tones {tone_mv:.4f} mV  IM3 {im3:.3f} dBc ({side} sideband)", file=sys.stderr)
+        return Run(level_db, im3, tones)
+
+    return level_search(measure, 20 * math.log10(TONE_START_MV * 1e-3))
+
+
 def bench_twotone(runner):
-    setting, found = Loop(runner).search(Q_SET)
+    loop = Loop(runner)
+    setting, found = loop.search(Q_SET)
     ictrl = setting * ICTRL_FULL_UA
     f1, f2 = tone_pair(found.f0, found.bw)
     # ngspice prints a control variable to six digits, so the band edges are kept to six
@@ -423,29 +536,24 @@ def bench_twotone(runner):
     devices = device_noise(read_raw(folder / "noise.raw"), low, high)
     shares = group_shares(devices, NOISE_GROUPS, "other")
 
-    # Input level for IM3 = -40 dBc
-    def measure(level_db):
-        tone_mv = 10 ** (level_db / 20) * 1e3
-        im3, side, tones = two_tones(runner, ictrl, found, tone_mv)
-        print(f"# tones {tone_mv:.4f} mV  IM3 {im3:.3f} dBc ({side} sideband)", file=sys.stderr)
-        return Run(level_db, im3, tones)
-
-    runs = level_search(measure, 20 * math.log10(TONE_START_MV * 1e-3))
-    last = runs[-1]
-    tone_in = 10 ** (last.level_db / 20)
-    rise = slope(runs)
-    gains = [20 * math.log10(amplitude / tone_in) for amplitude in last.tones]
+    # Input level for IM3 = -40 dBc, interpolated between the bracketing runs
+    landed = landing_level(runner, loop)
+    tone_in = 10 ** (landed.level_db / 20)
+    rise = slope(landed)
+    gains = [20 * math.log10(amplitude / tone_in) for amplitude in landed.tones]
     errors = [gain - ac for gain, ac in zip(gains, small_signal)]
-    figure("im3_dbc", last.im3_dbc)
+    figure("im3_below_dbc", landed.below.im3_dbc)
+    figure("im3_above_dbc", landed.above.im3_dbc)
+    figure("bracket_db", landed.above.level_db - landed.below.level_db)
     figure("im3_slope", rise)
     figure("gain_error_db", max(errors, key=abs))
     figure("tone_mv", tone_in * 1e3)
-    figure("tone_runs", len(runs))
+    figure("tone_runs", len(landed.runs))
     check_slope(rise)
     for gain, ac, name in zip(gains, small_signal, ("lower tone", "upper tone")):
         check_gain(gain, ac, name)
 
-    output = min(last.tones)
+    output = min(landed.tones)
     figure("dr_db", dynamic_range(output, noise))
     figure("pout_dbm", power_dbm(output))
     figure("vout_mv", output * 1e3)
@@ -455,6 +563,23 @@ def bench_twotone(runner):
     figure("ictrl_ua", ictrl)
     for group, share in shares.items():
         figure(f"noise_{group}_pct", share)
+
+    # Largest VCE and least quad VCB while the filter carries the landing tones
+    hbts = hbt_nets(runner.cells)
+    largest = {}
+    for name, offset in VCCB_OFFSETS.items():
+        folder = runner.run("signal", vccb_offset=offset,
+                            **tone_settings(ictrl, found, tone_in * 1e3))
+        nodes = read_columns(folder / "signal.txt")
+        largest[name] = vce_largest(nodes, hbts, folder / "signal.txt")
+        figure(f"vce_signal_{name}", largest[name][0])
+        if name == "mid":
+            reverse, reverse_name = vcb_least(nodes, hbts, QUAD, folder / "signal.txt")
+            figure("quad_vcb_signal_min", reverse)
+    value, device = max(largest.values())
+    figure("vce_signal_max", value)
+    print(f"# largest VCE under signal in {device}, least quad VCB in {reverse_name}",
+          file=sys.stderr)
 
 
 BENCHES = {"op": bench_op, "ac": bench_ac, "qrange": bench_qrange, "ring": bench_ring,

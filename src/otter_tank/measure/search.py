@@ -12,11 +12,12 @@ TARGET_WINDOW = 0.02
 
 
 class SearchError(MeasureError):
-    """Target Q not reached. `q` holds the stable Q nearest the target."""
+    """Target Q not reached. `nearest` is the stable step whose Q came nearest the target."""
 
-    def __init__(self, message, q):
-        super().__init__(f"{message}, nearest stable Q {q:.4g}")
-        self.q = q
+    def __init__(self, message, nearest):
+        super().__init__(f"{message}, nearest stable Q {nearest.resonance.q:.4g}")
+        self.nearest = nearest
+        self.q = nearest.resonance.q
 
 
 class Step(NamedTuple):
@@ -105,7 +106,7 @@ def find_q(evaluate, target, settings, count):
         raise MeasureError("no stable step in the sweep")
     if bracket is None:
         raise SearchError(f"no stable bracket of Q {target:.4g} in {len(evaluated)} steps",
-                          _nearest(evaluated, target).resonance.q)
+                          _nearest(evaluated, target))
 
     # Bisection
     low, high = bracket
@@ -115,11 +116,11 @@ def find_q(evaluate, target, settings, count):
             step = Step(middle, evaluate(middle))
         except MeasureError as error:
             raise SearchError(f"setting {middle:.6g} not measured ({error})",
-                              _nearest(evaluated, target).resonance.q) from None
+                              _nearest(evaluated, target)) from None
         if not step.resonance.stable:
             raise SearchError(f"unstable at setting {middle:.6g} between stable settings "
                               f"{low.setting:.6g} and {high.setting:.6g}, Q is not "
-                              "monotonic there", _nearest(evaluated, target).resonance.q)
+                              "monotonic there", _nearest(evaluated, target))
         evaluated.append(step)
         if step.resonance.q < target:
             low = step
@@ -129,7 +130,7 @@ def find_q(evaluate, target, settings, count):
     best = _nearest(evaluated, target)
     if abs(best.resonance.q - target) > TARGET_WINDOW * target:
         raise SearchError(f"Q {target:.4g} not reached within {TARGET_WINDOW:.0%} after "
-                          f"{count} bisections", best.resonance.q)
+                          f"{count} bisections", best)
     return best.setting, best.resonance
 
 

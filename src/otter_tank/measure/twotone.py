@@ -15,23 +15,26 @@ BIN_TOLERANCE = 1e-4
 GRID_TOLERANCE = 1e-3
 
 TARGET_DBC = -40.0
-WINDOW_DB = 0.5
-RUN_LIMIT = 5
+BRACKET_DB = 2.0
+RUN_LIMIT = 6
 SLOPE_LEAST = 2.0
 SLOPE_MOST = 3.5
-SLOPE_SPACING_DB = 0.2
 GAIN_LIMIT_DB = 1.0
 
+# Climbing steps, in dB of input level
 ASSUMED_SLOPE = 2.0
-FIRST_STEP_DB = 1.0
-STEP_MOST_DB = 10.0
+CLIMB_SLOPES = (1.0, 4.0)
+CLIMB_MARGIN_DB = 0.5
+STEP_LEAST_DB = 1.0
+STEP_MOST_DB = 6.0
+END_SPACING_DB = 0.25
 
 REFERENCE_OHM = 100.0
 BOLTZMANN = 1.380649e-23
 
 
 class LevelError(MeasureError):
-    """No input level landed in the window. `runs` holds what was measured."""
+    """No bracket of the target IM3 was found. `runs` holds what was measured."""
 
     def __init__(self, message, runs):
         nearest = min(runs, key=lambda run: abs(run.im3_dbc - TARGET_DBC))
@@ -45,6 +48,15 @@ class Run(NamedTuple):
     level_db: float
     im3_dbc: float
     tones: tuple
+
+
+class Landing(NamedTuple):
+    """Input level and output tones interpolated to the target IM3 between two runs."""
+    level_db: float
+    tones: tuple
+    below: Run
+    above: Run
+    runs: list
 
 
 # ------------------------------------------------------------------------------
@@ -103,75 +115,111 @@ def intermodulation(lower_tone, upper_tone, lower_side, upper_side):
 # Input level for IM3 = -40 dBc
 # ------------------------------------------------------------------------------
 
-def next_level(runs, target=TARGET_DBC):
+def lowest_bracket(runs, target=TARGET_DBC):
+    """(below, above): the runs on either side of the lowest crossing of `target`.
+
+    In order of level, `above` is the first run at or over the target and
+    `below` the run before it. Either is None where no run lies on its side.
+    """
+    ordered = sorted(runs, key=lambda run: run.level_db)
+    for index, run in enumerate(ordered):
+        if run.im3_dbc >= target:
+            return (ordered[index - 1] if index else None), run
+    return (ordered[-1] if ordered else None), None
+
+
+def _climb_slope(runs, target):
+    """IM3 slope of the two highest runs under the target, held within CLIMB_SLOPES."""
+    under = sorted((run for run in runs if run.im3_dbc < target), key=lambda run: run.level_db)
+    if len(under) < 2:
+        return ASSUMED_SLOPE
+    first, second = under[-2:]
+    rise = (second.im3_dbc - first.im3_dbc) / (second.level_db - first.level_db)
+    return min(CLIMB_SLOPES[1], max(CLIMB_SLOPES[0], rise))
+
+
+def next_level(runs, target=TARGET_DBC, bracket_db=BRACKET_DB):
     """Input level of the next run, from the runs so far.
 
-    One run is stepped with the cubic's slope of 2, by at least FIRST_STEP_DB
-    so that a slope can be measured. Once runs lie on both sides of the target,
-    the next interpolates between the nearest on each side. Until then it
-    extrapolates from the two runs nearest the target, with their slope held
-    between 1 and 4 dB per dB.
+    With no run over the target the search climbs from its highest run, and
+    with no run under it the search steps down from its lowest. A bracket
+    wider than `bracket_db` is split at the straight-line estimate of the
+    crossing. Within twice `bracket_db` that estimate is held where either
+    outcome leaves a bracket of `bracket_db`, so regula falsi cannot creep up
+    on one end of a curved IM3.
     """
     if not runs:
         raise MeasureError("no run to step from")
-    if len(runs) == 1:
-        run = runs[0]
-        step = (target - run.im3_dbc) / ASSUMED_SLOPE
-        if abs(step) < FIRST_STEP_DB:
-            step = math.copysign(FIRST_STEP_DB, step)
-        return run.level_db + max(-STEP_MOST_DB, min(STEP_MOST_DB, step))
+    below, above = lowest_bracket(runs, target)
+    slope = _climb_slope(runs, target)
 
-    # A bracket is closed from its two tightest ends, since IM3 may dip on the way up
-    below = [run for run in runs if run.im3_dbc < target]
-    above = [run for run in runs if run.im3_dbc > target]
-    if below and above:
-        low = max(below, key=lambda run: run.im3_dbc)
-        high = min(above, key=lambda run: run.im3_dbc)
-        if high.level_db > low.level_db:
-            rise = (high.im3_dbc - low.im3_dbc) / (high.level_db - low.level_db)
-            return low.level_db + (target - low.im3_dbc) / rise
+    if above is None:
+        step = (target - below.im3_dbc) / slope + CLIMB_MARGIN_DB
+        return below.level_db + min(STEP_MOST_DB, max(STEP_LEAST_DB, step))
+    if below is None:
+        step = (above.im3_dbc - target) / slope + CLIMB_MARGIN_DB
+        return above.level_db - min(STEP_MOST_DB, max(STEP_LEAST_DB, step))
 
-    # Of runs equally near the target the later one leads, so no level is run twice
-    order = sorted(range(len(runs)), key=lambda index: (abs(runs[index].im3_dbc - target), -index))
-    nearest = [runs[index] for index in order[:2]]
-    first, second = sorted(nearest, key=lambda run: run.level_db)
-    if second.level_db - first.level_db <= 0:
-        raise MeasureError(f"two runs at one level {first.level_db:.4f} dBV")
-    slope = (second.im3_dbc - first.im3_dbc) / (second.level_db - first.level_db)
-    slope = max(1.0, min(4.0, slope))
-    base = nearest[0]
-    step = (target - base.im3_dbc) / slope
-    return base.level_db + max(-STEP_MOST_DB, min(STEP_MOST_DB, step))
+    width = above.level_db - below.level_db
+    rise = above.im3_dbc - below.im3_dbc
+    estimate = below.level_db + (target - below.im3_dbc) / rise * width if rise > 0 else \
+        below.level_db + width / 2
+    if width <= 2 * bracket_db:
+        least, most = above.level_db - bracket_db, below.level_db + bracket_db
+    else:
+        least, most = below.level_db + bracket_db / 2, above.level_db - bracket_db / 2
+    least = max(least, below.level_db + END_SPACING_DB)
+    most = min(most, above.level_db - END_SPACING_DB)
+    return min(most, max(least, estimate))
 
 
-def level_search(measure, start_db, target=TARGET_DBC, window=WINDOW_DB, limit=RUN_LIMIT):
-    """Runs of `measure(level_db) -> Run` until one lands within the window of the target.
+def landing(below, above, runs=(), target=TARGET_DBC):
+    """Level and tones at the target IM3, straight lines in dB between `below` and `above`."""
+    if not below.im3_dbc < target <= above.im3_dbc:
+        raise MeasureError(f"runs at {below.im3_dbc:.3f} and {above.im3_dbc:.3f} dBc do not "
+                           f"bracket {target:g} dBc")
+    if not above.level_db > below.level_db:
+        raise MeasureError(f"bracket from {below.level_db:.3f} to {above.level_db:.3f} dBV "
+                           "does not rise")
+    if len(below.tones) != len(above.tones) or not below.tones:
+        raise MeasureError("the bracket's runs hold different tones")
+    share = (target - below.im3_dbc) / (above.im3_dbc - below.im3_dbc)
+    level = below.level_db + share * (above.level_db - below.level_db)
+    tones = []
+    for low, high in zip(below.tones, above.tones):
+        if not (low > 0 and high > 0):
+            raise MeasureError(f"output tones {low} and {high} are not positive")
+        tones.append(low * (high / low) ** share)
+    return Landing(level, tuple(tones), below, above, list(runs))
 
-    The last run is the landing one. Raises LevelError after `limit` runs.
+
+def level_search(measure, start_db, target=TARGET_DBC, bracket_db=BRACKET_DB, limit=RUN_LIMIT):
+    """Runs of `measure(level_db) -> Run` up to a bracket of the lowest crossing of the target.
+
+    The search climbs from `start_db`, which should lie under the crossing,
+    and ends once two runs no more than `bracket_db` apart bracket it. IM3
+    need not rise steadily, so the first crossing met in order of level is
+    the one kept. Raises LevelError after `limit` runs.
     """
     if limit < 2:
-        raise MeasureError(f"run limit {limit} leaves no room for a slope")
+        raise MeasureError(f"run limit {limit} leaves no room for a bracket")
     runs = []
     level = start_db
     for _ in range(limit):
-        run = measure(level)
-        runs.append(run)
-        if len(runs) >= 2 and abs(run.im3_dbc - target) <= window:
-            return runs
-        level = next_level(runs, target)
-    raise LevelError(f"IM3 of {target:g} +- {window:g} dBc not reached in {limit} runs", runs)
+        runs.append(measure(level))
+        below, above = lowest_bracket(runs, target)
+        if below is not None and above is not None \
+                and above.level_db - below.level_db <= bracket_db:
+            return landing(below, above, runs, target)
+        level = next_level(runs, target, bracket_db)
+    raise LevelError(f"no bracket of {target:g} dBc within {bracket_db:g} dB in {limit} runs",
+                     runs)
 
 
-def slope(runs):
-    """IM3 slope in dB per dB between the last run and the nearest level at least SLOPE_SPACING_DB away."""
-    last = runs[-1]
-    others = [run for run in runs[:-1]
-              if abs(run.level_db - last.level_db) >= SLOPE_SPACING_DB]
-    if not others:
-        raise MeasureError(f"no run {SLOPE_SPACING_DB} dB or more from the last level "
-                           f"{last.level_db:.3f} dBV to take a slope from")
-    other = min(others, key=lambda run: abs(run.level_db - last.level_db))
-    return (last.im3_dbc - other.im3_dbc) / (last.level_db - other.level_db)
+def slope(landed):
+    """IM3 slope in dB per dB across the landing bracket."""
+    below, above = landed.below, landed.above
+    return (above.im3_dbc - below.im3_dbc) / (above.level_db - below.level_db)
 
 
 def check_slope(value):

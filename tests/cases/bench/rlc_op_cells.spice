@@ -1,5 +1,6 @@
 * Series RLC of rlc_cells.spice with a known supply current and one stand-in HBT
 * idd = 3.3 mA in RBLEED + 1.1 mA through XQT + IREF + ICTRL; VCE of XQT = 2.2 V
+* The quad stand-ins carry no current and hold VCB = 3.3 V less 1.1 V (XQ2) or less 0 V
 .subckt qfilter VCC VCCB GND INP INN OUTP OUTN BUFP BUFN IREF ICTRL
 CLOOP INP XP 264f
 XLP XP PP ideal_coil
@@ -16,6 +17,10 @@ ROUTN OUTN GND 1k
 RBLEED VCC GND 1k
 XQT VCC VCC EMITTER GND npn13G2
 RTAIL EMITTER GND 1k
+XQ1 VCC GND VCC GND npn13G2
+XQ2 VCC EMITTER VCC GND npn13G2
+XQ3 VCC GND VCC GND npn13G2
+XQ4 VCC GND VCC GND npn13G2
 .ends qfilter
 
 * stand-in with the pins of the kit's npn13G2, a resistor from collector to emitter

@@ -50,27 +50,39 @@ runs one ngspice process per control setting, each on one thread, and reads
 Q, stability, the ring, the tones and the noise from the data they write
 (src/otter_tank/measure).
 
-| Bench   | Deck                              | Figures                                        |
-|---------|-----------------------------------|------------------------------------------------|
-| op      | op.sp                             | idd_ma, vce_max, vce_tran_max, f0_ghz          |
-| ac      | loop_ac.sp                        | f0_ghz, q, bw_mhz, ictrl_ua                    |
-| qrange  | loop_ac.sp, tails.sp              | q_min, q_max, f0_drift_pct, steer_q40          |
-| ring    | loop_ac.sp, ring.sp               | ratio_q40                                      |
-| twotone | loop_ac.sp, noise.sp, twotone.sp  | dr_db, im3_dbc, pout_dbm, noise_uv, noise shares by device group |
+| Bench   | Deck                                        | Figures                                                                      |
+|---------|---------------------------------------------|------------------------------------------------------------------------------|
+| op      | loop_ac.sp, op.sp                           | idd_ma, vce_max, quad_vcb_min, f0_ghz, q                                     |
+| ac      | loop_ac.sp                                  | f0_ghz, q, bw_mhz, ictrl_ua                                                  |
+| qrange  | loop_ac.sp, tails.sp                        | q_min, q_max, f0_drift_pct, steer_q40                                        |
+| ring    | loop_ac.sp, twotone.sp, ring.sp             | ratio_q40, the ratio and level of each burst                                 |
+| twotone | loop_ac.sp, noise.sp, twotone.sp, signal.sp | dr_db, pout_dbm, noise_uv, noise shares, vce_signal_max, quad_vcb_signal_min |
 
 The twotone bench drives two equal tones on adjacent bins of a 50 ns record
 (20 MHz apart, their middle nearest f0) after 20 time constants 2Q/w0 of the
-Q=20 setting, and searches the input level for IM3 = -40 dBc in at most five
-runs. The output noise is integrated from the density over the 3 dB band by
-the bench, because ngspice's own integral reads low across a resonance.
+Q=20 setting. Its level search climbs from 12 mV per tone to the lowest
+crossing of IM3 = -40 dBc, ends once two runs no more than 2 dB apart
+bracket it (six runs at most), and interpolates the level and the output
+tones to exactly -40.0 dBc. The output noise is integrated from the density
+over the 3 dB band by the bench, because ngspice's own integral reads low
+across a resonance. Three more records at the landing level, with VCCB 0.3 V
+below, at and above VCC, give the largest VCE of any HBT under signal. The
+ring bench bursts at the Q=40 setting with 2 mV, with the landing level and
+with 10 dB more, and ratio_q40 is the worst of the three.
 `designs/qfilter/studies/im3_split.py` splits the IM3 into its diode and
 follower parts.
 
 Q is read from the spiral current. Each setting decides stability first from
 the sign of the phase slope through the peak. A sweep stops at its first
 unstable setting, and a search bisects a fixed number of times on a bracket
-whose ends were both found stable, and fails, printing the Q it reached, when
-it has no bracket or ends more than 2 % from its target. `make sizing-rule`
+whose ends were both found stable. A search with no bracket, or one that ends
+more than 2 % from its target, fails and prints the Q it reached, except in
+the ac and op benches. These print their figures at the stable setting whose
+Q is nearest 20, with that Q, and the rows f0_q20_setting and
+f0_q20_setting_corners hold it within 2 % of 20. Each ngspice run starts its
+operating point from a .nodeset of the nearest setting already solved,
+because from nothing the self-heating HBTs can leave the solver with no
+solution (design review RV-7). `make sizing-rule`
 runs the qrange bench at slow, 85 C and R_L low, the crossing of the sizing
 rule (doc/datasheet.rst, section 3). On the present schematic it fails, with
 Q 34.6 at most there (design review DN-12).
