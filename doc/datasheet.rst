@@ -650,6 +650,9 @@ sizing-rule``. The figures are listed below.
 
 The buffer cascode takes 1.50 V with VCCB 0.3 V above VCC, because the
 higher VBE at -40 C adds to both devices of the stack. DR falls to 28.8 dB,
-with IM3 at -32.8 dBc already at 12 mV per tone, against DR rising at cold at
-the fast corner. Both figures fail, and the cause is being studied with the
-other crossings.
+with IM3 at -32.8 dBc already at 12 mV per tone. The emitter resistance of
+the diodes and the quad grows against VT at cold, and the quad pairs, which
+carry unequal drops r_e I at the Q=20 setting, no longer cancel each other's
+cubic term. Both figures fail. The cause, a candidate split of the emitters
+and its figures are in the design review (CR-1), and the crossing stays open
+on signoff/pending.

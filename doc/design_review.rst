@@ -116,6 +116,8 @@ following table.
        and 40.02 and its ring ratio 0.045, 0.045 and 0.044 at tt, slow and
        fast. The IM3 window of -40 +- 0.5 dBc gave way to a bracket of at
        most 2 dB interpolated to -40.0 dBc (RV-4).
+       Since RV-2 the ac and op benches print their figures at the nearest
+       stable setting with its Q, and the setting rows fail such a figure.
    * - DR-6
      - medium
      - Shorting the sink degeneration moves DR by only 0.04 to 0.5 dB. The
@@ -571,8 +573,9 @@ The step raised the findings below.
        found no bracket and failed.
      - Every search first sweeps to the stability edge and refines it, and
        then seeks its bracket among all stable settings found.
-     - tests/test_bench.py (test_search_finds_a_target_past_the_last_stable_
-       grid_step). Both samples reach Q = 40 at a steering of 0.700 and
+     - tests/test_bench.py
+       (``test_search_finds_a_target_past_the_last_stable_grid_step``). Both
+       samples reach Q = 40 at a steering of 0.700 and
        0.650.
 
 
@@ -999,3 +1002,54 @@ run. The findings are listed in the following table.
        --samples 40 --seed 20261220``) passes in every sample on the
        schematic of this step: f0 2.410 to 2.425 GHz, q_max at least 106,
        steer_q40 0.775 to 0.862.
+
+The repair raised the finding below at the slow-cold crossing (ss MOS, wcs
+resistors, capacitors and HBTs, 3.0 V, -40 C), which no corner of the
+specification holds. It was run with the op and twotone benches and with
+study netlists derived from the schematic, which are not kept in the
+repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Action
+     - Status
+   * - CR-1
+     - high
+     - At the slow-cold crossing DR is 28.8 dB (7.9 mV per tone), against
+       35.8 dB at slow and 41.7 dB at fast, and the buffer cascode takes
+       1.498 V at DC and 1.501 V under the landing tones with VCCB 0.3 V
+       above VCC. Temperature is the cause: DR is 29.2 dB at (ss, wcs,
+       3.3 V, -40 C) and 33.1 dB at (tt, 3.0 V, -40 C). The gain cell is
+       linear only while the diodes and the quad pairs carry the same drop
+       r_e I over VT. With two emitters each, 2 r_e I is about 2.7 VT in the
+       diodes, 1.8 VT in the pair on I_E1 and 0.4 VT in the pair on I_E2 at
+       the crossing, and r_e/VT grows at cold, so the pairs' cubic terms no
+       longer cancel. With r_e of the diodes and quad scaled to 1 % DR rose
+       to 36.1 dB. An ideal buffer tail (29.5 dB), linear followers (IM3
+       -32.4 against -32.8 dBc) and the waveforms (no node clips, the quad
+       VCB stays at 0.07 V or more) ruled out the other suspects.
+     - Candidate, not adopted: diodes of 4 emitters, the pair on I_E1 of 3
+       and the pair on I_E2 of 1, XRTOPF 4.9 um and XRTOPF2 7.7 um wide,
+       and 1 kohm (rppd 2 x 7.5 um) between BC1 and BC2, which keeps the
+       off side of the cascode conducting. On one run each it gave DR 37.2
+       dB at the crossing, 38.7 dB at tt, 36.7 dB at slow and 40.5 dB at
+       fast, idd 7.75 to 7.89 mA, and VCE under the tones of 1.48 V at the
+       crossing and 1.39 to 1.41 V at the corners. The ring, ac, mismatch,
+       sizing-rule and fault runs were not made on it, and with the
+       bridging resistor written earlier in the netlist the first
+       operating point at fast failed, the start from nothing of RV-7.
+       Alternatives tried: every diode and quad device of 4 emitters (38.6
+       dB at the crossing, 35.4 dB at slow, slope 1.57), of 3 (32.7 dB),
+       the pair on I_E2 alone of 1 emitter (38.7 dB at the crossing, 35.3
+       dB at slow and 37.5 dB at tt), and a larger buffer tail, which does
+       not lower the cascode's peak.
+     - Open, on signoff/pending under unbuilt:study:crossings. The shield
+       step re-centres the filter and moves Q0, the steering and the IM3,
+       so the emitter split is sized again there and checked at every
+       crossing.
+
