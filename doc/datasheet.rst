@@ -621,9 +621,9 @@ steer_q40 0.775 to 0.862 in every sample.
 
 The crossing of ss MOS, wcs resistors, capacitors and HBTs, 3.0 V and -40 C
 is not a corner of the specification, and the study of the crossings is
-open on signoff/pending. It was run once by hand with the op and twotone
-benches on the schematic of this draft, with a header written as for ``make
-sizing-rule``. The figures are listed below.
+open on signoff/pending. It was run once outside signoff with the op and
+twotone bench drivers on the schematic of this draft, with a header written
+as for ``make sizing-rule``. The figures are listed below.
 
 .. list-table::
    :header-rows: 1

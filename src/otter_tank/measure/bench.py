@@ -423,7 +423,8 @@ def worst_ratio(ratios):
 def bench_ring(runner):
     loop = Loop(runner)
     setting, found = loop.search(Q_HIGH)
-    landed = landing_level(runner, loop)
+    tone_setting, tone_found = loop.search(Q_SET)
+    landed = landing_level(runner, tone_setting * ICTRL_FULL_UA, tone_found)
     tone_mv = 10 ** (landed.level_db / 20) * 1e3
     bursts = {"small": BURST_MV, "landing": tone_mv,
               "above": tone_mv * 10 ** (BURST_ABOVE_DB / 20)}
@@ -503,10 +504,8 @@ def two_tones(runner, ictrl, found, tone_mv):
     return im3, side, (abs(tones[0]), abs(tones[1]))
 
 
-def landing_level(runner, loop):
-    """Landing of the level search for IM3 = -40 dBc at the Q=20 setting."""
-    setting, found = loop.search(Q_SET)
-    ictrl = setting * ICTRL_FULL_UA
+def landing_level(runner, ictrl, found):
+    """Landing of the level search for IM3 = -40 dBc at the Q=20 setting `found`."""
 
     def measure(level_db):
         tone_mv = 10 ** (level_db / 20) * 1e3
@@ -518,8 +517,7 @@ def landing_level(runner, loop):
 
 
 def bench_twotone(runner):
-    loop = Loop(runner)
-    setting, found = loop.search(Q_SET)
+    setting, found = Loop(runner).search(Q_SET)
     ictrl = setting * ICTRL_FULL_UA
     f1, f2 = tone_pair(found.f0, found.bw)
     # ngspice prints a control variable to six digits, so the band edges are kept to six
@@ -537,7 +535,7 @@ def bench_twotone(runner):
     shares = group_shares(devices, NOISE_GROUPS, "other")
 
     # Input level for IM3 = -40 dBc, interpolated between the bracketing runs
-    landed = landing_level(runner, loop)
+    landed = landing_level(runner, ictrl, found)
     tone_in = 10 ** (landed.level_db / 20)
     rise = slope(landed)
     gains = [20 * math.log10(amplitude / tone_in) for amplitude in landed.tones]
