@@ -366,8 +366,7 @@ def test_ring_bench_against_the_series_rlc(tmp_path, capsys):
     assert figures["ratio_q40"] == max(figures[f"ratio_{burst}"]
                                        for burst in ("small", "landing", "above"))
     assert figures["burst_small_mv"] == pytest.approx(2.0)
-    assert figures["burst_landing_mv"] == pytest.approx(landing_mv(figures["burst_landing_mv"]),
-                                                        rel=0.01)
+    assert figures["burst_landing_mv"] == pytest.approx(landing_mv(q20_figures()), rel=0.02)
     assert figures["burst_above_mv"] == pytest.approx(figures["burst_landing_mv"] * 10 ** 0.5,
                                                       rel=1e-5)
 
@@ -586,18 +585,23 @@ def cubic_tones(first, second):
     return tones, sides
 
 
-def landing_mv(guess_mv, figures=None):
+def landing_mv(figures):
     """Tone level of IM3 = -40 dBc on the cubic stand-in, worked from its loop.
 
     Near Q = 20 the tones sit within 1 % of each other, so for equal tones
     3/4 a I^2 / (1 - 9/4 a I^2) = 0.01 gives the loop current, and the
-    source level follows from the guess's ratio of level to current.
+    loop, being linear, turns it into a source level.
     """
     current = math.sqrt(0.01 / (CUBIC * (0.75 + 2.25 * 0.01)))
-    if figures is None:
-        return guess_mv
-    first, second = loop_currents(figures, guess_mv)
-    return guess_mv * current / math.sqrt(first * second)
+    first, second = loop_currents(figures, 1.0)
+    return current / math.sqrt(first * second)
+
+
+def q20_figures():
+    """f0, Q and ICTRL of the stand-in's Q=20 setting, worked from L, C and its loss."""
+    resistance = math.sqrt(16e-9 / 264e-15) / 20
+    return {"f0_ghz": 1 / (2 * math.pi * math.sqrt(16e-9 * 264e-15)) / 1e9, "q": 20.0,
+            "ictrl_ua": (100.001 - resistance) / 1.1875}
 
 
 def test_twotone_bench_against_the_rlc_and_its_cubic_output(tmp_path, capsys):
@@ -614,7 +618,8 @@ def test_twotone_bench_against_the_rlc_and_its_cubic_output(tmp_path, capsys):
     # The transient's step shifts the resonance by about 0.1 %, 0.08 dB of IM3
     # here, and the landing is interpolated across the bracket
     assert hand == pytest.approx(-40.0, abs=0.2)
-    assert figures["tone_mv"] == pytest.approx(landing_mv(figures["tone_mv"], figures), rel=0.02)
+    assert figures["tone_mv"] == pytest.approx(landing_mv(figures), rel=0.02)
+    assert figures["tone_mv"] == pytest.approx(landing_mv(q20_figures()), rel=0.02)
     assert figures["vout_mv"] == pytest.approx(200 * min(tones) * 1e3, rel=0.01)
     compression = 20 * math.log10(tones[0] / first)
     assert figures["gain_error_db"] == pytest.approx(compression, abs=0.1)
