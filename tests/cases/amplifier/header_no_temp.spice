@@ -1,0 +1,2 @@
+* tt, no temperature
+.param vdd=3.3

@@ -70,7 +70,10 @@ below, at and above VCC, give the largest VCE of any HBT under signal. The
 ring bench bursts at the Q=40 setting with 2 mV, with the landing level and
 with 10 dB more, and ratio_q40 is the worst of the three.
 `designs/qfilter/studies/im3_split.py` splits the IM3 into its diode and
-follower parts.
+follower parts. `designs/qfilter/studies/amplifier.py` opens the loop at the
+Q=20 setting and gives the half-circuit figures of the amplifier alone (Zin,
+Rm and its pole, Zout, noise at P and at the output, IM3 and the loop current
+at the landing level). Its run at tt is kept in `amplifier_tt.txt` beside it.
 
 Q is read from the spiral current. Each setting decides stability first from
 the sign of the phase slope through the peak. A sweep stops at its first
