@@ -140,24 +140,7 @@ class Runner:
             "".join(f".param {name} = {value:.9g}\n" for name, value in params.items()))
         (folder / "nodeset.spice").write_text(self.nodeset(params.get("ictrl_ua")))
 
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        with open(folder / "ngspice.log", "w") as log:
-            try:
-                status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                        stdout=log, stderr=subprocess.STDOUT,
-                                        timeout=NGSPICE_LIMIT_S).returncode
-            except FileNotFoundError:
-                raise BenchError("ngspice is not on PATH") from None
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"ngspice hung in {folder}") from None
-        text = (folder / "ngspice.log").read_text(errors="replace")
-        # ngspice drops a line it cannot read with no more than a warning
-        errors = [line for line in text.splitlines()
-                  if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-                  or re.search(r"warning: .* ignored", line, re.IGNORECASE)]
-        if status or errors:
-            shown = "; ".join(errors[:3]) or f"exit status {status}"
-            raise BenchError(f"ngspice failed in {folder}: {shown}")
+        ngspice(folder, dict(os.environ, PDK="ihp-sg13g2"))
 
         solution = folder / "solution.ic"
         if "ictrl_ua" in params and solution.is_file():
@@ -172,6 +155,28 @@ class Runner:
         lines = [f".nodeset {line[4:]}\n" for line in self.solutions[nearest].splitlines()
                  if line.startswith(".ic ")]
         return f"* solved at ictrl {nearest:.9g} uA\n" + "".join(lines)
+
+
+def ngspice(folder, environment=None, deck="deck.sp"):
+    """Run `deck` in batch mode in `folder`, failing on any error or ignored line."""
+    folder = Path(folder)
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT,
+                                    timeout=NGSPICE_LIMIT_S).returncode
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice hung in {folder}") from None
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    # ngspice drops a line it cannot read with no more than a warning
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+              or re.search(r"warning: .* ignored", line, re.IGNORECASE)]
+    if status or errors:
+        shown = "; ".join(errors[:3]) or f"exit status {status}"
+        raise BenchError(f"ngspice failed in {folder}: {shown}")
 
 
 # Kit devices and the spiral model, which hold no HBT
