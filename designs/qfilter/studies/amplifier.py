@@ -97,6 +97,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from otter_tank.measure import bench
 from otter_tank.measure.data import MeasureError, read_ac, read_columns, read_spectrum, read_tran
+from otter_tank.measure.data import read_figures as data_figures
 from otter_tank.measure.search import SearchError
 from otter_tank.measure.twotone import BOLTZMANN, check_gain, intermodulation, tone_amplitudes
 
@@ -247,27 +248,9 @@ def read_open_loop(path):
 def read_figures(path):
     """Figures of an amplifier.txt by name, every one of FIGURES present and finite."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise StudyError(f"{path}: figures file not found") from None
-    figures = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not found:
-            raise StudyError(f"{path}:{number}: not a figure: {line}")
-        try:
-            value = float(found.group(2))
-        except ValueError:
-            raise StudyError(f"{path}:{number}: unparsed number in: {line}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{path}:{number}: value not finite in: {line}")
-        figures[found.group(1)] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise StudyError(f"{path}: no {', '.join(missing)}")
-    return figures
+        return data_figures(path, FIGURES)
+    except MeasureError as error:
+        raise StudyError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ C2 v_in of node X, and the amplifier's own state where it has a pole.
 Inputs, in the order of INPUTS:
 
     v_in     signal or source voltage at the input
-    e_loop   thermal voltage of the passive loop resistance, R - r_d
+    e_loop   thermal voltage of the passive loop resistance, R - r_d - R_q
     e_amp    amplifier voltage noise in series with its input
     i_p      current into node P, which flows into r_d
     i_x      current into node X
@@ -60,6 +60,7 @@ LIMITS = {
     "transresistance":          (None, False, "ohm"),
     "pole":                     (0.0, True, "rad/s"),
     "input_resistance":         (0.0, False, "ohm"),
+    "quiet_resistance":         (0.0, False, "ohm"),
     "noise_resistance":         (0.0, False, "ohm"),
     "noise_conductance":        (0.0, False, "S"),
     "node_noise_conductance":   (0.0, False, "S"),
@@ -71,7 +72,13 @@ LIMITS = {
 
 @dataclass(frozen=True)
 class Loop:
-    """One half of the filter, SI units. A pole of math.inf is an ideal amplifier."""
+    """One half of the filter, SI units. A pole of math.inf is an ideal amplifier.
+
+    The loop resistance holds r_d (input_resistance) and the shares of the
+    source and the follower seen through C2 and C1 (quiet_resistance). Their
+    noise is that of the source and amplifier inputs, so the loop's own
+    thermal noise comes from what is left.
+    """
 
     inductance: float
     resistance: float
@@ -81,6 +88,7 @@ class Loop:
     transresistance: float = 0.0
     pole: float = math.inf
     input_resistance: float = 0.0
+    quiet_resistance: float = 0.0
     noise_resistance: float = 0.0
     noise_conductance: float = 0.0
     node_noise_conductance: float = 0.0
@@ -100,9 +108,11 @@ class Loop:
                 relation = "above" if strict else "at least"
                 raise AnalysisError(f"{item.name} must be {relation} {least:g} {unit}, "
                                     f"not {value:g}")
-        if self.input_resistance >= self.resistance:
-            raise AnalysisError(f"input_resistance {self.input_resistance:g} ohm must be below "
-                                f"the loop resistance {self.resistance:g} ohm, which holds it")
+        if self.input_resistance + self.quiet_resistance >= self.resistance:
+            raise AnalysisError(f"input_resistance {self.input_resistance:g} ohm and "
+                                f"quiet_resistance {self.quiet_resistance:g} ohm must together "
+                                f"stay below the loop resistance {self.resistance:g} ohm, "
+                                "which holds them")
 
     @classmethod
     def from_mapping(cls, values):

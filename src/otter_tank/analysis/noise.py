@@ -25,7 +25,7 @@ def densities(loop):
     thermal = 4 * BOLTZMANN * loop.temperature
     return {
         "v_in":   thermal * loop.source_resistance,
-        "e_loop": thermal * (loop.resistance - loop.input_resistance),
+        "e_loop": thermal * (loop.resistance - loop.input_resistance - loop.quiet_resistance),
         "e_amp":  thermal * loop.noise_resistance,
         "i_p":    thermal * loop.noise_conductance,
         "i_x":    thermal * loop.node_noise_conductance,

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -108,6 +109,35 @@ def read_columns(path, minimum_rows=1):
     for index, name in enumerate(header):
         columns.setdefault(name.lower(), table[:, index])
     return columns
+
+
+def read_figures(path, names=()):
+    """Figures of a "name = value" file by name, each of `names` present, every one finite.
+
+    Lines that start with # are comments.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: figures file not found") from None
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not found:
+            raise MeasureError(f"{path}:{number}: not a figure: {line}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed number in: {line}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value not finite in: {line}")
+        figures[found.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return figures
 
 
 def _lines(path, what):
