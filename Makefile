@@ -24,7 +24,7 @@ KIT_FILES := $(KLAYOUT_PATH)/tech/sg13g2.lyp \
              $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf \
              $(shell find $(KLAYOUT_PATH)/python/sg13g2_pycell_lib -name '*.py' -o -name '*.json' 2>/dev/null | sort)
 
-.PHONY: all install gds views rings layout-check sizing-rule commit-views test signoff clean
+.PHONY: all install gds views rings layout-check sizing-rule analysis commit-views test signoff clean
 
 all: gds views
 
@@ -88,6 +88,14 @@ $(BUILD)/.schematic: $(SCHEMATICS) Makefile $(BUILD)/.kit
 	    $(BUILD)/schematic/qfilter.spice
 	grep -q '^\.subckt qfilter ' $(BUILD)/schematic/qfilter.spice
 	touch $@
+
+# Behavioural checks of the paper's relations, then the filter at tt predicted
+# from its parts, which rewrites the committed prediction_tt.txt
+analysis: install $(BUILD)/.schematic
+	$(PYTHON) -m otter_tank.analysis.behavioural $(BUILD)/analysis/behavioural
+	$(PYTHON) -m otter_tank.analysis.predict designs/qfilter/studies/amplifier_tt.txt \
+	    $(BUILD)/schematic/qfilter.spice tests/fixtures/twotone_tt.txt \
+	    --dir $(BUILD)/analysis/parts --out designs/qfilter/studies/prediction_tt.txt
 
 # Committed copies that signoff compares with the build, mirrored so none is stale
 commit-views: views

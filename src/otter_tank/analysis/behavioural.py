@@ -180,7 +180,11 @@ def loop_netlist(loop, cubic=None, source=None):
         lines += [f"bs m2 m3 v = {_value(cubic.series)}*i(vl)*i(vl)*i(vl)"]
     else:
         lines += ["vs3 m2 m3 0"]
-    lines += [f"rl m3 e {_value(loop.resistance - loop.input_resistance)}"]
+    lines += [f"rl m3 mq {_value(loop.resistance - loop.input_resistance - loop.quiet_resistance)}"]
+    if loop.quiet_resistance > 0:
+        lines += [f"rq mq e {_value(loop.quiet_resistance)} noisy=0"]
+    else:
+        lines += ["vq mq e 0"]
     if loop.noise_resistance > 0:
         lines += ["ea e p na 0 1", f"rna na 0 {_value(loop.noise_resistance)}"]
     else:
@@ -292,7 +296,10 @@ def fit_modes(frequency, response, zeros, poles, scale):
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if frequency.shape != response.shape or frequency.size < zeros + poles + 2:
+    if frequency.shape != response.shape:
+        raise MeasureError(f"frequency and response differ in shape: {frequency.shape}, "
+                           f"{response.shape}")
+    if frequency.size < zeros + poles + 2:
         raise MeasureError(f"{frequency.size} samples are too few to fit {zeros} zeros and "
                            f"{poles} poles")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):

@@ -21,7 +21,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from .loop import BOLTZMANN, AnalysisError, UnstableError, closed_mode
+from .loop import BOLTZMANN, AnalysisError, UnstableError, is_number, closed_mode
 
 ELECTRON = 1.602176634e-19
 
@@ -35,17 +35,16 @@ class Cubic:
     def __post_init__(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
+            if not is_number(value) or not math.isfinite(value):
                 raise AnalysisError(f"cubic {item.name} must be a finite number in V/A^3, "
                                     f"not {value!r}")
 
 
 def junction_cubic(current, temperature):
     """c = VT/(3 I^3) of a junction carrying `current`, in V/A^3."""
-    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+    if not (is_number(current) and math.isfinite(current) and current > 0):
         raise AnalysisError(f"junction current must be a positive number in A, not {current!r}")
-    if not (isinstance(temperature, (int, float)) and temperature > 0):
+    if not (is_number(temperature) and math.isfinite(temperature) and temperature > 0):
         raise AnalysisError(f"temperature must be a positive number in K, not {temperature!r}")
     thermal = BOLTZMANN * temperature / ELECTRON
     return thermal / (3 * current ** 3)

@@ -23,6 +23,8 @@ The one output is the amplifier output v_o.
 """
 
 import math
+import numbers
+import re
 from dataclasses import MISSING, dataclass, fields
 
 import numpy as np
@@ -31,6 +33,13 @@ BOLTZMANN = 1.380649e-23
 ROOM_KELVIN = 300.15
 
 INPUTS = ("v_in", "e_loop", "e_amp", "i_p", "i_x", "e_out", "e_gain")
+
+
+NUMBER = re.compile(r"[+-]?((\d+\.?\d*|\.\d+)([eE][+-]?\d+)?|inf)", re.IGNORECASE)
+
+
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
 class AnalysisError(ValueError):
@@ -100,7 +109,7 @@ class Loop:
         for item in fields(self):
             value = getattr(self, item.name)
             least, strict, unit = LIMITS[item.name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
+            if not is_number(value):
                 raise AnalysisError(f"{item.name} must be a number in {unit}, not {value!r}")
             if math.isnan(value) or (math.isinf(value) and item.name != "pole"):
                 raise AnalysisError(f"{item.name} must be finite, not {value}")
@@ -128,10 +137,9 @@ class Loop:
         parsed = {}
         for name, value in values.items():
             if isinstance(value, str):
-                try:
-                    value = float(value)
-                except ValueError:
-                    raise AnalysisError(f"{name} is not a number: {value!r}") from None
+                if not NUMBER.fullmatch(value.strip()):
+                    raise AnalysisError(f"{name} is not a number: {value!r}")
+                value = float(value)
             parsed[name] = value
         return cls(**parsed)
 
@@ -266,7 +274,7 @@ def parallel_q(q_inductor, loop_gain):
 
 def _enhanced(q_inductor, loop_gain):
     for name, value in (("q_inductor", q_inductor), ("loop_gain", loop_gain)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        if not (is_number(value) and math.isfinite(value)):
             raise AnalysisError(f"{name} must be a finite number, not {value!r}")
     if q_inductor <= 0:
         raise AnalysisError(f"q_inductor must be positive, not {q_inductor:g}")
@@ -348,6 +356,11 @@ def closed_mode(loop, steps=CLOSED_STEPS):
     """
     if loop.ideal:
         return ideal_mode(loop)
+    if not (isinstance(steps, int) and steps >= 1):
+        raise AnalysisError(f"closed form needs at least one step, not {steps!r}")
+    if loop.pole <= loop.omega0:
+        raise AnalysisError(f"closed form needs the pole above w0, not at "
+                            f"{loop.pole / loop.omega0:.3g} w0")
     L, R, C = loop.inductance, loop.resistance, loop.capacitance
     gain = loop.alpha * loop.transresistance
     omega = loop.omega0
