@@ -89,13 +89,18 @@ $(BUILD)/.schematic: $(SCHEMATICS) Makefile $(BUILD)/.kit
 	grep -q '^\.subckt qfilter ' $(BUILD)/schematic/qfilter.spice
 	touch $@
 
-# Behavioural checks of the paper's relations, then the filter at tt predicted
-# from its parts, which rewrites the committed prediction_tt.txt
+# Behavioural checks of the paper's relations, then the filter at each corner
+# predicted from its parts, which rewrites the committed prediction_*.txt
+STUDIES := designs/qfilter/studies
+
 analysis: install $(BUILD)/.schematic
 	$(PYTHON) -m otter_tank.analysis.behavioural $(BUILD)/analysis/behavioural
-	$(PYTHON) -m otter_tank.analysis.predict designs/qfilter/studies/amplifier_tt.txt \
-	    $(BUILD)/schematic/qfilter.spice tests/fixtures/twotone_tt.txt \
-	    --dir $(BUILD)/analysis/parts --out designs/qfilter/studies/prediction_tt.txt
+	for corner in tt slow fast; do \
+	    $(PYTHON) -m otter_tank.analysis.predict $(STUDIES)/amplifier_$$corner.txt \
+	        $(BUILD)/schematic/qfilter.spice tests/fixtures/twotone_$$corner.txt \
+	        --corner $$corner --dir $(BUILD)/analysis/parts_$$corner \
+	        --out $(STUDIES)/prediction_$$corner.txt || exit 1; \
+	done
 
 # Committed copies that signoff compares with the build, mirrored so none is stale
 commit-views: views

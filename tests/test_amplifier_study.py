@@ -274,3 +274,34 @@ def test_figures_are_written_only_when_complete(tmp_path, capsys):
     with pytest.raises(amplifier.StudyError, match="q_q20 is nan"):
         figure("q_q20", math.nan)
     assert capsys.readouterr().out == "f0_q20_ghz = 2.41846\n"
+
+
+# ------------------------------------------------------------------------------
+# Cubic with its phase
+# ------------------------------------------------------------------------------
+
+def test_cubic_recovers_a_complex_coefficient_from_its_sidebands():
+    # Phasors of amplitude sin(w t) on a record that starts at 21 ns, then the
+    # sidebands that a cubic 3e6 - 1e6 j makes, doubled for the differential record
+    f1, f2, start, amplitude = 2.40e9, 2.42e9, 21e-9, 2e-4
+    first, second = (-1j * amplitude * np.exp(2j * np.pi * f * start) for f in (f1, f2))
+    wanted = 3e6 - 1e6j
+    lower = 2 * wanted * 0.75 * first ** 2 * np.conj(second)
+    upper = 2 * wanted * 0.75 * second ** 2 * np.conj(first)
+    found = amplifier.cubic((first, second, lower, upper), amplitude, f1, f2, start)
+    assert found == pytest.approx(wanted, rel=1e-9)
+
+
+def test_cubic_with_a_record_that_starts_elsewhere_is_rotated():
+    f1, f2, amplitude = 2.40e9, 2.42e9, 2e-4
+    first, second = (-1j * amplitude * np.exp(2j * np.pi * f * 21e-9) for f in (f1, f2))
+    lower = 2 * 3e6 * 0.75 * first ** 2 * np.conj(second)
+    upper = 2 * 3e6 * 0.75 * second ** 2 * np.conj(first)
+    found = amplifier.cubic((first, second, lower, upper), amplitude, f1, f2, 21.1e-9)
+    assert abs(found.imag) > 0.1 * abs(found)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -1e-4, math.nan])
+def test_cubic_refuses_a_drive_that_is_no_amplitude(amplitude):
+    with pytest.raises(amplifier.StudyError, match="not a positive number"):
+        amplifier.cubic((1, 1, 1, 1), amplitude, 2.40e9, 2.42e9, 0.0)

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from otter_tank.analysis import distortion
-from otter_tank.analysis.behavioural import (DIODE, DR_TOLERANCE_DB, FILTER, IDEAL,
+from otter_tank.analysis.behavioural import (COMPRESSING, DIODE, DR_TOLERANCE_DB, EXPANDING,
+                                             FILTER, IDEAL, LISTED_MISSES,
                                              IM3_TOLERANCE_DB, NOISE_TOLERANCE_DB,
                                              OMEGA_TOLERANCE, POLE_TOLERANCE, Q_TOLERANCE,
                                              TRANSRESISTANCE, UNSTABLE, check_distortion,
@@ -18,6 +19,7 @@ from otter_tank.analysis.behavioural import (DIODE, DR_TOLERANCE_DB, FILTER, IDE
                                              check_pole, check_range, check_series,
                                              check_unstable, decibels, fit_modes,
                                              modes_from_roots, relative, simulate)
+from otter_tank.analysis.behavioural import main as behavioural_main
 from otter_tank.analysis.distortion import (Cubic, enhancement, filter_im3, im3_dbc,
                                             intermodulation, junction_cubic, landing_current)
 from otter_tank.analysis.loop import (AnalysisError, Loop, UnstableError, closed_mode,
@@ -565,10 +567,26 @@ def test_bench_agrees_with_the_analysis(tmp_path, check):
 
 
 @pytest.mark.parametrize("loop, cubic, name", [(IDEAL, TRANSRESISTANCE, "cubic Rm"),
-                                               (FILTER, DIODE, "diode")],
-                         ids=["cubic_rm", "diode"])
+                                               (FILTER, DIODE, "diode"),
+                                               (FILTER, COMPRESSING, "compressing output")],
+                         ids=["cubic_rm", "diode", "compressing_output"])
 def test_bench_distortion_agrees_with_relation_18(tmp_path, loop, cubic, name):
     assert_passed(check_distortion(tmp_path, loop, cubic, name))
+
+
+# Listed miss: at -40 dBc an output term that expands the loop gain also
+# raises the enhancement, which the third-order relation leaves out; the
+# bench gives -38.79 dBc against -39.46 predicted, 0.67 dB past the limit.
+@pytest.mark.xfail(strict=True, reason="an expanding output term misses relation (18) by "
+                   "0.67 dB at -40 dBc (doc/analysis.rst, section 8)")
+def test_bench_distortion_of_an_expanding_output_term(tmp_path):
+    assert_passed(check_distortion(tmp_path, FILTER, EXPANDING, "expanding output"))
+
+
+def test_every_check_passes_but_the_listed_misses(tmp_path, capsys):
+    assert behavioural_main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("(listed miss)") == len(LISTED_MISSES)
 
 
 def quiet_loop(quiet_resistance):

@@ -5,6 +5,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from otter_tank.analysis.loop import AnalysisError
@@ -16,9 +17,10 @@ from otter_tank.measure.data import MeasureError, read_figures
 from otter_tank.spiral_model import PiElements
 
 ROOT = Path(__file__).resolve().parents[1]
-AMPLIFIER = ROOT / "designs" / "qfilter" / "studies" / "amplifier_tt.txt"
-RECORDED = ROOT / "designs" / "qfilter" / "studies" / "prediction_tt.txt"
+STUDIES = ROOT / "designs" / "qfilter" / "studies"
+AMPLIFIER = STUDIES / "amplifier_tt.txt"
 TWOTONE = ROOT / "tests" / "fixtures" / "twotone_tt.txt"
+CORNERS = ("tt", "slow", "fast")
 NETLIST = ROOT / "build" / "schematic" / "qfilter.spice"
 CASES = ROOT / "tests" / "cases" / "predict"
 
@@ -72,6 +74,29 @@ def test_spiral_network_without_shunts_is_its_series_branch():
     assert series == pytest.approx(10.0 + 30.0 + 1j * omega * 20e-9, rel=1e-9)
     assert abs(end) < 1e-12
     assert ratio == pytest.approx(1.0, abs=1e-9)
+
+
+def test_drop_at_p_reaches_the_chain_entrance_k_times(parts):
+    # Nodal solve of the two-section ladder with a 1 V source in series with
+    # the load at P and the entrance open; reciprocity gives k volts there
+    frequency, load = 2.42e9, complex(36.952, -2.877)
+    omega = 2 * math.pi * frequency
+    elements = parts.elements
+    resistance, inductance, fractions = elements.branches()
+
+    def shunt(fraction):
+        oxide = 1 / (1j * omega * elements.cox * fraction)
+        substrate = 1 / (fraction / elements.rsi + 1j * omega * elements.csi * fraction)
+        return 1 / (oxide + substrate)
+
+    series = 1 / (resistance + 1j * omega * inductance)
+    # nodes: entrance, middle, P; the source drives P through the load
+    matrix = np.array([[series, -series, 0],
+                       [-series, 2 * series + shunt(fractions[1]), -series],
+                       [0, -series, series + shunt(fractions[2]) + 1 / load]])
+    voltages = np.linalg.solve(matrix, np.array([0, 0, 1 / load]))
+    _, _, share = spiral_network(elements, frequency, load)
+    assert voltages[0] == pytest.approx(share, rel=1e-9)
 
 
 def test_spiral_network_matches_the_model_run_in_ngspice(parts):
@@ -187,19 +212,41 @@ def test_twotone_fixture_without_dr_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Recorded prediction at tt
+# Recorded prediction at each corner
 # ------------------------------------------------------------------------------
 
+@pytest.fixture(scope="module")
+def corners():
+    found = {}
+    for corner in CORNERS:
+        parts = Parts(STUDIES / f"amplifier_{corner}.txt", NETLIST, Kit().path, corner)
+        twotone = read_figures(ROOT / "tests" / "fixtures" / f"twotone_{corner}.txt")
+        found[corner] = (predict(parts)[2], {"amplifier": parts.figures, "twotone": twotone})
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", [row[0] for row in COMPARED])
-def test_prediction_within_its_limit_of_the_bench(predicted, name):
-    _, _, figures = predicted
-    rows = {row[0]: row for row in compare(figures, benches())}
+def test_prediction_within_its_limit_of_the_bench(corners, corner, name):
+    figures, reference = corners[corner]
+    rows = {row[0]: row for row in compare(figures, reference)}
     _, value, bench, error, limit, within = rows[name]
     assert within, f"{name}: predicted {value:.5g}, bench {bench:.5g}, error {error:+.3g}"
 
 
-def test_recorded_prediction_is_the_present_one(predicted):
-    _, _, figures = predicted
-    recorded = read_figures(RECORDED)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_recorded_prediction_is_the_present_one(corners, corner):
+    figures, _ = corners[corner]
+    recorded = read_figures(STUDIES / f"prediction_{corner}.txt")
     for name, value in figures.items():
         assert recorded[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_amplifier_run_at_another_temperature_fails():
+    with pytest.raises(AnalysisError, match="corner slow is at 85 C"):
+        Parts(AMPLIFIER, NETLIST, Kit().path, "slow")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(AnalysisError, match="given 0 times"):
+        Parts(AMPLIFIER, NETLIST, Kit().path, "nokit")

@@ -68,6 +68,10 @@ the table says otherwise. <n> numbers the tone levels from 1.
     im3_in_dbc_<n>    dBc      IM3 of v(PP) - v(PN), which holds the diode's cubic
     out_tone_mv_<n>   mV       smaller tone of (v(OUTN) - v(OUTP))/2, peak
     in_tone_mv_<n>    mV       smaller tone of (v(PP) - v(PN))/2, peak
+    c_in_re_<n>       V/A^3    Re c of v(P) = Zin i + c i^3, half circuit, mean of both sidebands
+    c_in_im_<n>       V/A^3    Im of the same
+    c_out_re_<n>      V/A^3    Re c of v_o = Rm i + c i^3, at the output
+    c_out_im_<n>      V/A^3    Im of the same
     tone_mv           mV       differential source tone of the closed-loop run, peak
     iloop_ma          mA       spiral current, first half inductor, smaller tone, peak
     ip_ma             mA       current from the spiral into PP, smaller tone, peak
@@ -132,7 +136,8 @@ FIGURES = ("f0_q20_ghz", "q_q20", "ictrl_ua", "f0_q0_ghz", "q0",
            "temp_k", "s_open_v2hz", "s_short_v2hz", "gn_siemens", "rno_ohm",
            "tone_f1_ghz", "tone_f2_ghz",
            *(f"{name}_{number}" for number in range(1, len(TONES_MA) + 1)
-             for name in ("tone_ma", "im3_out_dbc", "im3_in_dbc", "out_tone_mv", "in_tone_mv")),
+             for name in ("tone_ma", "im3_out_dbc", "im3_in_dbc", "out_tone_mv", "in_tone_mv",
+                          "c_in_re", "c_in_im", "c_out_re", "c_out_im")),
            "tone_mv", "iloop_ma", "ip_ma", "iloop_ac_ma", "vout_mv", "im3_loop_dbc")
 
 # Drives inside the copied cell, where they reach PP, PN, OUTP and OUTN
@@ -345,6 +350,22 @@ def im3_dbc(tones):
     return 20 * math.log10(abs(sideband) / min(abs(tones[0]), abs(tones[1])))
 
 
+def cubic(tones, amplitude, f1, f2, start):
+    """Half-circuit cubic c of v = ... + c i^3, complex in V/A^3, the mean of both sidebands.
+
+    The drive is amplitude (sin(w1 t) + sin(w2 t)) from t = 0, so its phasors
+    on a record that starts at `start` are -j amplitude e^(j w start). A
+    differential record holds twice the half circuit's voltage.
+    """
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise StudyError(f"tone amplitude {amplitude} is not a positive number")
+    first, second = (-1j * amplitude * np.exp(2j * np.pi * frequency * start)
+                     for frequency in (f1, f2))
+    lower = tones[2] / 2 / (0.75 * first ** 2 * np.conj(second))
+    upper = tones[3] / 2 / (0.75 * second ** 2 * np.conj(first))
+    return complex((lower + upper) / 2)
+
+
 def record(path, names, f1, f2):
     """Tone and sideband amplitudes of each vector of a coherent two-tone record."""
     found = {}
@@ -354,6 +375,11 @@ def record(path, names, f1, f2):
             raise StudyError(f"{path}: {time.size} samples, {bench.RECORD_POINTS + 1} expected")
         found[name] = tone_amplitudes(time[:-1], signal[:-1], (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
     return found
+
+
+def first_time(path):
+    time, _ = read_tran(path, "out")
+    return float(time[0])
 
 
 # ------------------------------------------------------------------------------
@@ -489,11 +515,16 @@ def study(cells, header, tone_mv, out, figure):
                            record=1 / bench.RECORD_BIN_HZ, record_points=bench.RECORD_POINTS,
                            settle=SETTLE_S)
         tones = record(folder / "tones.txt", ("out", "diode"), f1, f2)
+        start = first_time(folder / "tones.txt")
         figure(f"tone_ma_{number}", tone_ma)
         figure(f"im3_out_dbc_{number}", im3_dbc(tones["out"]))
         figure(f"im3_in_dbc_{number}", im3_dbc(tones["diode"]))
         figure(f"out_tone_mv_{number}", min(abs(tone) for tone in tones["out"][:2]) / 2 * 1e3)
         figure(f"in_tone_mv_{number}", min(abs(tone) for tone in tones["diode"][:2]) / 2 * 1e3)
+        for name, vector in (("in", "diode"), ("out", "out")):
+            value = cubic(tones[vector], tone_ma * 1e-3, f1, f2, start)
+            figure(f"c_{name}_re_{number}", value.real)
+            figure(f"c_{name}_im_{number}", value.imag)
 
     # Loop current at the landing level
     probed = variant(out, "probed", header, probed_loop(text), dict(runner.solutions))

@@ -63,6 +63,16 @@ UNSTABLE = replace(FILTER, transresistance=500.0)
 
 DIODE = Cubic(series=3.0e6)
 TRANSRESISTANCE = Cubic(transresistance=-2.0e7)
+COMPRESSING = Cubic(output=-1.5e7)
+EXPANDING = Cubic(output=1.5e7)
+
+# Checks known to miss their limit, each with its reason (doc/analysis.rst, section 8)
+LISTED_MISSES = {
+    ("(18)", "IM3, expanding output, closed form"):
+        "an expanding term raises the enhancement itself near -40 dBc",
+    ("(18)", "IM3, expanding output, Volterra step"):
+        "an expanding term raises the enhancement itself near -40 dBc",
+}
 
 
 @dataclass(frozen=True)
@@ -156,8 +166,14 @@ def loop_netlist(loop, cubic=None, source=None):
     """Element lines of Fig. 2, with a noise source for each nonzero noise input.
 
     `source` is the line that drives node `drive`; an AC source of 1 V if None.
+    A B source takes real cubic terms only.
     """
     cubic = cubic or Cubic()
+    for name in ("series", "transresistance", "follower", "output"):
+        if complex(getattr(cubic, name)).imag != 0:
+            raise AnalysisError(f"cubic {name} is complex, which a B source cannot hold")
+    cubic = Cubic(**{name: complex(getattr(cubic, name)).real
+                     for name in ("series", "transresistance", "follower", "output")})
     lines = [source or "vin drive 0 dc 0 ac 1"]
 
     # Input and its source noise
@@ -213,10 +229,14 @@ def loop_netlist(loop, cubic=None, source=None):
         lines += ["eo vo1 a no 0 1", f"rno no 0 {_value(loop.output_noise_resistance)}"]
     else:
         lines += ["vo1a vo1 a 0"]
-    if cubic.follower:
-        lines += [f"bf vo vo1 v = {_value(-cubic.follower)}*i(vf)*i(vf)*i(vf)"]
+    if cubic.output:
+        lines += [f"bo vo2 vo1 v = {_value(cubic.output)}*i(vs)*i(vs)*i(vs)"]
     else:
-        lines += ["vo1s vo vo1 0"]
+        lines += ["vo2s vo2 vo1 0"]
+    if cubic.follower:
+        lines += [f"bf vo vo2 v = {_value(-cubic.follower)}*i(vf)*i(vf)*i(vf)"]
+    else:
+        lines += ["vo1s vo vo2 0"]
     return "\n".join(lines) + "\n"
 
 
@@ -492,6 +512,8 @@ def run_all(out):
     checks += check_noise(out / "noise")
     checks += check_distortion(out / "im3_rm", IDEAL, TRANSRESISTANCE, "cubic Rm")
     checks += check_distortion(out / "im3_diode", FILTER, DIODE, "diode")
+    checks += check_distortion(out / "im3_compressing", FILTER, COMPRESSING, "compressing output")
+    checks += check_distortion(out / "im3_expanding", FILTER, EXPANDING, "expanding output")
     checks += check_range(out / "range")
     refused, stable = check_unstable(out / "unstable")
     return checks, refused, stable
@@ -509,10 +531,17 @@ def main(argv=None):
     print(f"{'relation':8s} {'figure':34s} {'analysis':>14s} {'ngspice':>14s} {'error':>10s} "
           f"{'limit':>8s}")
     for check in checks:
-        print(check.line())
+        listed = (check.relation, check.figure) in LISTED_MISSES
+        print(check.line() + (" (listed miss)" if listed else ""))
     print(f"unstable set: analysis {'refuses it' if refused else 'GIVES A MODE'}, "
           f"ngspice {'UNSTABLE' if not stable else 'stable'}")
-    return 0 if all(check.passed for check in checks) and refused and not stable else 1
+    unlisted = [check for check in checks
+                if check.passed == ((check.relation, check.figure) in LISTED_MISSES)]
+    for check in unlisted:
+        print(f"behavioural: {check.relation} {check.figure} "
+              f"{'passes but is listed as a miss' if check.passed else 'misses its limit'}",
+              file=sys.stderr)
+    return 0 if not unlisted and refused and not stable else 1
 
 
 if __name__ == "__main__":

@@ -16,7 +16,9 @@ makes (3/4) X1^2 X2* at 2 f1 - f2, which enters the linear loop where the
 term sits, and the output there is compared with the output tone at f1.
 """
 
+import cmath
 import math
+import numbers
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -24,18 +26,21 @@ import numpy as np
 from .loop import BOLTZMANN, AnalysisError, UnstableError, is_number, closed_mode
 
 ELECTRON = 1.602176634e-19
+LANDING_STEPS = 8
 
 
 @dataclass(frozen=True)
 class Cubic:
-    series: float = 0.0
-    transresistance: float = 0.0
-    follower: float = 0.0
+    series: complex = 0.0
+    transresistance: complex = 0.0
+    follower: complex = 0.0
+    output: complex = 0.0
 
     def __post_init__(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if not is_number(value) or not math.isfinite(value):
+            if isinstance(value, bool) or not isinstance(value, numbers.Complex) \
+                    or not cmath.isfinite(value):
                 raise AnalysisError(f"cubic {item.name} must be a finite number in V/A^3, "
                                     f"not {value!r}")
 
@@ -83,7 +88,8 @@ def intermodulation(loop, cubic, amplitude, lower, upper):
         follower_term = 0.75 * follower[first] ** 2 * np.conj(follower[second])
         sideband = (loop.response(product, "e_loop")[0] * -cubic.series * loop_term
                     + loop.response(product, "e_gain")[0] * cubic.transresistance * loop_term
-                    + loop.response(product, "e_out")[0] * -cubic.follower * follower_term)
+                    + loop.response(product, "e_out")[0] * (cubic.output * loop_term
+                                                            - cubic.follower * follower_term))
         ratios.append(abs(sideband) / abs(output[first]))
     return tuple(ratios)
 
@@ -131,7 +137,8 @@ def loop_cubic(loop, cubic):
         raise AnalysisError("Rm is 0, so the amplifier has no IM3 of its own at the output")
     share = centre_follower_share(loop)
     ahead = 1.0 if loop.ideal else 1 / (1 + 1j * centre(loop)[0] / loop.pole)
-    output = cubic.transresistance * ahead - cubic.follower * abs(share) ** 2 * share
+    output = (cubic.transresistance * ahead - cubic.follower * abs(share) ** 2 * share
+              + cubic.output)
     return cubic.series - output * (impedance + loop.alpha * gain) / gain
 
 
@@ -153,7 +160,16 @@ def filter_im3(loop, cubic, current):
 
 
 def landing_current(loop, cubic, target_dbc=-40.0):
-    """Loop current (A peak) at which relation (18) gives `target_dbc`."""
+    """Loop current (A peak) at which relation (18) gives `target_dbc`.
+
+    `cubic` may be a function of the loop current, for terms measured at
+    several levels; the landing is then found by fixed-point steps.
+    """
+    if callable(cubic):
+        current = landing_current(loop, cubic(None), target_dbc)
+        for _ in range(LANDING_STEPS):
+            current = landing_current(loop, cubic(current), target_dbc)
+        return current
     unit = filter_im3(loop, cubic, 1.0)
     if unit == 0:
         raise AnalysisError("no cubic term, so the IM3 never reaches its target")

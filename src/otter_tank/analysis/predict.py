@@ -3,15 +3,17 @@
 # ==============================================================================
 """Predict the filter's f0, Q, noise, DR and IM3 at its Q=20 setting from its parts.
 
-    python3 -m otter_tank.analysis.predict AMPLIFIER NETLIST TWOTONE [OUT]
+    python3 -m otter_tank.analysis.predict AMPLIFIER NETLIST TWOTONE --dir RUN
+        [--corner NAME] [--out FILE]
 
 AMPLIFIER is the amplifier study's figures file (designs/qfilter/studies/
 amplifier.py), NETLIST the filter's xschem netlist and TWOTONE the output
-of the twotone bench at the same corner. The half circuit of Fig. 2 is built
-from the spiral's model, the capacitors' drawn sizes with the kit's
-capacitance per area and edge, and the amplifier's figures, then the
-relations give the figures, which are printed beside the benches'. OUT, if
-given, receives the same lines.
+of the twotone bench, all at the corner NAME of the specification. The half
+circuit of Fig. 2 is built from the spiral's model at the corner's
+temperature, the capacitors' drawn sizes with the kit's capacitance per area
+and edge at the corner, and the amplifier's figures, then the relations give
+the figures, which are printed beside the benches'. FILE, if given, receives
+the same lines.
 
 The spiral runs from X to P. Its series network, with the P end loaded by
 the amplifier's input impedance, gives L and the series loss. Every branch
@@ -27,6 +29,8 @@ import argparse
 import math
 import re
 import sys
+import tomllib
+from dataclasses import replace as dataclass_replace
 from pathlib import Path
 
 import numpy as np
@@ -35,20 +39,24 @@ from ..kit import Kit
 from ..measure.bench import BenchError, ngspice
 from ..measure.data import MeasureError, read_ac, read_figures
 from ..measure.resonance import resonance
-from ..spiral_model import pi_elements
+from ..spiral_model import METAL_TEMPERATURE_COEFFICIENT, pi_elements
 from .distortion import Cubic, enhancement, filter_im3, im3_dbc, junction_cubic, landing_current
 from .loop import AnalysisError, Loop, exact_mode
 from .noise import band_power, dynamic_range, three_db_band
 
 ROOT = Path(__file__).resolve().parents[3]
 MODEL = ROOT / "views" / "models" / "inductor2.spice"
+LIMITS = ROOT / "signoff" / "qfilter.limits.toml"
 
 CENTRE_STEPS = 4
 SOURCE_OHM = 50.0
 
+LEVELS = 3
 AMPLIFIER = ("f0_q20_ghz", "q_q20", "id_ma", "if_ma", "zin_re_ohm", "zin_im_ohm", "rm_re_ohm",
              "rm_im_ohm", "zout_re_ohm", "zout_im_ohm", "gn_siemens", "rno_ohm", "temp_k",
-             "tone_f1_ghz", "tone_f2_ghz", "tone_mv", "iloop_ma", "vout_mv", "im3_loop_dbc")
+             "tone_f1_ghz", "tone_f2_ghz", "tone_mv", "iloop_ma", "vout_mv", "im3_loop_dbc",
+             *(f"{name}_{level}" for level in range(1, LEVELS + 1)
+               for name in ("tone_ma", "c_in_re", "c_in_im", "c_out_re", "c_out_im")))
 TWOTONE = ("dr_db", "noise_uv", "vout_mv", "tone_mv", "f0_ghz", "q")
 
 # Agreement asked of a prediction, beyond which a wrong relation could hide
@@ -76,17 +84,40 @@ def instance(netlist, name):
     return values
 
 
-def mim_capacitance(width, length, kit_root):
-    """cap_cmim capacitance in F from the kit's typical area and edge capacitance."""
+def mim_capacitance(width, length, kit_root, section="cap_typ"):
+    """cap_cmim capacitance in F from the kit's area and edge capacitance of a corner section."""
     models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
     corner = (models / "cornerCAP.lib").read_text()
-    typical = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL", corner, re.MULTILINE | re.DOTALL)
-    area = re.search(r"cap_carea\s*=\s*(\S+)", typical.group(1)) if typical else None
+    found = re.search(rf"^\.LIB {re.escape(section)}\s*$(.*?)^\.ENDL", corner,
+                      re.MULTILINE | re.DOTALL)
+    area = re.search(r"cap_carea\s*=\s*(\S+)", found.group(1)) if found else None
     edge = re.search(r"cmim_core.*CJSW=(\S+?)\)", (models / "capacitors_mod.lib").read_text())
     if not (area and edge):
-        raise AnalysisError(f"cap_carea or CJSW of cmim_core not found under {models}")
-    return (float(area.group(1)) * width * length * 1e12
-            + float(edge.group(1)) * 2 * (width + length) * 1e6)
+        raise AnalysisError(f"cap_carea of {section} or CJSW of cmim_core not found under "
+                            f"{models}")
+    # The corner sections write the area capacitance as a product such as 1.1*1.5E-15
+    try:
+        per_area = math.prod(float(factor) for factor in area.group(1).split("*"))
+    except ValueError:
+        raise AnalysisError(f"cap_carea of {section} is not a product of numbers: "
+                            f"{area.group(1)}") from None
+    return per_area * width * length * 1e12 + float(edge.group(1)) * 2 * (width + length) * 1e6
+
+
+def corner(name, limits=LIMITS):
+    """(cap_cmim corner section, temperature in C) of a corner of the specification."""
+    try:
+        with open(limits, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise AnalysisError(f"{limits}: {error}") from None
+    found = [entry for entry in corners if entry.get("name") == name]
+    if len(found) != 1:
+        raise AnalysisError(f"{limits}: corner {name!r} is given {len(found)} times, once expected")
+    entry = found[0]
+    if not isinstance(entry.get("temp"), (int, float)):
+        raise AnalysisError(f"{limits}: corner {name!r} has no numeric temp")
+    return f"cap_{entry.get('cap', 'typ')}", float(entry["temp"])
 
 
 def spiral_network(elements, frequency, load):
@@ -120,16 +151,24 @@ def spiral_network(elements, frequency, load):
 class Parts:
     """The half circuit's parts, read once."""
 
-    def __init__(self, amplifier, netlist, kit_root):
+    def __init__(self, amplifier, netlist, kit_root, corner_name="tt"):
         self.figures = read_figures(amplifier, AMPLIFIER)
+        self.section, self.celsius = corner(corner_name)
+        if abs(self.celsius + 273.15 - self.figures["temp_k"]) > 0.01:
+            raise AnalysisError(f"{amplifier} was run at {self.figures['temp_k']:.2f} K, "
+                                f"corner {corner_name} is at {self.celsius:g} C")
         spiral = instance(netlist, "XLP")
-        self.elements = pi_elements(turns=spiral["turns"], width=spiral["w"] * 1e6,
-                                    spacing=spiral["s"] * 1e6, outer=spiral["dout"] * 1e6,
-                                    feed=spiral["feed"] * 1e6)
+        elements = pi_elements(turns=spiral["turns"], width=spiral["w"] * 1e6,
+                               spacing=spiral["s"] * 1e6, outer=spiral["dout"] * 1e6,
+                               feed=spiral["feed"] * 1e6)
+        # The model's metal resistance follows tc1 from 27 C, as in its SPICE form
+        self.elements = dataclass_replace(
+            elements, resistance=elements.resistance
+            * (1 + METAL_TEMPERATURE_COEFFICIENT * (self.celsius - 27.0)))
         self.c1 = mim_capacitance(*(instance(netlist, "XC1P")[key] for key in ("w", "l")),
-                                  kit_root)
+                                  kit_root, self.section)
         self.c2 = mim_capacitance(*(instance(netlist, "XC2P")[key] for key in ("w", "l")),
-                                  kit_root)
+                                  kit_root, self.section)
 
     def loop(self, frequency):
         """The Loop of Fig. 2 with its parts taken at `frequency` in Hz.
@@ -188,6 +227,11 @@ class Parts:
                     output_noise_resistance=figures["rno_ohm"],
                     source_resistance=SOURCE_OHM, temperature=figures["temp_k"])
 
+    def ratio(self, frequency):
+        """Share k of the spiral chain's current that reaches P, complex, at `frequency`."""
+        zin = complex(self.figures["zin_re_ohm"], self.figures["zin_im_ohm"])
+        return spiral_network(self.elements, frequency, zin)[2]
+
     def centred(self):
         """The Loop with its parts taken at its own realised f0, by fixed steps from 2.45 GHz."""
         frequency = 2.45e9
@@ -195,6 +239,37 @@ class Parts:
             loop = self.loop(frequency)
             frequency = exact_mode(loop).frequency
         return loop
+
+
+def measured_cubic(figures):
+    """The amplifier's own cubic terms at a loop current, from the study's tone levels.
+
+    The study drives P with current tones at a few levels and gives the
+    complex cubic of the diode voltage and of the output at each. A current
+    between two levels takes the terms interpolated linearly, one outside
+    them the nearest level's, and None takes the middle level.
+    """
+    levels = [figures[f"tone_ma_{level}"] * 1e-3 for level in range(1, LEVELS + 1)]
+    if any(low >= high for low, high in zip(levels, levels[1:])):
+        raise AnalysisError(f"tone levels {levels} do not rise")
+    terms = [Cubic(series=complex(figures[f"c_in_re_{level}"], figures[f"c_in_im_{level}"]),
+                   output=complex(figures[f"c_out_re_{level}"], figures[f"c_out_im_{level}"]))
+             for level in range(1, LEVELS + 1)]
+
+    def at(current):
+        if current is None:
+            return terms[LEVELS // 2]
+        if current <= levels[0]:
+            return terms[0]
+        if current >= levels[-1]:
+            return terms[-1]
+        index = next(index for index, level in enumerate(levels) if level >= current) - 1
+        share = (current - levels[index]) / (levels[index + 1] - levels[index])
+        return Cubic(**{name: (1 - share) * getattr(terms[index], name)
+                        + share * getattr(terms[index + 1], name)
+                        for name in ("series", "output")})
+
+    return at
 
 
 # ------------------------------------------------------------------------------
@@ -227,8 +302,9 @@ def parts_deck(parts, netlist, kit_root, model, start=2.2e9, stop=2.7e9, points=
     first, second = (instance(netlist, name) for name in ("XC1P", "XC2P"))
     models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
     return f"""qfilter half circuit from its parts
-.lib {models / "cornerCAP.lib"} cap_typ
+.lib {models / "cornerCAP.lib"} {parts.section}
 .include {Path(model).resolve()}
+.temp {parts.celsius:.6g}
 vin    source 0 dc 0 ac 1
 rs     source inp {SOURCE_OHM:.6g}
 xc2    inp x cap_cmim w={second["w"]:.6g} l={second["l"]:.6g} m=1
@@ -271,12 +347,29 @@ def parts_resonance(parts, netlist, kit_root, model, folder):
 # ------------------------------------------------------------------------------
 
 def predict(parts):
-    """Predicted figures by name, for the half circuit and for the differential output."""
+    """Predicted figures by name, for the half circuit and for the differential output.
+
+    IM3 and the landing of relation (18) take the amplifier's own cubic terms
+    as measured with the loop open. The terms of the bias currents alone (the
+    diode's and the follower's VBE) are given beside them.
+    """
     loop = parts.centred()
     figures = parts.figures
     mode = exact_mode(loop)
-    cubic = Cubic(series=junction_cubic(figures["id_ma"] * 1e-3, loop.temperature),
-                  follower=junction_cubic(figures["if_ma"] * 1e-3, loop.temperature))
+
+    # Terms at P act on k i, and a drop at P reaches the chain's entrance as k
+    # times itself (the chain is reciprocal), so a product (3/4) i1^2 i2* of the
+    # chain's current is taken |k|^2 k times at the output and |k|^2 k^2 times
+    # as a drop
+    share = parts.ratio(mode.frequency)
+    at_output, as_drop = abs(share) ** 2 * share, abs(share) ** 2 * share ** 2
+
+    def measured(current):
+        terms = measured_cubic(figures)(None if current is None else abs(share) * current)
+        return Cubic(series=terms.series * as_drop, output=terms.output * at_output)
+
+    bias = Cubic(series=junction_cubic(figures["id_ma"] * 1e-3, loop.temperature) * as_drop,
+                 follower=junction_cubic(figures["if_ma"] * 1e-3, loop.temperature))
 
     # Noise over the realised 3 dB band; the halves' noise adds in power
     low, high = three_db_band(loop)
@@ -284,7 +377,7 @@ def predict(parts):
 
     # Landing of relation (18), and DR of relation (17); the tones of both
     # halves add in amplitude, so the differential DR is 3 dB above the half's
-    current = landing_current(loop, cubic)
+    current = landing_current(loop, measured)
     tone_out = abs(loop.amplifier(mode.omega)) * current
     dr = dynamic_range(loop, current) + 10 * math.log10(2)
 
@@ -292,6 +385,7 @@ def predict(parts):
     lower, upper = figures["tone_f1_ghz"] * 1e9, figures["tone_f2_ghz"] * 1e9
     source = figures["tone_mv"] * 1e-3 / 2
     carried = abs(loop.loop_current(lower)[0]) * source
+    cubic = measured(carried)
 
     return loop, cubic, {
         "f0_ghz":            mode.frequency / 1e9,
@@ -305,17 +399,23 @@ def predict(parts):
         "rm0_ohm":           loop.transresistance,
         "fp_ghz":            loop.pole / (2 * math.pi * 1e9),
         "q0":                loop.q_inductor,
+        "share_re":          share.real,
+        "share_im":          share.imag,
         "enhancement":       enhancement(loop),
         "noise_uv":          noise_half * math.sqrt(2) * 1e6,
         "landing_ma":        current * 1e3,
         "landing_vout_mv":   2 * tone_out * 1e3,
         "dr_db":             dr,
+        "dr_bias_db":        dynamic_range(loop, landing_current(loop, bias)) + 10 * math.log10(2),
         "iloop_ma":          carried * 1e3,
         "vout_mv":           2 * abs(loop.response(lower)[0]) * source * 1e3,
         "im3_loop_dbc":      im3_dbc(loop, cubic, source, lower, upper),
-        "im3_diode_dbc":     im3_dbc(loop, Cubic(series=cubic.series), source, lower, upper),
-        "im3_follower_dbc":  im3_dbc(loop, Cubic(follower=cubic.follower), source, lower, upper),
         "im3_closed_dbc":    20 * math.log10(filter_im3(loop, cubic, carried)),
+        "im3_input_dbc":     im3_dbc(loop, Cubic(series=cubic.series), source, lower, upper),
+        "im3_output_dbc":    im3_dbc(loop, Cubic(output=cubic.output), source, lower, upper),
+        "im3_bias_dbc":      im3_dbc(loop, bias, source, lower, upper),
+        "im3_diode_dbc":     im3_dbc(loop, Cubic(series=bias.series), source, lower, upper),
+        "im3_follower_dbc":  im3_dbc(loop, Cubic(follower=bias.follower), source, lower, upper),
     }
 
 
@@ -352,11 +452,12 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("twotone")
     parser.add_argument("--dir", required=True, help="run folder of the parts deck")
+    parser.add_argument("--corner", default="tt", help="corner of the specification")
     parser.add_argument("--out", help="file that receives the printed lines")
     arguments = parser.parse_args(argv)
     try:
         kit_root = Kit().path
-        parts = Parts(arguments.amplifier, arguments.netlist, kit_root)
+        parts = Parts(arguments.amplifier, arguments.netlist, kit_root, arguments.corner)
         loop, cubic, predicted = predict(parts)
         benches = {"amplifier": parts.figures,
                    "twotone": read_figures(arguments.twotone, TWOTONE)}
@@ -370,7 +471,8 @@ def main(argv=None):
              f"{Path(arguments.amplifier).name}, the netlist and the twotone bench's "
              f"{Path(arguments.twotone).name}; do not edit"]
     lines += [f"{name} = {value:.6g}" for name, value in predicted.items()]
-    lines += [f"cubic_{name} = {getattr(cubic, name):.6g}" for name in ("series", "follower")]
+    lines += [f"cubic_{name}_{part} = {getattr(complex(getattr(cubic, name)), part):.6g}"
+              for name in ("series", "output") for part in ("real", "imag")]
     lines += [f"parts_f0_ghz = {found.f0 / 1e9:.6g}", f"parts_q = {found.q:.6g}"]
     lines += [f"# {'figure':14s} {'predicted':>12s} {'bench':>12s} {'error':>9s} {'limit':>6s}"]
     lines += [f"# {name:14s} {value:12.5g} {bench:12.5g} {error:+9.3g} {limit:6.3g} "

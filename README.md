@@ -90,6 +90,16 @@ runs the qrange bench at slow, 85 C and R_L low, the crossing of the sizing
 rule (doc/datasheet.rst, section 3). On the present schematic it fails, with
 Q 34.6 at most there (design review DN-12).
 
+The paper's state-space analysis of Fig. 2 is coded in
+`src/otter_tank/analysis` and described with its checks in doc/analysis.rst.
+`make analysis` runs its behavioural ngspice benches of Fig. 1 and Fig. 2
+(ideal elements, a check of the relations and never a signed-off block),
+then predicts the filter's f0, Q, noise, DR and IM3 at tt from the amplifier
+study's figures, the spiral's model and the drawn capacitors, and rewrites
+`designs/qfilter/studies/prediction_tt.txt`. The tests run the same benches
+and hold the prediction within 5 % of the bench's f0, 25 % of its Q and 3 dB
+of its noise, DR and IM3.
+
 ## 3. Set-up
 
 On a fresh machine of the project's kind two commands do all the set-up.
@@ -144,12 +154,13 @@ The repository is laid out as follows.
 | src/otter_tank/itf.py          | the kit's layer table (ITF) reader                          |
 | src/otter_tank/checks/         | layout checks (guard rings, spiral geometry)                |
 | src/otter_tank/measure/        | bench driver, Q, stability, search, ring, tones and noise   |
+| src/otter_tank/analysis/       | the paper's analysis, its behavioural benches, prediction   |
 | scripts/                       | GDS build (KLayout) and view writer                         |
 | views/                         | committed SPICE, LEF, model and filter netlist, generated   |
 | designs/qfilter/               | filter schematic, benches and studies                       |
 | signoff/                       | configuration, locked limits, pending list                  |
-| doc/                           | datasheet, design review, spiral model                      |
-| tests/                         | pytest; tests/cases own inputs, tests/faults planted faults |
+| doc/                           | datasheet, design review, spiral model, analysis            |
+| tests/                         | pytest; own cases, fixtures from runs, planted faults       |
 
 After a change to a primitive or its sizes, `make commit-views` renews the
 committed views, which signoff compares with the build.
