@@ -10,7 +10,11 @@ CONFIG       := signoff/qfilter.toml
 
 PYTHONPATH   := $(CURDIR)/src
 
-export PDK_ROOT KLAYOUT_PATH PYTHONPATH
+# numpy's BLAS would otherwise start a thread per core in every test and study
+OPENBLAS_NUM_THREADS := 1
+OMP_NUM_THREADS      := 1
+
+export PDK_ROOT KLAYOUT_PATH PYTHONPATH OPENBLAS_NUM_THREADS OMP_NUM_THREADS
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
@@ -89,8 +93,9 @@ $(BUILD)/.schematic: $(SCHEMATICS) Makefile $(BUILD)/.kit
 	grep -q '^\.subckt qfilter ' $(BUILD)/schematic/qfilter.spice
 	touch $@
 
-# Behavioural checks of the paper's relations, then the filter at each corner
-# predicted from its parts, which rewrites the committed prediction_*.txt
+# Behavioural checks of the paper's relations, the filter at each corner
+# predicted from its parts and the design table of relation (17), which
+# rewrite the committed prediction_*.txt and design_table.txt
 STUDIES := designs/qfilter/studies
 
 analysis: install $(BUILD)/.schematic
@@ -101,6 +106,8 @@ analysis: install $(BUILD)/.schematic
 	        --corner $$corner --dir $(BUILD)/analysis/parts_$$corner \
 	        --out $(STUDIES)/prediction_$$corner.txt || exit 1; \
 	done
+	$(PYTHON) -m otter_tank.analysis.design $(STUDIES)/amplifier_tt.txt \
+	    $(BUILD)/schematic/qfilter.spice --out $(STUDIES)/design_table.txt
 
 # Committed copies that signoff compares with the build, mirrored so none is stale
 commit-views: views

@@ -6,47 +6,56 @@
     python3 -m otter_tank.analysis.design AMPLIFIER NETLIST [--out FILE]
 
 AMPLIFIER is the amplifier study's figures file at the tt Q=20 setting and
-NETLIST the filter's xschem netlist, read by predict.Parts. Every row is a
-modified copy of those parts, and the parts themselves are left as read.
+NETLIST the filter's xschem netlist, both read by predict.Parts. Each row is
+a modified copy of those parts, which are themselves left as read.
 
-Each spiral of GEOMETRIES (width 8 um, spacing 2.1 um, feed 20 um) takes its
-pi model from spiral_model.pi_elements. A geometry that the model refuses is
-listed with the reason and no figures. The drawn C1 and C2 are then retuned
-by fixed-point steps, so that the loop taken at 2.45 GHz realises 2.45 GHz at
-Q = 20 and keeps the alpha of today's design. Every other capacitance at X is
-the spiral's own and stays as modelled.
+Each spiral (width 8 um, spacing 2.1 um, feed 20 um) takes its pi model from
+spiral_model.pi_elements, and a geometry that the model refuses is listed
+with the reason. C1 and C2 are then scaled by fixed-point steps until the
+loop, taken at 2.45 GHz, realises 2.45 GHz at Q = 20 with the alpha of
+today's design. The spiral's own capacitance at X is kept as modelled.
 
-The amplifier follows I_D by its diode alone. The input resistance is
-VT/I_D plus the rest of today's zin_re, Gn moves its diode shot share
-I_D/(2 VT) from today's I_D to the new one, and the series cubic is
-VT/(3 I_D^3). The follower (I_F, Zout and its cubic), Rno and the pole fit of
-Rm are those of today's design. The measured Rm was taken with C1 loading
-the follower, so it is first referred to the new C1 (and, when hot, the new
-Zout) to keep the open-circuit Rm. Rm at the Q=20 setting is that complex Rm
-times a real factor, found by 60 bisection steps on the exact natural modes
-and accepted within 0.1 % of Q = 20. A row whose Q = 20 cannot be bracketed
-is listed with the reason.
+I_D changes the diode alone. The input resistance is VT/I_D plus the rest of
+today's zin_re, Gn carries the diode's shot share I_D/(2 VT) at the new I_D,
+and the diode's cubic is VT/(3 I_D^3). The follower, Rno and the pole of Rm
+stay as measured. The measured Rm was taken with C1 loading the follower, so
+it is referred to the new C1 (and, at 85 C, the new Zout) with its
+open-circuit value kept. The Q=20 setting multiplies that Rm by a real
+factor, found in 60 bisection steps on the exact natural modes and accepted
+within 0.1 % of Q = 20. A row whose Q = 20 cannot be bracketed is listed with
+the reason.
 
-DR is predict's figure: the tone at the landing current of relation (18),
-IM3 = -40 dBc, over the noise of the realised 3 dB band, plus 3.01 dB for the
-differential output.
+DR is taken as predict.py takes its dr_bias_db, from the cubic terms of the
+bias currents alone. The diode carries the share k of the spiral's current
+that reaches P, so its cubic acts in the loop as |k|^2 k^2 times itself, and
+the follower's cubic is VT/(3 I_F^3) at today's I_F. One tone at the landing
+current of relation (18) (IM3 = -40 dBc) is set against the noise of the
+realised 3 dB band, and 3.01 dB is added for the differential output.
 
-At full steering Rm scales from the measured value by 1/steering and by the
-ratio of today's I_D to the new one, because Rm = R_L (I_E1 - I_E2)/(2 I_D)
-at a fixed V_RL. The steer_q20 column is the steering that the Q=20 setting
-needs on the same scale, and a value above 1 cannot be reached. At 85 C the
-VT parts of zin_re (VT/I_D) and of zout_re (VT/I_F) grow with the absolute
-temperature, the spiral's series resistance grows by 4.0e-3 per K over
-58 K, and the noise temperature is 358.15 K. q_max_85c is the exact Q of the
-centred loop at full steering. A loop that is unstable there has passed
-Q = 40 on its way, so it counts as reaching Q = 40.
+Rm is proportional to the steering and to 1/I_D at a fixed V_RL, so full
+steering is the measured Rm over the study's steering, times the study's I_D
+over the new one. steer_q20 is the steering that the Q=20 setting needs on
+that scale, and a value above 1 cannot be reached. For q_max_85c the VT/I_D
+part of zin_re and the VT/I_F part of zout_re grow with absolute temperature,
+the spiral's series resistance rises by 4.0e-3 per K over 58 K and the
+noise temperature is 358.15 K. R_L, the bias currents and the pole of Rm
+keep their tt values. q_max_85c is the exact Q of the centred loop at full
+steering. A loop that is unstable there has passed Q = 40 on the way, so it
+is counted as reaching it. Q rises steeply as the loop gain nears 1, so the
+column is coarse. Today's design is unstable at full steering at 85 C, but
+gives Q 19.4 at five sixths of it.
 
-Supply current is estimated as the tt operating point's 7.83 mA plus twice
-the change of I_D from the amplifier study's, against the 8 mA of the idd
-row.
+The supply current is the tt operating point's 7.83 mA plus twice the change
+of I_D from the study's, against the 8 mA of the idd row.
 
-The row of today's design (7.5 turns, 330 um, 1.42 mA) gives 38.84 dB at
-2.45 GHz, against predict's 38.80 dB at its realised 2.415 GHz and Q of 19.7.
+The row of today's design (7.5 turns, 330 um, 1.42 mA) gives 37.23 dB at
+2.45 GHz, against predict's dr_bias_db of 37.31 dB at its realised 2.415 GHz
+and Q 19.7.
+
+The pi model holds one section up to 7.5 turns at 300 um and two from 7.5
+turns at 330 um. The share k is 0.99 with one section and 1.10 with two, so
+DR loses about 1.8 dB where the count changes. That step belongs to the model,
+not to the spiral.
 """
 
 import argparse
@@ -60,31 +69,31 @@ from ..kit import Kit
 from ..measure.data import MeasureError
 from ..spiral_model import METAL_TEMPERATURE_COEFFICIENT, pi_elements
 from .distortion import ELECTRON, Cubic, junction_cubic, landing_current
-from .loop import BOLTZMANN, AnalysisError, UnstableError, exact_mode
+from .loop import BOLTZMANN, ROOM_KELVIN, AnalysisError, UnstableError, exact_mode
 from .noise import dynamic_range
-from .predict import Parts
+from .predict import Parts, spiral_network
 
 CENTRE = 2.45e9
 Q_SETTING = 20.0
 Q_TARGET_HOT = 40.0
 Q_TOLERANCE = 1e-3
 BISECTION_STEPS = 60
-TUNING_STEPS = 8
+TUNING_STEPS = 5
 
 HOT_KELVIN = 358.15
-HOT_RISE = 58.0
+HOT_RISE = HOT_KELVIN - ROOM_KELVIN
 
 IDD_TT_MA = 7.83
 IDD_LIMIT_MA = 8.0
 
 # (turns, outer um)
 GEOMETRIES = ((5.5, 300.0), (5.5, 330.0), (6.5, 300.0), (6.5, 330.0), (7.5, 300.0),
-              (7.5, 330.0))
+              (7.5, 330.0), (7.5, 360.0))
 WIDTH = 8.0
 SPACING = 2.1
 FEED = 20.0
 
-CURRENTS_MA = (1.0, 1.2, 1.42, 1.6, 1.8)
+CURRENTS_MA = (1.0, 1.2, 1.42, 1.5, 1.6, 1.8)
 
 COLUMNS = ("turns", "outer_um", "L_nH", "I_D_mA", "idd_mA", "within_8mA", "f0_GHz", "dr_db",
            "q_max_85c", "q40_at_85c", "steer_q20", "note")
@@ -133,7 +142,7 @@ class Row:
     def q40_hot(self):
         if self.q_max_hot is None:
             return None
-        return self.q_max_hot == "unstable" or self.q_max_hot >= Q_TARGET_HOT
+        return isinstance(self.q_max_hot, str) or bool(self.q_max_hot >= Q_TARGET_HOT)
 
 
 # ------------------------------------------------------------------------------
@@ -185,7 +194,10 @@ def q_factor(loop, target=Q_SETTING, steps=BISECTION_STEPS):
 
 
 def referred(figures, measured, c1_from, zout_from, c1_to):
-    """Measured Rm with C1 `c1_from` behind `zout_from`, taken to C1 `c1_to` behind today's Zout."""
+    """Rm measured with C1 `c1_from` behind `zout_from`, referred to `c1_to`.
+
+    The new C1 sits behind the Zout of `figures`, and the open-circuit Rm is kept.
+    """
     omega = 2 * math.pi * figures["f0_q20_ghz"] * 1e9
     zout = complex(figures["zout_re_ohm"], figures["zout_im_ohm"])
     return measured * (1 + 1j * omega * c1_from * zout_from) / (1 + 1j * omega * c1_to * zout)
@@ -245,6 +257,7 @@ def hot_q(parts, measured, drawn, reference):
     `measured` is today's Rm as read with C1 `drawn`, and `reference` today's
     I_D in A.
     """
+    # Parts at 85 C
     figures = dict(parts.figures)
     ratio = HOT_KELVIN / figures["temp_k"]
     thermal = thermal_voltage(figures["temp_k"])
@@ -257,10 +270,12 @@ def hot_q(parts, measured, drawn, reference):
     hot.figures = figures
     hot.elements = replace(parts.elements, resistance=parts.elements.resistance
                            * (1 + METAL_TEMPERATURE_COEFFICIENT * HOT_RISE))
+
+    # Full steering
     full = measured / figures["steering"] * reference / current
     with_rm(hot, referred(figures, full, drawn, today, hot.c1))
     try:
-        return exact_mode(hot.centred()).q
+        return float(exact_mode(hot.centred()).q)
     except UnstableError:
         return "unstable"
 
@@ -269,18 +284,29 @@ def hot_q(parts, measured, drawn, reference):
 # Table
 # ------------------------------------------------------------------------------
 
-def design_rows(parts, geometries=GEOMETRIES, currents_ma=CURRENTS_MA):
-    """Rows of the design table, one per geometry and I_D, a refused geometry as one row."""
+def design_rows(parts, geometries=None, currents_ma=None):
+    """Rows of the design table, one per geometry and I_D, a refused geometry as one row.
+
+    The lists default to GEOMETRIES and CURRENTS_MA.
+    """
+    geometries = GEOMETRIES if geometries is None else geometries
+    currents_ma = CURRENTS_MA if currents_ma is None else currents_ma
+
+    # Today's design
     figures = parts.figures
     for name in ("steering", "if_ma"):
         if name not in figures:
             raise AnalysisError(f"amplifier figures hold no {name}")
+    if abs(figures["temp_k"] - ROOM_KELVIN) > 0.01:
+        raise AnalysisError(f"amplifier figures were taken at {figures['temp_k']:.2f} K, "
+                            f"the table starts from {ROOM_KELVIN} K")
     if not 0 < figures["steering"] <= 1:
         raise AnalysisError(f"steering {figures['steering']:g} is not a fraction")
     measured = complex(figures["rm_re_ohm"], figures["rm_im_ohm"])
     reference = figures["id_ma"] * 1e-3
     alpha = parts.centred().alpha
 
+    # Spirals, then I_D on each
     rows = []
     for turns, outer in geometries:
         try:
@@ -296,18 +322,27 @@ def design_rows(parts, geometries=GEOMETRIES, currents_ma=CURRENTS_MA):
                        idd_ma=idd_estimate(current_ma, figures["id_ma"]),
                        inductance_nh=elements.inductance * 1e9)
             try:
+                # Q=20 setting at 2.45 GHz
                 tuned, loop, factor = retune(variant(parts, elements, current_ma * 1e-3),
                                              measured, alpha)
                 mode = exact_mode(loop)
-                cubic = Cubic(series=junction_cubic(current_ma * 1e-3, loop.temperature),
+
+                # Bias cubic terms and DR
+                zin = complex(tuned.figures["zin_re_ohm"], tuned.figures["zin_im_ohm"])
+                share = spiral_network(tuned.elements, mode.frequency, zin)[2]
+                diode = junction_cubic(current_ma * 1e-3, loop.temperature)
+                cubic = Cubic(series=diode * abs(share) ** 2 * share ** 2,
                               follower=junction_cubic(figures["if_ma"] * 1e-3,
                                                       loop.temperature))
                 dr = (dynamic_range(loop, landing_current(loop, cubic))
                       + 10 * math.log10(2))
+
+                steering = factor * figures["steering"] * current_ma * 1e-3 / reference
                 rows.append(replace(
                     base, f0_ghz=mode.frequency / 1e9, q=mode.q, alpha=loop.alpha,
-                    steering=factor * figures["steering"] * current_ma * 1e-3 / reference,
-                    dr_db=dr, q_max_hot=hot_q(tuned, measured, parts.c1, reference)))
+                    steering=steering, dr_db=dr,
+                    q_max_hot=hot_q(tuned, measured, parts.c1, reference),
+                    note="Q = 20 needs more than full steering" if steering > 1 else ""))
             except AnalysisError as error:
                 rows.append(replace(base, note=str(error)))
     return rows
@@ -353,7 +388,7 @@ def main(argv=None):
     command = f"python3 -m otter_tank.analysis.design {arguments.amplifier} {arguments.netlist}"
     if arguments.out:
         command += f" --out {arguments.out}"
-    text = f"# Generated by {command}; do not edit\n" + format_table(rows)
+    text = f"# Generated by PYTHONPATH=src {command}; do not edit\n" + format_table(rows)
     print(text, end="")
     if arguments.out:
         Path(arguments.out).write_text(text)

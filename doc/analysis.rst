@@ -1,0 +1,637 @@
+..
+   ======================================================================
+   analysis.rst
+   The paper's state-space analysis, checked and applied
+   ======================================================================
+
+==================================
+Analysis of the Q-enhanced loop
+==================================
+
+The filter's half circuit is the loop of Fig. 2 of Duncan, Martin and Sedra
+("A Q-Enhanced Active-RLC Bandpass Filter", IEEE Transactions on Circuits
+and Systems II, May 1997, section II). The text copy of the paper kept its
+words but lost its formulas, so every relation below is derived again from
+the circuit and numbered as the paper numbers it. The relations are coded in
+src/otter_tank/analysis, checked against behavioural ngspice benches of
+Fig. 1 and Fig. 2 (section 8), and used to predict the filter's figures at
+its Q=20 setting from its parts (section 9) and to size it (section 10).
+
+
+1. Loop
+=======
+
+Node X joins C1 from the amplifier output v_o, C2 from the input v_in and Cx
+to ground. The loop current i runs from X through L and the loop resistance
+R into node P, the input of the transresistance amplifier, whose input
+resistance r_d is part of R. The amplifier gives v_o = Rm A(s) i, with one
+pole, A(s) = 1/(1 + s/p_a). The symbols are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Symbol
+     - Meaning
+     - Code (``Loop``)
+   * - L, R
+     - loop inductance and the whole loop resistance, r_d included
+     - inductance, resistance
+   * - C1, C2, Cx
+     - capacitors at X to v_o, to v_in and to ground; C = C1 + C2 + Cx
+     - c1, c2, cx
+   * - alpha
+     - feedback fraction C1/C
+     - alpha
+   * - Rm, p_a
+     - transresistance and the amplifier's pole in rad/s (infinite when ideal)
+     - transresistance, pole
+   * - r_d
+     - amplifier input resistance at P
+     - input_resistance
+   * - R_q
+     - part of R whose noise the source and the amplifier carry (C2's and C1's
+       branch losses)
+     - quiet_resistance
+   * - w0, Q_L
+     - 1/sqrt(L C) and w0 L/R, the loop's own Q (the paper's Q_L, Q0 here)
+     - omega0, q_inductor
+
+The states are i, the charge q = C v_X - C1 v_o - C2 v_in of node X, and with
+a pole the amplifier's output v_a. Kirchhoff's laws give
+
+::
+
+    L di/dt  = v_X - R i - r_d i_p + e_loop + e_amp
+    dq/dt    = -i + i_x
+    dv_a/dt  = p_a (Rm (i + i_p) + e_gain - v_a)
+    v_o      = v_a + e_out,   v_X = (q + C1 v_o + C2 v_in)/C
+
+where i_p, i_x, e_loop, e_amp, e_out and e_gain are the auxiliary inputs of
+sections 5 and 7. With an ideal amplifier v_a is Rm (i + i_p) + e_gain and the
+system has two states. ``Loop.matrices`` writes A, B, C and D, and every
+transfer of this note is taken from them at jw.
+
+
+2. Q enhancement, relations (1a) and (1b)
+=========================================
+
+In Fig. 1(a) a CCVS Rm i sits in the series loop of L, R and C, so the loop
+sees R - Rm and Q = w0 L/(R - Rm). In Fig. 1(b) a VCCS Gm v feeds the node of
+L, C and a parallel loss Rp, which then sees 1/Rp - Gm. Both give
+
+::
+
+    Q = Q_L / (1 - G),   G = Rm/R (series) or Gm Rp (parallel)
+
+with w0 unchanged. A loop gain G of 1 or more has no Q, and ``series_q`` and
+``parallel_q`` raise ``UnstableError`` instead of returning a negative one.
+The parallel form holds for an inductor whose loss is a parallel resistance.
+A series loss R_s is Rp = R_s (1 + Q_L^2) at w0 only.
+
+
+3. Ideal centre, bandwidth and Q, relations (8) and (9)
+=======================================================
+
+With A = 1 the loop equation is i (sL + R + 1/(sC) - alpha Rm) = (C2/C) v_in,
+so the natural-mode polynomial is s^2 + s (R - alpha Rm)/L + 1/(L C) and
+
+::
+
+    w0 = 1/sqrt(L C),   B = (R - alpha Rm)/L,   Q = Q_L / (1 - alpha Rm/R)
+
+The loop gain of Fig. 2 is alpha Rm/R. Relation (9) is relation (1a) with
+that gain, because only the share C1/C of the amplifier's output reaches the
+loop.
+
+
+4. Amplifier pole, relations (10) to (13)
+=========================================
+
+With one pole the loop equation becomes (s + p_a)(s^2 L C + s R C + 1) -
+s alpha Rm p_a C = 0, a cubic
+
+::
+
+    s^3 + (R/L + p_a) s^2 + (1/(L C) + p_a (R - alpha Rm)/L) s + p_a/(L C)
+        = (s + p)(s^2 + s w/Q + w^2)
+
+whose roots (``exact_mode``) give the realised w and Q and the closed-loop
+parasitic pole p. A root in the right half plane raises ``UnstableError``.
+
+In closed form (``closed_mode``) the amplifier is taken at the realised w,
+where A(jw) = (1 - j x)/(1 + x^2) with x = w/p_a. Its lag adds an inductance
+and its fall takes part of the negative resistance away:
+
+::
+
+    L' = L + alpha Rm/(p_a (1 + x^2)),   R' = R - alpha Rm/(1 + x^2)
+    w  = 1/sqrt(L' C)                                            (11)
+    Q  = w L'/R'                                                 (12)
+    p  = R/L + p_a - w/Q                                         (13)
+
+The first step takes x at w0, and two more steps take it at the w found
+before. Relation (13) is the sum of the roots. The closed form assumes p_a
+well above w and a real root far from the pair. The realised Q is set by a
+small difference R - alpha Rm, so it is the figure that the closed form holds
+least well. Section 8 gives 1.1 % at Q = 20 with p_a at 2.5 w.
+
+
+5. Output noise, relation (16)
+==============================
+
+Each noise input k adds a one-sided density S_k and reaches v_o through a
+transfer T_k. The output noise over a band is the sum of the integrals of
+S_k |T_k|^2, and over every frequency it is the sum of S_k ||T_k||^2/2, where
+||T|| is the H2 norm of the paper's relation (15). ``h2_norm`` takes it from
+the controllability Gramian, and a transfer with a direct path to v_o has
+none. The inputs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 22 30
+
+   * - Input
+     - Source
+     - S_k (per Hz)
+     - |T_k| at the centre, ideal amplifier
+   * - v_in
+     - source resistance R_s
+     - 4 k T R_s
+     - Rm (C2/C)/R_eff
+   * - e_loop
+     - the loop's own loss
+     - 4 k T (R - r_d - R_q)
+     - Rm/R_eff
+   * - e_amp
+     - amplifier voltage noise in the loop
+     - 4 k T R_n
+     - Rm/R_eff
+   * - i_p
+     - current into P (diode shot noise, sinks)
+     - 4 k T G_n
+     - Rm (R - r_d)/R_eff
+   * - i_x
+     - current into X
+     - 4 k T G_x
+     - Rm w0 L/R_eff
+   * - e_out
+     - amplifier noise at its output (quad, loads, followers)
+     - 4 k T R_o
+     - R/R_eff
+
+Here R_eff = R - alpha Rm = w0 L/Q. A current into P also drops r_d i_p and
+reaches the output through Rm, so the loop returns it through R - r_d, not
+r_d. Noise at the output enters the loop through alpha and adds to v_o
+directly, which gives (R_eff + alpha Rm)/R_eff = R/R_eff. Both terms keep a
+part of their transfer away from the centre. With u = 2 Q (f - f0)/f0,
+
+::
+
+    |T_k|^2 = |T_k(centre)|^2 (a_k^2 + R_eff^2 u^2) / (a_k^2 (1 + u^2))
+
+with a_k = R - r_d for i_p, a_k = R for e_out, and the u^2 term absent for
+the others. Over f0 -+ U B/2 the two terms integrate to 2 atan(U) and 2 U -
+2 atan(U) times f0/(2Q), which is ``closed_band_power`` (U = 1 for the 3 dB
+band, the band the twotone bench integrates). With a pole the centre values
+are taken from the loop's phasors at the realised w. The closed form holds
+for a Q of a few or more, because it takes L, C and Rm A as constant across
+the band.
+
+
+6. Dynamic range, relation (17)
+===============================
+
+A series noise voltage of density 4 k T R_n drives a loop current of
+4 k T R_n (pi/2)(f0/Q)/R_eff^2 over every frequency, half of it in the 3 dB
+band. With R_eff = w0 L/Q this is k T R_n Q/(2 w0 L^2) in the band. Every
+input of section 5 is referred to such a series voltage by |T_k/T_e_loop|^2,
+which sums to R_n. One tone of loop current I (peak) then gives
+
+::
+
+    DR = (I^2/2) / (k T R_n Q/(2 w0 L^2))
+       = (L I_rms^2 / k T) (Q_L/Q) (R/R_n) x 2                  (17)
+
+The first factor is the passive tank's dynamic range at the current I, the
+second the cost of the enhancement, and the third that of the amplifier's
+noise, as the paper describes. The factor 2 is the 3 dB band's half of the
+noise. With the diode term of section 7 alone, I^2 = 0.04 I_D^2 R_eff/r_d at
+-40 dBc, which gives DR = 0.04 w0^2 L^3 I_D^3/(VT k T R_n Q^2). The
+differential output of the filter holds 3.01 dB more, because the two halves'
+tones add in amplitude and their noise in power. ``dynamic_range`` takes
+the band noise of section 5 by integration and ``closed_dynamic_range``
+takes the relation above.
+
+
+7. Intermodulation, relation (18)
+=================================
+
+Four weak cubic terms are held, each in V/A^3 and complex where it was
+measured with its phase, as in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Term
+     - Where it acts
+     - Value in the filter
+   * - series, c_s
+     - a drop c_s i^3 in the loop
+     - input diode, VT/(3 I_D^3), or the amplifier study's input cubic
+   * - transresistance, c_m
+     - c_m i^3 added to Rm i ahead of the pole
+     - none drawn
+   * - follower, c_f
+     - c_f i_f^3 taken off v_o, with i_f = j w C1 (v_o - v_X)
+     - follower, VT/(3 I_F^3)
+   * - output, c_o
+     - c_o i^3 added to v_o
+     - the amplifier study's output cubic
+
+Two tones of loop current I1 and I2 make (3/4) I1^2 I2* at 2 f1 - f2. Each
+term enters the linear loop where it acts, as e_loop, e_gain or e_out, and
+``im3_dbc`` compares the larger sideband with its neighbouring tone, as the
+twotone bench does. At the centre with an ideal amplifier, a drop d in the
+loop gives d/R_eff of loop current, and a term at the output gives d at v_o
+and alpha d/R_eff in the loop, d R/R_eff in all. Referred to the loop,
+
+::
+
+    c = c_s - (c_m + c_o - c_f |k|^2 k) R/Rm,   k = i_f/i = alpha (1 + j (Rm - R)/(w0 L))
+    IM3_amplifier = (3/4) I^2 |c| / R
+    IM3_filter    = (Q/Q0) IM3_amplifier,   Q/Q0 = R/R_eff              (18)
+
+so the filter's IM3 is the amplifier's, referred to the loop's own drop R I,
+times the enhancement. With a pole, R becomes |Z + alpha Rm A| and R_eff the
+loop impedance Z at the realised w. An expanding output term (c_o of the sign
+of Rm) and the compressing diode subtract. Relation (18) holds at the loop
+current the filter carries. Near -40 dBc the cubic terms also compress or
+expand the tones by some 0.2 dB, which is 0.5 to 0.7 dB of IM3 at a fixed
+input level, and the tones must lie well inside the band, where |Z| is
+R_eff. An expanding term also raises the enhancement itself as the level
+grows, which the third-order relation leaves out (section 8).
+
+In this filter the follower's VBE term is small: with I_F = 1.21 mA its share
+at the landing is -68 dBc. The IM3 split study of the datasheet (section 4)
+finds the followers' part near -45 dBc at tt by making the followers linear.
+The VBE cubic of the C1 current is therefore not what the followers add. The
+study's linear follower also removes the follower's base current and its load
+on the collector node, and the output cubic of the amplifier study holds all
+of it.
+
+
+8. Behavioural checks
+=====================
+
+src/otter_tank/analysis/behavioural.py writes an ngspice deck of Fig. 1(a),
+Fig. 1(b) and Fig. 2 with ideal L, R and C, controlled sources for Rm and its
+pole, and B sources for the cubic terms. A noise input is a resistor left
+open, whose voltage a unity controlled source places in the circuit, and r_d
+and R_q are resistors with noisy=0. These elements stay in the check and
+never in a signed-off block. The Fig. 2 parameter set is the filter's half
+circuit near Q = 20 (L 23.5 nH, R 121 ohm with r_d 37 ohm, C1 55, C2 80 and
+Cx 35 fF, Rm 361 ohm with its pole at 6.2 GHz, the noise of the amplifier
+study), and its ideal twin has Rm 316 ohm. The poles come from a rational fit
+(Levy's form with three Sanathanan-Koerner steps) to v_o/v_in over 0.1 to
+1.9 w0, because ngspice's pz analysis returned wrong poles for this loop. The
+noise is integrated from the density by the project's own band integral, and
+the two tones sit on adjacent 2 MHz bins about the centre. The limits are
+those of the following table, with 0.8 dB for DR, the sum of the noise and
+IM3 limits.
+
+The figures below come from ``make analysis`` at commit fff00c3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 16 16 12 12
+
+   * - Relation
+     - Figure
+     - Analysis
+     - ngspice
+     - Error
+     - Limit
+   * - (1a)
+     - w0, Q (Q_L 4, loop gain 0.8)
+     - 2.45 GHz, 20
+     - 2.45 GHz, 20.000
+     - 9e-7
+     - 0.5 %, 2 %
+   * - (1b)
+     - w0, Q (Q_L 4, loop gain 0.8)
+     - 2.45 GHz, 20
+     - 2.45 GHz, 20.000
+     - 9e-7
+     - 0.5 %, 2 %
+   * - (8)
+     - w0, bandwidth
+     - 2.5180 GHz, 127.09 MHz
+     - 2.5180 GHz, 127.09 MHz
+     - 1e-5
+     - 0.5 %, 2 %
+   * - (9)
+     - Q
+     - 19.814
+     - 19.814
+     - 1e-5
+     - 2 %
+   * - (10)
+     - w, Q, p from the roots
+     - 1.49966e10, 20.077, 4.3358e10
+     - 1.49966e10, 20.077, 4.3358e10
+     - 2e-13
+     - 0.5 %, 2 %, 2 %
+   * - (11), (12), (13)
+     - w, Q, p in closed form
+     - 1.50095e10, 20.303, 4.3365e10
+     - 1.49966e10, 20.077, 4.3358e10
+     - +0.09 %, +1.12 %, +0.02 %
+     - 0.5 %, 2 %, 2 %
+   * - (16)
+     - 3 dB band noise, transfers
+     - -58.774 dBV
+     - -58.774 dBV
+     - 0.00 dB
+     - 0.3 dB
+   * - (16)
+     - 3 dB band noise, closed form
+     - -58.837 dBV
+     - -58.774 dBV
+     - -0.06 dB
+     - 0.3 dB
+   * - (18)
+     - IM3, cubic Rm (ideal), closed form and Volterra step
+     - -40.52, -40.52 dBc
+     - -40.75 dBc
+     - +0.24 dB
+     - 0.5 dB
+   * - (18)
+     - IM3, diode (with pole), closed form and Volterra step
+     - -40.50, -40.50 dBc
+     - -40.94 dBc
+     - +0.44 dB
+     - 0.5 dB
+   * - (18)
+     - IM3, compressing output term, c_o = -1.5e7
+     - -40.51, -40.48 dBc
+     - -40.84 dBc
+     - +0.33, +0.36 dB
+     - 0.5 dB
+   * - (18)
+     - IM3, expanding output term, c_o = +1.5e7 (listed miss)
+     - -39.46, -39.43 dBc
+     - -38.79 dBc
+     - -0.67, -0.64 dB
+     - 0.5 dB
+   * - (17)
+     - DR of one half, transfers and closed form
+     - 35.65, 35.74 dB
+     - 35.87 dB
+     - -0.22, -0.12 dB
+     - 0.8 dB
+
+Every relation but one case is within its limit. The expanding output term
+misses relation (18) by 0.67 dB at -40 dBc, because its growth with level
+raises the loop gain and with it the enhancement, a fifth-order effect. It
+stays in as a listed miss (tests/test_analysis.py, with the reason), and
+``make analysis`` fails if it passes or if any other check misses. The
+diode's IM3 comes next closest to its limit, at 0.44 dB. At 10 dB lower the
+Volterra step and the transient agree within 0.08 dB (an ngspice run of the
+cubic Rm set at 0.316 of the level). A loop gain past 1 (Rm 500 ohm) is
+refused by the relations with ``UnstableError`` and found unstable by the
+phase slope of the ngspice response. tests/test_analysis.py runs every check
+above and the limits of the code.
+
+
+9. Prediction of the filter
+===========================
+
+src/otter_tank/analysis/predict.py builds the half circuit of Fig. 2 from the
+filter's parts at its Q=20 setting and predicts its figures. The parts are
+the spiral's model at the corner's temperature (Spiral model note), C1
+and C2 from their drawn sizes with the kit's capacitance per area and per
+edge at the corner, the half source of 50 ohm, and the amplifier alone from
+the amplifier study (designs/qfilter/studies/amplifier.py). The study opens
+the loop, drives P with a current and gives Zin, Rm at f0, Zout, the current
+noise at P, the noise at the output, and the complex cubic of the diode
+voltage and of the output at 0.1, 0.2 and 0.4 mA per tone. It was run at tt,
+slow and fast on the schematic of commit 1a8075d with the headers of its
+``make signoff`` (designs/qfilter/studies/amplifier_CORNER.txt).
+
+The reduction keeps the loop equation of the parts exactly at one frequency,
+the realised f0, found by four fixed steps from 2.45 GHz. The spiral's
+series chain with P loaded by Zin gives L and its share of R. Every branch at
+X (the spiral's own end branch, C1 behind Zout, C2 behind 50 ohm) adds its
+susceptance to C and its conductance to R. Only the share k of the chain's
+current reaches P (1.087 - j0.127 at tt, because of the spiral's middle and
+end branches), and C1's branch is lossy, so the feedback term (Y1/Y) Rm k
+holds a phase beyond alpha Rm. That phase goes into the one pole. Rm is taken
+without the load of C1 at the follower, Rm (1 + j w C1 Zout). The cubic terms
+act on the current at P, k i, and a drop at P reaches the chain's entrance k
+times (the chain is reciprocal), so the measured input cubic counts |k|^2 k^2
+times and the output cubic |k|^2 k times. A test checks the k of a drop
+against a nodal solve of the ladder.
+
+A first reduction that left out k and the branch phase predicted Q 13.7, and
+one that also took the branches' losses as (C_k/C)^2 R_k predicted Q 11.7,
+where the bench has 20. That is the sensitivity of a loop enhanced 6.8 times,
+where 1 ohm of R moves Q by 5 %. Without k in the cubic terms the IM3 at tt
+was predicted 2.6 dB low.
+
+The predicted Fig. 2 parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - L (nH)
+     - 24.05
+     - 23.66
+     - 24.45
+   * - R (ohm), r_d included
+     - 132.9
+     - 143.3
+     - 121.2
+   * - C1, C2, Cx (fF)
+     - 52.8, 78.6, 29.8
+     - 57.7, 86.4, 30.5
+     - 47.7, 70.9, 29.0
+   * - alpha
+     - 0.327
+     - 0.330
+     - 0.323
+   * - Rm (ohm) and its pole (GHz)
+     - 394, 6.29
+     - 457, 4.84
+     - 338, 8.49
+   * - Q_L and Q/Q0
+     - 2.91, 6.8
+     - 2.57, 7.7
+     - 3.36, 5.9
+
+The predicted figures are set beside the benches in the following table,
+from ``make analysis`` at commit fff00c3
+(designs/qfilter/studies/prediction_CORNER.txt). The
+bench figures are the amplifier study's closed-loop runs and the twotone
+bench of ``make signoff`` at commit 1a8075d (tests/fixtures/twotone_CORNER.txt).
+Each cell holds the prediction, the bench and the error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 22 22 6
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - f0 at the Q=20 setting (GHz)
+     - 2.4154, 2.4185, -0.13 %
+     - 2.2845, 2.2880, -0.15 %
+     - 2.5511, 2.5537, -0.10 %
+     - 5 %
+   * - Q at that setting
+     - 19.70, 20.00, -1.5 %
+     - 19.51, 20.00, -2.4 %
+     - 19.88, 20.00, -0.6 %
+     - 25 %
+   * - output noise over the 3 dB band (uV rms, differential)
+     - 1765, 1507, +1.37 dB
+     - 2170, 1844, +1.42 dB
+     - 1405, 1204, +1.34 dB
+     - 3 dB
+   * - DR (dB, differential)
+     - 39.82, 38.62, +1.20
+     - 36.16, 35.81, +0.35
+     - 40.76, 41.72, -0.96
+     - 3 dB
+   * - IM3 at the bench's landing level (dBc)
+     - -40.10, -40.00, -0.10
+     - -41.20, -40.00, -1.20
+     - -37.80, -40.14, +2.34
+     - 3 dB
+   * - loop current per tone there (mA peak)
+     - 0.278, 0.270, +0.25 dB
+     - 0.226, 0.215, +0.44 dB
+     - 0.355, 0.347, +0.20 dB
+     - 3 dB
+   * - output per tone there (mV, differential peak)
+     - 204.6, 181.7, +1.03 dB
+     - 186.6, 161.0, +1.28 dB
+     - 229.6, 207.7, +0.87 dB
+     - 3 dB
+
+Every figure is within its limit at every corner, so none is a listed miss.
+The same parts run in ngspice without the reduction (``parts_deck``: the
+spiral model, the kit's cap_cmim, a CCVS with the one-pole Rm and Zin and
+Zout as a resistor and a capacitor) give Q 20.15, 20.22 and 20.09, so the
+reduction to one frequency costs 1.2 to 3.5 % of Q. The output noise at tt
+falls 70 % on the amplifier's output (the bench's noise table has 77 % on
+the quad, loads and followers), 27 % on the current at P (20 % on the
+diodes and sinks), 2.6 % on the spiral's loss and 0.4 % on the source. The
+noise comes out some 1.4 dB high at every corner. One part of it is that the
+current noise at P is taken at the chain's end without k, which holds the
+direct path of that share some 0.8 dB high.
+
+The IM3 is the sum of two terms of nearly equal size and opposite sense.
+At tt the amplifier's input cubic alone would give -37.1 dBc and its output
+cubic alone -37.2 dBc, and together they give -40.1 dBc. The prediction is
+therefore sensitive to the phase of each, and the study's cubic changes with
+level (its output cubic at 0.4 mA has turned mostly imaginary). The bias
+currents alone (VT/(3 I^3) of the diode and follower) give -38.5, -41.3 and
+-36.6 dBc, and DR of 37.31, 35.84 and 39.17 dB.
+
+
+10. Design table
+================
+
+src/otter_tank/analysis/design.py tabulates relation (17) at Q = 20 against
+the spiral and I_D, to guide the choice of operating point. Each row starts
+from the tt parts of section 9 and changes the spiral (its model from
+spiral_model.pi_elements, 8 um wide, 2.1 um apart) and I_D. The diode then
+has VT/I_D in its input resistance, its shot noise in Gn and VT/(3 I_D^3) as
+its cubic, and C1 and C2 are set for 2.45 GHz at the alpha of today's design.
+Rm at the Q=20 setting is found by bisection on the exact natural modes. The
+amplifier's measured cubic cannot be moved to another I_D, so DR takes the
+cubic terms of the bias currents alone, as predict.py's dr_bias_db does. Q
+at 85 C is taken at full steering (Rm of the study over its steering, times
+its I_D over the row's), with VT/I_D, VT/I_F and the spiral's metal
+resistance moved to 85 C and R_L and the currents at their tt values. The
+supply current is the tt operating point's 7.83 mA with twice the change of
+I_D. The whole table is designs/qfilter/studies/design_table.txt, written
+by ``make analysis``. The rows of the 330 um and 360 um spirals are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 16 16
+
+   * - Spiral
+     - L (nH)
+     - I_D (mA)
+     - idd (mA)
+     - DR (dB)
+     - Q at 85 C, full steering
+     - Steering at Q = 20
+   * - 6.5 turns, 330 um
+     - 19.92
+     - 1.42, 1.50, 1.80
+     - 7.83, 7.99, 8.59
+     - 36.69, 37.33, 39.45
+     - unstable, unstable, 196.7
+     - 0.654, 0.683, 0.793
+   * - 7.5 turns, 330 um (today)
+     - 23.51
+     - 1.42, 1.50, 1.80
+     - 7.83, 7.99, 8.59
+     - 37.23, 37.89, 40.03
+     - unstable, 159.9, 18.9
+     - 0.764, 0.798, 0.925
+   * - 7.5 turns, 360 um
+     - 27.58
+     - 1.20, 1.42, 1.50
+     - 7.39, 7.83, 7.99
+     - 36.16, 38.17, 38.82
+     - 121.4, 18.6, 14.9
+     - 0.814, 0.931, 0.974
+
+"Unstable" at full steering means Q = 40 is passed on the way. Today's row
+gives 37.23 dB at 2.45 GHz, against dr_bias_db of 37.31 dB in section 9 and
+38.62 dB on the bench, so the table is read by its differences, not by its
+level. DR rises by about 10 log10 of I_D^3 and with L, as relation (17)
+says, until the sizing rule stops it. Within the 8 mA of the idd row, two
+rows gain DR and still reach Q = 40 at 85 C: today's spiral at 1.5 mA
+(0.66 dB) and the 6.5-turn spiral at 1.5 mA (0.10 dB). At fast (7.89 mA
+with I_D 1.43 mA today) the supply current of either would be near 8.03 mA,
+so an I_D of about 1.48 mA is the most the idd row allows at every corner.
+A larger spiral gains DR but needs more steering than the quad has at 85 C.
+Today's operating point is close to the best this model allows, and more DR
+must come from the spiral's own loss, which the patterned ground shield is
+for. The spiral model holds one pi section up to 7.5 turns at 300 um and two
+beyond, and the share k of section 9 steps from 0.99 to 1.10 there, which
+moves DR by about 1.8 dB between those rows. The step belongs to the model,
+not to the spiral. The amplifier's output noise and Rm's pole are held at
+their values at the study's steering of 0.75, while the table spans a
+steering of 0.42 to 1.1.
+
+
+11. What was not checked
+========================
+
+Relation (16) was checked over the 3 dB band only, where the twotone bench
+integrates, and its H2 form against numerical integration of the same
+transfers, not against ngspice over every frequency. Relation (1b) was
+checked with a parallel loss only. The prediction was made from one run of
+the amplifier study at each corner. The amplifier's Rm is not a single pole
+(at tt its magnitude falls 3 dB at 9.7 GHz, while the phase at f0 fits a
+pole at 6.2 GHz), so the prediction holds near f0 and not across a sweep of
+ICTRL. The noise split of the amplifier study assumes the quad's base
+voltage noise is the same whether P is open or held at AC ground. The
+amplifier's cubic terms were measured open loop with C1 loading the
+follower to ground, not to node X as in the loop.
