@@ -28,7 +28,8 @@ KIT_FILES := $(KLAYOUT_PATH)/tech/sg13g2.lyp \
              $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf \
              $(shell find $(KLAYOUT_PATH)/python/sg13g2_pycell_lib -name '*.py' -o -name '*.json' 2>/dev/null | sort)
 
-.PHONY: all install gds views rings layout-check sizing-rule analysis commit-views test signoff clean
+.PHONY: all install gds views rings layout-check sizing-rule amplifier-study analysis commit-views \
+        test signoff clean
 
 all: gds views
 
@@ -93,11 +94,24 @@ $(BUILD)/.schematic: $(SCHEMATICS) Makefile $(BUILD)/.kit
 	grep -q '^\.subckt qfilter ' $(BUILD)/schematic/qfilter.spice
 	touch $@
 
+STUDIES := designs/qfilter/studies
+
+# The amplifier alone at each corner's Q=20 setting, on the headers that
+# make signoff wrote and the landing level of the committed twotone figures;
+# it rewrites the committed amplifier_*.txt
+amplifier-study: install $(BUILD)/.schematic
+	for corner in tt slow fast; do \
+	    header=$(BUILD)/signoff/qfilter/spec/op/$$corner/header.spice; \
+	    test -f $$header || { echo "no $$header, run make signoff first"; exit 1; }; \
+	    tone=$$(sed -n 's/^tone_mv = //p' tests/fixtures/twotone_$$corner.txt); \
+	    $(PYTHON) $(STUDIES)/amplifier.py $(BUILD)/schematic/qfilter.spice $$header $$tone \
+	        $(BUILD)/studies/amplifier_$$corner || exit 1; \
+	    cp $(BUILD)/studies/amplifier_$$corner/amplifier.txt $(STUDIES)/amplifier_$$corner.txt; \
+	done
+
 # Behavioural checks of the paper's relations, the filter at each corner
 # predicted from its parts and the design table of relation (17), which
 # rewrite the committed prediction_*.txt and design_table.txt
-STUDIES := designs/qfilter/studies
-
 analysis: install $(BUILD)/.schematic
 	$(PYTHON) -m otter_tank.analysis.behavioural $(BUILD)/analysis/behavioural
 	for corner in tt slow fast; do \

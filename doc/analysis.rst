@@ -416,9 +416,10 @@ edge at the corner, the half source of 50 ohm, and the amplifier alone from
 the amplifier study (designs/qfilter/studies/amplifier.py). The study opens
 the loop, drives P with a current and gives Zin, Rm at f0, Zout, the current
 noise at P, the noise at the output, and the complex cubic of the diode
-voltage and of the output at 0.1, 0.2 and 0.4 mA per tone. It was run at tt,
-slow and fast on the schematic of commit 1a8075d with the headers of its
-``make signoff`` (designs/qfilter/studies/amplifier_CORNER.txt).
+voltage and of the output at 0.1, 0.2 and 0.4 mA per tone. ``make
+amplifier-study`` ran it at tt, slow and fast on the schematic of commit
+1a8075d with the headers of its ``make signoff``
+(designs/qfilter/studies/amplifier_CORNER.txt).
 
 The reduction keeps the loop equation of the parts exactly at one frequency,
 the realised f0, found by four fixed steps from 2.45 GHz. The spiral's

@@ -280,6 +280,11 @@ section 5.
      - 3
      - 5
 
+The paper's relations (17) and (18), applied to the amplifier alone, the
+spiral's model and the drawn capacitors, predict DR of 39.8, 36.2 and 40.8 dB
+at tt, slow and fast, within 1.2 dB of the figures above, and the band noise
+some 1.4 dB high at every corner (Analysis of the Q-enhanced loop, section 9).
+
 The noise power over the band falls on the device groups as in the following
 table, from the same runs. The quad, whose noise the loop returns at its
 enhanced gain, holds nearly three quarters at every corner, the pair on I_E1

@@ -13,6 +13,7 @@ import pytest
 from otter_tank.measure import (MeasureError, ResolutionError, Resonance, SearchError, Step,
                                 find_q, q_range, read_ac, read_tran, refine_edge, resonance,
                                 ring_ratio, sweep)
+from otter_tank.measure.data import read_figures
 
 CASES = Path(__file__).parent / "cases"
 F0 = 2.45e9
@@ -388,3 +389,32 @@ def test_second_peak_from_a_mirrored_pair_is_not_stable():
     freq = np.linspace(0.7 * F0, 1.5 * F0, 8001)
     h = pole_pair(freq, 20) + 0.3 * pole_pair(freq, 30, f0=1.25 * F0, mirrored=True)
     assert not resonance(freq, h).stable
+
+
+# ------------------------------------------------------------------------------
+# Figures files
+# ------------------------------------------------------------------------------
+
+def test_figures_are_read_by_name_past_comments(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("# run 1\nf0_ghz = 2.418\n\nq = 20\n")
+    assert read_figures(path, ("q",)) == {"f0_ghz": 2.418, "q": 20.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("f0_ghz = 2.4\nf0_ghz = 2.5\n", "given twice"),
+    ("f0_ghz = two\n", "unparsed number"),
+    ("f0_ghz = nan\n", "not finite"),
+    ("f0_ghz 2.4\n", "not a figure"),
+    ("q = 20\n", "no f0_ghz"),
+])
+def test_figures_file_that_is_garbled_or_short_fails(tmp_path, text, message):
+    path = tmp_path / "figures.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_figures(path, ("f0_ghz",))
+
+
+def test_missing_figures_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        read_figures(tmp_path / "none.txt")

@@ -85,9 +85,7 @@ def test_drop_at_p_reaches_the_chain_entrance_k_times(parts):
     resistance, inductance, fractions = elements.branches()
 
     def shunt(fraction):
-        oxide = 1 / (1j * omega * elements.cox * fraction)
-        substrate = 1 / (fraction / elements.rsi + 1j * omega * elements.csi * fraction)
-        return 1 / (oxide + substrate)
+        return elements.shunt(fraction, frequency)
 
     series = 1 / (resistance + 1j * omega * inductance)
     # nodes: entrance, middle, P; the source drives P through the load

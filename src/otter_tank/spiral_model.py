@@ -324,21 +324,22 @@ class PiElements:
             return self.resistance, self.inductance, (0.5, 0.5)
         return self.resistance / 2, self.inductance / 2, (0.25, 0.5, 0.25)
 
+    def shunt(self, fraction, frequency):
+        """Admittance of the oxide and substrate branch that holds `fraction` of the totals."""
+        omega = 2 * math.pi * frequency
+        oxide = 1 / (1j * omega * self.cox * fraction)
+        substrate = 1 / (fraction / self.rsi + 1j * omega * self.csi * fraction)
+        return 1 / (oxide + substrate)
+
     def impedance(self, frequency):
         """Impedance at LA with LB and SUB at AC ground, of the chosen network."""
         omega = 2 * math.pi * frequency
         resistance, inductance, fractions = self.branches()
-
-        def shunt(fraction):
-            oxide = 1 / (1j * omega * self.cox * fraction)
-            substrate = 1 / (fraction / self.rsi + 1j * omega * self.csi * fraction)
-            return 1 / (oxide + substrate)
-
         series = resistance + 1j * omega * inductance
         admittance = 1 / series
         for fraction in fractions[1:-1]:
-            admittance = 1 / (series + 1 / (admittance + shunt(fraction)))
-        return 1 / (admittance + shunt(fractions[0]) + 1j * omega * self.cs)
+            admittance = 1 / (series + 1 / (admittance + self.shunt(fraction, frequency)))
+        return 1 / (admittance + self.shunt(fractions[0], frequency) + 1j * omega * self.cs)
 
     def resonance(self, load=0.0):
         """Frequency in Hz where Im(Z) at LA crosses zero, with `load` F across LA."""

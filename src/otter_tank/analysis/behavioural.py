@@ -115,6 +115,15 @@ def decibels(relation, figure, predicted, measured, tolerance):
 # Decks
 # ------------------------------------------------------------------------------
 
+# One thread, named vectors on one scale, and every digit of a figure
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+"""
+
+
 def _value(number):
     return f"{number:.12g}"
 
@@ -128,12 +137,7 @@ r1   m   c  {_value(resistance)}
 c1   c   f  {_value(capacitance)}
 h1   f   s  vs {_value(-transresistance)}
 vs   s   0  0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-ac lin {AC_POINTS} {_value(start)} {_value(stop)}
+{CONTROL}ac lin {AC_POINTS} {_value(start)} {_value(stop)}
 let loop = i(vs)
 wrdata response.txt loop
 .endc
@@ -149,12 +153,7 @@ l1   v   0  {_value(inductance)}
 c1   v   0  {_value(capacitance)}
 r1   v   0  {_value(resistance)}
 g1   0   v  v 0 {_value(transconductance)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-ac lin {AC_POINTS} {_value(start)} {_value(stop)}
+{CONTROL}ac lin {AC_POINTS} {_value(start)} {_value(stop)}
 let node = v(v)
 wrdata response.txt node
 .endc
@@ -243,12 +242,7 @@ def loop_netlist(loop, cubic=None, source=None):
 def ac_deck(loop, start, stop, points=AC_POINTS):
     return f"""fig2 loop AC
 {loop_netlist(loop)}.temp {_value(loop.temperature - 273.15)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-ac lin {points} {_value(start)} {_value(stop)}
+{CONTROL}ac lin {points} {_value(start)} {_value(stop)}
 let loop = i(vl)
 let out = v(vo)
 wrdata loop.txt loop
@@ -261,12 +255,7 @@ wrdata out.txt out
 def noise_deck(loop, start, stop, points=NOISE_POINTS):
     return f"""fig2 loop noise
 {loop_netlist(loop)}.temp {_value(loop.temperature - 273.15)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-noise v(vo) vin lin {points} {_value(start)} {_value(stop)}
+{CONTROL}noise v(vo) vin lin {points} {_value(start)} {_value(stop)}
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc
@@ -281,12 +270,7 @@ def tones_deck(loop, cubic, amplitude, lower, upper, settle):
     return f"""fig2 loop two tones
 {loop_netlist(loop, cubic, source)}.options reltol=1e-6 abstol=1e-15 vntol=1e-12
 .tran {_value(step)} {_value(settle + 1 / RECORD_BIN_HZ)} {_value(settle)} {_value(step / STEPS_PER_SAMPLE)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-run
+{CONTROL}run
 linearize v(vo)
 let out = v(vo)
 wrdata tones.txt out

@@ -132,20 +132,16 @@ def spiral_network(elements, frequency, load):
     omega = 2 * math.pi * frequency
     resistance, inductance, fractions = elements.branches()
 
-    def shunt(fraction):
-        oxide = 1 / (1j * omega * elements.cox * fraction)
-        substrate = 1 / (fraction / elements.rsi + 1j * omega * elements.csi * fraction)
-        return 1 / (oxide + substrate)
-
     # From P back to X at 1 A into the load
     series = resistance + 1j * omega * inductance
     voltage = load
-    current = 1 + voltage * shunt(fractions[-1])
+    current = 1 + voltage * elements.shunt(fractions[-1], frequency)
     for fraction in reversed(fractions[1:-1]):
         voltage = voltage + series * current
-        current = current + voltage * shunt(fraction)
+        current = current + voltage * elements.shunt(fraction, frequency)
     voltage = voltage + series * current
-    return voltage / current, shunt(fractions[0]) + 1j * omega * elements.cs, 1 / current
+    end = elements.shunt(fractions[0], frequency) + 1j * omega * elements.cs
+    return voltage / current, end, 1 / current
 
 
 class Parts:

@@ -133,6 +133,8 @@ def read_figures(path, names=()):
             raise MeasureError(f"{path}:{number}: unparsed number in: {line}") from None
         if not math.isfinite(value):
             raise MeasureError(f"{path}:{number}: value not finite in: {line}")
+        if found.group(1) in figures:
+            raise MeasureError(f"{path}:{number}: {found.group(1)} given twice")
         figures[found.group(1)] = value
     missing = [name for name in names if name not in figures]
     if missing:

@@ -73,7 +73,9 @@ with 10 dB more, and ratio_q40 is the worst of the three.
 follower parts. `designs/qfilter/studies/amplifier.py` opens the loop at the
 Q=20 setting and gives the half-circuit figures of the amplifier alone (Zin,
 Rm and its pole, Zout, noise at P and at the output, IM3 and the loop current
-at the landing level). Its run at tt is kept in `amplifier_tt.txt` beside it.
+at the landing level). `make amplifier-study` runs it at tt, slow and fast on
+the headers that `make signoff` wrote and keeps the figures in
+`amplifier_CORNER.txt` beside it.
 
 Q is read from the spiral current. Each setting decides stability first from
 the sign of the phase slope through the peak. A sweep stops at its first
@@ -94,11 +96,12 @@ The paper's state-space analysis of Fig. 2 is coded in
 `src/otter_tank/analysis` and described with its checks in doc/analysis.rst.
 `make analysis` runs its behavioural ngspice benches of Fig. 1 and Fig. 2
 (ideal elements, a check of the relations and never a signed-off block),
-then predicts the filter's f0, Q, noise, DR and IM3 at tt from the amplifier
-study's figures, the spiral's model and the drawn capacitors, and rewrites
-`designs/qfilter/studies/prediction_tt.txt`. The tests run the same benches
-and hold the prediction within 5 % of the bench's f0, 25 % of its Q and 3 dB
-of its noise, DR and IM3.
+then predicts the filter's f0, Q, noise, DR and IM3 at tt, slow and fast from
+the amplifier study's figures, the spiral's model and the drawn capacitors,
+and writes the design table of DR against the spiral and I_D, all into
+`designs/qfilter/studies`. The tests run the same benches and hold each
+prediction within 5 % of the bench's f0, 25 % of its Q and 3 dB of its
+noise, DR and IM3.
 
 ## 3. Set-up
 
