@@ -144,6 +144,22 @@ def spiral_network(elements, frequency, load):
     return voltage / current, end, 1 / current
 
 
+def one_pole(figures, c1):
+    """(Rm, pole in rad/s) of a one-pole fit to the amplifier's Rm at f0 without C1's load.
+
+    The study measures Rm with C1 loading the follower to ground, so the
+    open-circuit value is Rm (1 + j w C1 Zout).
+    """
+    omega = 2 * math.pi * figures["f0_q20_ghz"] * 1e9
+    zout = complex(figures["zout_re_ohm"], figures["zout_im_ohm"])
+    measured = complex(figures["rm_re_ohm"], figures["rm_im_ohm"]) * (1 + 1j * omega * c1 * zout)
+    lag = -math.atan2(measured.imag, measured.real)
+    if not 0 < lag < math.pi / 2:
+        raise AnalysisError(f"Rm at f0 lags {math.degrees(lag):.1f} degrees, no one-pole fit")
+    pole = omega / math.tan(lag)
+    return abs(measured) * math.sqrt(1 + (omega / pole) ** 2), pole
+
+
 class Parts:
     """The half circuit's parts, read once."""
 
@@ -191,16 +207,8 @@ class Parts:
         capacitance = -1 / (omega * node.imag)
         c1, c2 = first.imag / omega, second.imag / omega
 
-        # Rm without C1's load at the follower, with the one-pole lag it has at
-        # f0 taken to `frequency`
-        f0 = figures["f0_q20_ghz"] * 1e9
-        measured = complex(figures["rm_re_ohm"], figures["rm_im_ohm"])
-        measured *= 1 + 2j * math.pi * f0 * self.c1 * zout
-        lag = -math.atan2(measured.imag, measured.real)
-        if not 0 < lag < math.pi / 2:
-            raise AnalysisError(f"Rm at f0 lags {math.degrees(lag):.1f} degrees, no one-pole fit")
-        pole = 2 * math.pi * f0 / math.tan(lag)
-        rm = abs(measured) * math.sqrt(1 + (2 * math.pi * f0 / pole) ** 2)
+        # Rm without C1's load at the follower, its one-pole lag taken to `frequency`
+        rm, pole = one_pole(figures, self.c1)
         rm /= 1 + 1j * omega / pole
 
         # Feedback term as alpha times a one-pole Rm A at `frequency`
@@ -287,13 +295,7 @@ def parts_deck(parts, netlist, kit_root, model, start=2.2e9, stop=2.7e9, points=
     for name, value in (("zin", zin), ("zout", zout)):
         if not (value.real > 0 and value.imag < 0):
             raise AnalysisError(f"{name} {value:.4g} ohm is not a resistor and capacitor in series")
-    measured = complex(figures["rm_re_ohm"], figures["rm_im_ohm"])
-    measured *= 1 + 1j * omega * parts.c1 * zout
-    lag = -math.atan2(measured.imag, measured.real)
-    if not 0 < lag < math.pi / 2:
-        raise AnalysisError(f"Rm at f0 lags {math.degrees(lag):.1f} degrees, no one-pole fit")
-    pole = omega / math.tan(lag)
-    rm = abs(measured) * math.sqrt(1 + (omega / pole) ** 2)
+    rm, pole = one_pole(figures, parts.c1)
     spiral = instance(netlist, "XLP")
     first, second = (instance(netlist, name) for name in ("XC1P", "XC2P"))
     models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
