@@ -210,6 +210,8 @@ DEVICES = {
                  ("GatPoly.drawing", (5300, 4500, 5700, 6500))],
     "resistor": [("GatPoly.drawing", (5000, 4000, 6000, 7000)),
                  ("PolyRes.drawing", (5000, 4500, 6000, 6500))],
+    "MIM": [("Metal5.drawing", (4000, 4000, 7000, 7000)),
+            ("MIM.drawing", (4500, 4500, 6500, 6500))],
 }
 OUTSIDE = 15000
 

@@ -25,10 +25,12 @@ SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tg
 #   HBT       TRANS, the npn marker (BJT derivations, npn_mk)
 #   MOS       GatPoly over Activ, less res_mk (general derivations, tgate)
 #   resistor  PolyRes or RES, the rppd, rhigh and rsil markers (general derivations, res_mk)
+#   MIM       MIM, the cmim dielectric (general derivations, mim_drw)
 HBT_LAYERS = ("TRANS.drawing",)
 GATE_LAYERS = ("GatPoly.drawing", "GatPoly.filler")
 ACTIVE_LAYERS = ("Activ.drawing", "Activ.filler")
 RESISTOR_LAYERS = ("PolyRes.drawing", "RES.drawing")
+MIM_LAYERS = ("MIM.drawing",)
 
 
 def um(value):
@@ -328,13 +330,14 @@ def check_spirals(gds, cell_name, schematic, kit_name="ihp-sg13g2"):
 
 
 def devices(layout, cell, kit):
-    """(kind, polygon) of every HBT, MOS gate and resistor body."""
+    """(kind, polygon) of every HBT, MOS gate, resistor body and MIM plate."""
     resistors = regions(layout, cell, kit, RESISTOR_LAYERS)
     gates = (regions(layout, cell, kit, GATE_LAYERS)
              & regions(layout, cell, kit, ACTIVE_LAYERS)) - resistors
     found = []
     for kind, region in (("HBT", regions(layout, cell, kit, HBT_LAYERS)),
-                         ("MOS gate", gates), ("resistor", resistors)):
+                         ("MOS gate", gates), ("resistor", resistors),
+                         ("MIM", regions(layout, cell, kit, MIM_LAYERS))):
         found += [(kind, polygon) for polygon in region.each()]
     return found
 

@@ -159,7 +159,8 @@ class Primitive:
 
 def device_metals(device):
     """Metal layers the kit's PCell draws inside a device."""
-    return {"npn13G2": ("Metal1", "Metal2")}.get(device.pcell, ("Metal1",))
+    return {"npn13G2": ("Metal1", "Metal2"),
+            "cmim": ("Metal5", "TopMetal1")}.get(device.pcell, ("Metal1",))
 
 
 def outermost(rects):
