@@ -28,8 +28,8 @@ KIT_FILES := $(KLAYOUT_PATH)/tech/sg13g2.lyp \
              $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf \
              $(shell find $(KLAYOUT_PATH)/python/sg13g2_pycell_lib -name '*.py' -o -name '*.json' 2>/dev/null | sort)
 
-.PHONY: all install gds views rings layout-check sizing-rule amplifier-study analysis commit-views \
-        test signoff clean
+.PHONY: all install gds views pictures rings layout-check sizing-rule amplifier-study analysis \
+        characterise commit-views commit-pictures test signoff clean
 
 all: gds views
 
@@ -122,6 +122,20 @@ analysis: install $(BUILD)/.schematic
 	done
 	$(PYTHON) -m otter_tank.analysis.design $(STUDIES)/amplifier_tt.txt \
 	    $(BUILD)/schematic/qfilter.spice --out $(STUDIES)/design_table.txt
+
+# Layout pictures of every signed-off cell for doc/primitives.rst
+CELL_NAMES = $(shell PYTHONPATH=src $(PYTHON) -c \
+    "from otter_tank.cells import CELLS; print(' '.join(c.name for c in CELLS))")
+
+pictures: gds
+	rm -rf $(BUILD)/pictures
+	klayout -zz -rd gds=$(BUILD)/gds -rd out=$(BUILD)/pictures -rd cells="$(CELL_NAMES)" \
+	    -r scripts/draw_pictures.py
+
+commit-pictures: pictures
+	rm -f doc/pictures/*.png
+	mkdir -p doc/pictures
+	cp $(BUILD)/pictures/*.png doc/pictures/
 
 # Committed copies that signoff compares with the build, mirrored so none is stale
 commit-views: views
