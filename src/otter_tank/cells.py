@@ -2,13 +2,18 @@
 # cells.py          Signed-off primitive cells and their sizes
 # ==============================================================================
 
-from .primitives import GuardRing, HbtPair, Spiral
+from .primitives import GuardRing, HbtPair, ResistorPair, Spiral
 
 # Each primitive at the filter's size first, then at the ends of its field ranges
 CELLS = (
     HbtPair(name="hbt_pair", emitters=2, dummies=1, spacing=1.0),
     HbtPair(name="hbt_pair_least", emitters=1, dummies=0, spacing=0.31),
     HbtPair(name="hbt_pair_most", emitters=10, dummies=4, spacing=20.0),
+    ResistorPair(name="resistor_pair", width=1.0, length=3.9, segments=2, dummies=1,
+                 connection="parallel", order="ABBA"),
+    ResistorPair(name="resistor_pair_least", width=0.5, length=0.5, segments=1, dummies=0),
+    ResistorPair(name="resistor_pair_most", width=1.0, length=3.9, segments=8, dummies=4,
+                 connection="series"),
     GuardRing(name="guard_ring", box=(0.0, 0.0, 20.0, 20.0), width=0.5, nwell=True),
     Spiral(name="spiral", turns=7.5, width=8.0, spacing=2.1, outer=330.0, feed=20.0),
     Spiral(name="spiral_least", turns=2.0, width=2.0, spacing=2.0, outer=20.0, feed=7.03),

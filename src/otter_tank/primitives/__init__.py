@@ -4,6 +4,7 @@
 
 from .guard_ring import GuardRing
 from .hbt_pair import HbtPair
+from .resistor_pair import ResistorPair
 from .spiral import Spiral
 
-__all__ = ["GuardRing", "HbtPair", "Spiral"]
+__all__ = ["GuardRing", "HbtPair", "ResistorPair", "Spiral"]
