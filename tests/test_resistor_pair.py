@@ -210,3 +210,16 @@ def test_label_of_every_port_sits_on_its_pin():
                    if layer.startswith(pin_layer)), text
     assert re.search(r"\brow DDABBAABBADD\b", ResistorPair(
         connection="series", segments=4, dummies=2).spice())
+
+
+def test_ring_leaves_one_margin_beyond_the_outermost_track():
+    # The ring once made room for one track per net, not per track used
+    pair = ResistorPair(segments=8, dummies=4, connection="series")
+    plan = pair.placed_plan()
+    tracks = [rect for layer, rect in plan.shapes if layer == "Metal2.drawing"]
+    devices = [device.extent for device in plan.devices]
+    top = max(max(rect.y1 for rect in tracks), max(rect.y1 for rect in devices))
+    bottom = min(min(rect.y0 for rect in tracks), min(rect.y0 for rect in devices))
+    ring_width = 500 + 30
+    assert plan.boundary.y1 - top == 500 + ring_width
+    assert bottom - plan.boundary.y0 == 500 + ring_width

@@ -188,7 +188,7 @@ class ResistorPair(Primitive):
 
         core = plan.extent()
         for side, tracks in sides.items():
-            for number in range(len(tracks)):
+            for number in {number for number, _, _ in tracks.values()}:
                 y0, y1 = track_box(side, number)
                 core = core.union(Rect(core.x0, y0, core.x1, y1))
 
