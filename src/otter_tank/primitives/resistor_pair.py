@@ -245,7 +245,7 @@ class ResistorPair(Primitive):
     # ------------------------------------------------------------------------
 
     def spice(self):
-        size = (f"w={spice_length(self.width)} l={spice_length(self.length)} m=1 b=0")
+        size = f"w={spice_length(self.width)} l={spice_length(self.length)} m=1 b=0"
         ends = self.ends()
         lines = [f"* {self.name}: rppd pair, {self.segments} segments each in "
                  f"{self.connection}, row {self.row}, dummies (D) on SUB left out",
