@@ -22,18 +22,18 @@ port SUB is also the bulk (bn) of every segment.
 1. Layout
 =========
 
-Neighbouring segment bodies are placed twice the pSD enclosure (Rppd.b,
-0.36 um) apart, so the implant, SalBlock and EXTBlock of neighbours abut or
-merge, and with dummies at the ends every segment has the same neighbours.
-Every end has a Metal1 stub that runs straight out of the row to a horizontal
-Metal2 track, with one row of Via1 where the stub meets its own net's track. The top ends are joined
-above the row and the bottom ends below it. Nets whose spans overlap take
-separate tracks. The ports A1 and B1 run on their tracks to the left edge of
-the cell and A2 and B2 to the right edge, across the ring. The Metal1 stubs
-of the dummies run into the ring. In the parallel cells the tracks of A lie
-next to the row on both sides, so every stub of B is one track pitch (0.5 um)
-longer than those of A. That difference is Metal1 wiring, which no check here
-extracts as resistance.
+Neighbouring segment bodies are placed twice the pSD enclosure (Rppd.b, 0.36
+um) apart, so the implant, SalBlock and EXTBlock of neighbours abut or merge,
+and with dummies at the ends every segment has the same neighbours. Every end
+has a Metal1 stub that runs straight out of the row to a horizontal Metal2
+track, with one row of Via1 where the stub meets its own net's track. The top
+ends are joined above the row and the bottom ends below it. Nets whose spans
+overlap take separate tracks. The ports A1 and B1 run on their tracks to the
+left edge of the cell and A2 and B2 to the right edge, across the ring. The
+Metal1 stubs of the dummies run into the ring. In the parallel cells the
+tracks of A lie next to the row on both sides, so every stub of B is one track
+pitch (0.5 um) longer than those of A. That difference is Metal1 wiring, which
+no check here extracts as resistance.
 
 In parallel every top end of A is A1 and every bottom end is A2, and likewise
 for B. In series the segments of each resistor are chained from left to
