@@ -2,13 +2,19 @@
 # cells.py          Signed-off primitive cells and their sizes
 # ==============================================================================
 
-from .primitives import GuardRing, HbtPair, Spiral
+from .primitives import GuardRing, HbtPair, MirrorArray, Spiral
 
 # Each primitive at the filter's size first, then at the ends of its field ranges
 CELLS = (
     HbtPair(name="hbt_pair", emitters=2, dummies=1, spacing=1.0),
     HbtPair(name="hbt_pair_least", emitters=1, dummies=0, spacing=0.31),
     HbtPair(name="hbt_pair_most", emitters=10, dummies=4, spacing=20.0),
+    MirrorArray(name="mirror_array", w=10.0, l=2.0, ng=2, ratios=(2, 28, 28, 24, 24),
+                dummies=2, degeneration=10.0),
+    MirrorArray(name="mirror_array_least", w=0.3, l=0.45, ng=1, ratios=(1, 2), dummies=0,
+                degeneration=None),
+    MirrorArray(name="mirror_array_most", w=10.0, l=2.0, ng=2,
+                ratios=(8, 20, 20, 20, 20, 20, 20), dummies=4, degeneration=50.0),
     GuardRing(name="guard_ring", box=(0.0, 0.0, 20.0, 20.0), width=0.5, nwell=True),
     Spiral(name="spiral", turns=7.5, width=8.0, spacing=2.1, outer=330.0, feed=20.0),
     Spiral(name="spiral_least", turns=2.0, width=2.0, spacing=2.0, outer=20.0, feed=7.03),

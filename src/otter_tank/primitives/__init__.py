@@ -4,6 +4,7 @@
 
 from .guard_ring import GuardRing
 from .hbt_pair import HbtPair
+from .mirror_array import MirrorArray
 from .spiral import Spiral
 
-__all__ = ["GuardRing", "HbtPair", "Spiral"]
+__all__ = ["GuardRing", "HbtPair", "MirrorArray", "Spiral"]
