@@ -288,10 +288,9 @@ class MirrorArray(Primitive):
             res_params = (("w", um_text(nm(RES_WIDTH))), ("l", um_text(res_length)), ("b", 0))
 
         for left, branch in zip(lefts, order):
-            bars = self.bars(left)
             if branch is None:
                 continue
-            for index, x in enumerate(bars):
+            for index, x in enumerate(self.bars(left)):
                 net = self.source(branch) if index % 2 == 0 else self.drain(branch)
                 plan.add("Metal1.drawing", Rect(x - BAR_WIDTH // 2, PAD_Y - PAD // 2,
                                                 x + BAR_WIDTH // 2, 0))
@@ -333,9 +332,10 @@ class MirrorArray(Primitive):
 
         # Dummies tied to the ring: every terminal on a comb at the gate level,
         # and the dummy resistors' heads on a strip at each end
-        ends = (order[:self.dummies], lefts[:self.dummies], inner.x0), \
-               (order[len(order) - self.dummies:], lefts[len(order) - self.dummies:], inner.x1)
-        for branches, group, edge in ends if self.dummies else ():
+        groups = []
+        if self.dummies:
+            groups = [(lefts[:self.dummies], inner.x0), (lefts[-self.dummies:], inner.x1)]
+        for group, edge in groups:
             for left in group:
                 for x in self.bars(left):
                     plan.add("Metal1.drawing", Rect(x - BAR_WIDTH // 2, finger,
