@@ -23,7 +23,9 @@ The planned cell holds the filter's core sinks (XMREF, XMDP, XMDN, XMFA and
 XMFB of the filter schematic with their rppd resistors): units of w = 10 um,
 l = 2 um and ng = 2, ratios 2, 28, 28, 24 and 24 with the reference first,
 two dummies at each end and one rppd of w = 1 um and l = 10 um under every
-unit. It is 625.9 um by 43.7 um. The long row was accepted for this cell.
+unit. It is 625.9 um by 49.7 um. The long row was accepted for this cell.
+S is an 8 um wide Metal2 bar under the resistors, because the whole 5.3 mA of
+the planned cell flows along it.
 
 
 4.1 Fields
@@ -176,29 +178,33 @@ runs at tt and 27 C. The results are listed below.
    * - D1
      - 1.4
      - 1.4
-     - 1.4
+     - 1.40166
    * - D2
      - 1.4
      - 1.4
-     - 1.4
+     - 1.40134
    * - D3
      - 1.2
      - 1.2
-     - 1.2
+     - 1.20148
    * - D4
      - 1.2
      - 1.2
-     - 1.2
+     - 1.20121
 
-Both views meet the hand figures to the last digit that ngspice prints (a
-worst deviation of 2e-16), against the 3 % limit. Identical units at
-identical voltages give exactly the ratio of their counts, so the check
-confirms the netlist's branches and counts.
-The extracted netlist holds the drawn fingers (w = 5 um each) and the wiring
-capacitance, but no wiring resistance, because the library's cells are
-extracted with capacitance alone. The extracted column therefore confirms the
-drawn devices and their connections, and says nothing about the IR drop on
-the tracks and the S bar. The reference unit operates at V_GS = 1.092 V with
+The SPICE view meets the hand figures to the last digit that ngspice prints
+(a worst deviation of 2e-16) against the 3 % limit. Identical units at
+identical voltages give exactly the ratio of their counts, so this check
+confirms the view's branches and counts. The extracted netlist holds the
+drawn fingers (w = 5 um each) with the wiring's capacitance and resistance,
+because signoff/qfilter.toml extracts this cell with parasitics = "rc". Its
+outputs lie 0.10 % to 0.12 % high. The testbench feeds S at its label at
+the bar's left end, and the IR drop along the bar raises the reference
+units' sources, which sit a quarter of the row from each end, more than the
+average source of the evenly spread outputs. A common centroid cancels only
+a linear drop. An rc extraction of an earlier 2 um wide bar, run once with
+the same deck and not kept in the figures file, gave outputs up to 0.53 %
+high, and the bar was widened to 8 um. The reference unit operates at V_GS = 1.092 V with
 gm/I = 4.49 /V, gmb/I = 1.29 /V and R = 2639 ohm, so (gm + gmb) R = 0.763.
 
 
@@ -270,6 +276,8 @@ written by ``signoff extract signoff/qfilter.toml mirror_array`` followed by
 ------------
 
 The hand check and the Monte Carlo were run on the planned cell alone, at tt
-and 27 C, and no other corner or temperature was run. The wiring resistance
-of the tracks and of the S bar is not extracted, so its effect on the ratios
-is not known. The least and most cells were signed off but not simulated.
+and 27 C, and no other corner or temperature was run. The Monte Carlo used
+the SPICE view, not the extracted netlist. The extracted run fed S at one
+point, and a filter layout that straps S along the bar will see a smaller
+drop. The least and most cells were signed off but not simulated, and their
+netlists carry capacitance alone.
