@@ -226,7 +226,10 @@ smm_l / sqrt(m W) in um, with L and W drawn (sw_mmgeo = 0) and W including
 the card's 6 nm offset. With smm_rsh = 1.5, smm_w = 0.01 and smm_l = 0.01,
 one 1 um by 10 um resistor varies by 0.577 %. A unit of 10 um by 2 um varies
 by 1.565 mV in threshold and 0.189 % in beta. Every value is parsed from the
-model files when the estimate is made. The cell holds no capacitor, so
+model files when the estimate is made. Note that the rppd card draws its
+numbers of standard deviations as gauss(1, 1), with a mean of 1, so every
+resistor also moves by one sigma together, which cancels in a ratio of
+identical resistors. The cell holds no capacitor, so
 cap_typ_mismatch is not loaded.
 
 The Monte Carlo runs the SPICE view 20 times with seeds 1 to 20. The sigma of
