@@ -4,7 +4,8 @@
 
 from .guard_ring import GuardRing
 from .hbt_pair import HbtPair
+from .mirror_array import MirrorArray
 from .resistor_pair import ResistorPair
 from .spiral import Spiral
 
-__all__ = ["GuardRing", "HbtPair", "ResistorPair", "Spiral"]
+__all__ = ["GuardRing", "HbtPair", "MirrorArray", "ResistorPair", "Spiral"]
