@@ -2,13 +2,18 @@
 # cells.py          Signed-off primitive cells and their sizes
 # ==============================================================================
 
-from .primitives import GuardRing, HbtPair, Spiral
+from .primitives import CapArray, GuardRing, HbtPair, Spiral
 
 # Each primitive at the filter's size first, then at the ends of its field ranges
 CELLS = (
     HbtPair(name="hbt_pair", emitters=2, dummies=1, spacing=1.0),
     HbtPair(name="hbt_pair_least", emitters=1, dummies=0, spacing=0.31),
     HbtPair(name="hbt_pair_most", emitters=10, dummies=4, spacing=20.0),
+    CapArray(name="cap_array", capacitors=(("c1p", 4), ("c2p", 6), ("c1n", 4), ("c2n", 6)),
+             unit=2.92, columns=1),
+    CapArray(name="cap_array_least", capacitors=(("c1", 1), ("c2", 2)), unit=2.4, columns=1),
+    CapArray(name="cap_array_most", capacitors=(("c1p", 16), ("c2p", 16), ("c1n", 16), ("c2n", 16)),
+             unit=10.0, columns=4),
     GuardRing(name="guard_ring", box=(0.0, 0.0, 20.0, 20.0), width=0.5, nwell=True),
     Spiral(name="spiral", turns=7.5, width=8.0, spacing=2.1, outer=330.0, feed=20.0),
     Spiral(name="spiral_least", turns=2.0, width=2.0, spacing=2.0, outer=20.0, feed=7.03),
