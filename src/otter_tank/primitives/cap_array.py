@@ -237,19 +237,20 @@ class CapArray(Primitive):
     def rows(self):
         """Capacitor of each active row, top row first.
 
-        Capacitors alternate between the sides, outermost first, so that on each side
-        the rows of one capacitor lie wholly inside those of the one before it.
+        The upper half takes the capacitors of both sides at one depth, their rows
+        alternating, then those of the next depth, and the lower half mirrors it.
+        On each side the rows of one capacitor then lie wholly inside those of the
+        one before it, and every row of one side sits between rows of the other.
         """
         left, right = self.sides()
-        order = []
-        for index in range(max(len(left), len(right))):
-            order += [side[index] for side in (left, right) if index < len(side)]
-        odd = self.odd_capacitor()
-        if odd is not None:
-            order.remove(odd)
-            order.append(odd)
         rows = {label: count // self.columns for label, count in self.capacitors}
-        upper = [label for label in order for _ in range(rows[label] // 2)]
+        upper = []
+        for depth in range(max(len(left), len(right))):
+            runs = [[side[depth]] * (rows[side[depth]] // 2)
+                    for side in (left, right) if depth < len(side)]
+            while any(runs):
+                upper += [run.pop() for run in runs if run]
+        odd = self.odd_capacitor()
         return tuple(upper + ([odd] if odd else []) + upper[::-1])
 
     @property
