@@ -354,8 +354,7 @@ class CapArray(Primitive):
                 plan.add("TopVia2.drawing", Rect(centre_x - via, centre_y - via,
                                                  centre_x + via, centre_y + via))
                 landing = Rect(x, track[0], x + side, track[1])
-                for cut in cut_array(landing, nm(kit.rule("Vn_a")), nm(kit.rule("Vn_b1")),
-                                     nm(kit.rule("Vn_c1"))):
+                for cut in cuts(kit, landing, "Vn_a", "Vn_b1", "Vn_c1"):
                     plan.add("Via4.drawing", cut)
             spans.setdefault(label, []).append(track)
             top_reach = (first_x + half - TRACK_WIDTH // 2, last_x + half + TRACK_WIDTH // 2)
@@ -466,8 +465,7 @@ class CapArray(Primitive):
                 ("Metal4", "Via4", "Vn_a", "Vn_b1", "Vn_c1")):
             if lower != "Metal1":
                 plan.add(f"{lower}.drawing", area)
-            for cut in cut_array(area, nm(kit.rule(size)), nm(kit.rule(space)),
-                                 nm(kit.rule(enclosure))):
+            for cut in cuts(kit, area, size, space, enclosure):
                 plan.add(f"{via}.drawing", cut)
 
     def spice(self):
@@ -481,6 +479,18 @@ class CapArray(Primitive):
                              f"cap_cmim w={self.unit:g}u l={self.unit:g}u")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def cuts(kit, area, size, space, enclosure):
+    """A cut array centred in area, which is first cut to whole pairs of grid steps.
+
+    cut_array centres the cuts by halving the spare width, which would put them
+    half a grid step off wherever that width is an odd number of steps.
+    """
+    step = 2 * nm(kit.grid)
+    trimmed = Rect(area.x0, area.y0, area.x0 + area.width // step * step,
+                   area.y0 + area.height // step * step)
+    return cut_array(trimmed, nm(kit.rule(size)), nm(kit.rule(space)), nm(kit.rule(enclosure)))
 
 
 def turned(x0, y0, x1, y1, side, direction):
