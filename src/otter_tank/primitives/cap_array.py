@@ -319,7 +319,7 @@ class CapArray(Primitive):
                 plan.devices.append(Device("cmim", params, x, y, extent))
 
         # Dummy ties and the dummy ring on Metal5
-        last_row, last_column = len(rows) + 1, self.columns + 1
+        last_row = len(rows) + 1
         for x, y in positions[None]:
             row = last_row - y // pitch
             column = x // pitch
@@ -331,7 +331,7 @@ class CapArray(Primitive):
                 direction = "west" if column == 0 else "east"
             self.tie_dummy(plan, kit, x, y, direction)
         dummies = set(positions[None])
-        for x, y in dummies:
+        for x, y in positions[None]:
             if (x + pitch, y) in dummies:
                 plan.add("Metal5.drawing", Rect(x + side + margin, y - margin,
                                                 x + pitch - margin, y + side + margin))
@@ -339,9 +339,10 @@ class CapArray(Primitive):
                 plan.add("Metal5.drawing", Rect(x - margin, y + side + margin,
                                                 x + side + margin, y + pitch - margin))
 
-        # Row tracks
+        # Row vias and tracks
         left, right = self.sides()
         first_x, last_x = pitch, self.columns * pitch
+        via = nm(kit.rule("TV2_a")) // 2
         spans = {}
         for index, label in enumerate(rows):
             y = (last_row - 1 - index) * pitch
@@ -350,7 +351,6 @@ class CapArray(Primitive):
             for column in range(1, self.columns + 1):
                 x = column * pitch
                 centre_x = x + half
-                via = nm(kit.rule("TV2_a")) // 2
                 plan.add("TopVia2.drawing", Rect(centre_x - via, centre_y - via,
                                                  centre_x + via, centre_y + via))
                 landing = Rect(x, track[0], x + side, track[1])
