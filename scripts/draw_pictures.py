@@ -14,6 +14,7 @@ names = globals()["cells"].split()
 import pya
 
 WIDTH = 900
+DETAIL_ASPECT = 3
 LAYER_PROPERTIES = Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"
 
 # Fills, markers and text would hide the devices and routing
@@ -45,3 +46,10 @@ for name in names:
     view.zoom_box(box)
     view.save_image(str(out / f"{name}.png"), WIDTH, height)
     print(f"{name}: {WIDTH} x {height} px")
+
+    # A long row is unreadable whole, so its left end is drawn as well
+    if box.width() > DETAIL_ASPECT * box.height():
+        end = pya.DBox(box.left, box.bottom, box.left + DETAIL_ASPECT * box.height(), box.top)
+        view.zoom_box(end)
+        view.save_image(str(out / f"{name}_end.png"), WIDTH, round(WIDTH / DETAIL_ASPECT))
+        print(f"{name}_end: {WIDTH} x {round(WIDTH / DETAIL_ASPECT)} px")

@@ -2,7 +2,7 @@
 # cells.py          Signed-off primitive cells and their sizes
 # ==============================================================================
 
-from .primitives import GuardRing, HbtPair, MirrorArray, ResistorPair, Spiral
+from .primitives import CapArray, GuardRing, HbtPair, MirrorArray, ResistorPair, Spiral
 
 # Each primitive at the filter's size first, then at the ends of its field ranges
 CELLS = (
@@ -15,6 +15,12 @@ CELLS = (
                 degeneration=None),
     MirrorArray(name="mirror_array_most", w=10.0, l=2.0, ng=2,
                 ratios=(8, 20, 20, 20, 20, 20, 20), dummies=4, degeneration=50.0),
+    CapArray(name="cap_array", capacitors=(("c1p", 4), ("c2p", 6), ("c1n", 4), ("c2n", 6)),
+             unit=2.92, columns=1),
+    CapArray(name="cap_array_least", capacitors=(("c1", 1), ("c2", 2)), unit=2.4, columns=1),
+    CapArray(name="cap_array_most",
+             capacitors=(("c1p", 16), ("c2p", 16), ("c1n", 16), ("c2n", 16)),
+             unit=10.0, columns=4),
     ResistorPair(name="resistor_pair", width=1.0, length=3.9, segments=2, dummies=1,
                  connection="parallel", order="ABBA"),
     ResistorPair(name="resistor_pair_least", width=0.5, length=0.5, segments=1, dummies=0),
