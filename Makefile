@@ -123,6 +123,16 @@ analysis: install $(BUILD)/.schematic
 	$(PYTHON) -m otter_tank.analysis.design $(STUDIES)/amplifier_tt.txt \
 	    $(BUILD)/schematic/qfilter.spice --out $(STUDIES)/design_table.txt
 
+# Each primitive's views against hand figures and the kit's mismatch models,
+# with the netlists that signoff extracts; rewrites designs/primitives/*.txt
+characterise: install gds views
+	signoff extract $(CONFIG) mirror_array cap_array
+	$(PYTHON) -m otter_tank.characterise.mirror $(BUILD)/characterise/mirror \
+	    --extracted $(BUILD)/extracted/mirror_array.spice
+	$(PYTHON) -m otter_tank.characterise.capacitors $(BUILD)/characterise/capacitors \
+	    --extracted $(BUILD)/extracted/cap_array.spice
+	$(PYTHON) -m otter_tank.characterise.resistors $(BUILD)/characterise/resistors
+
 # Layout pictures of every signed-off cell for doc/primitives.rst
 CELL_NAMES = $(shell PYTHONPATH=src $(PYTHON) -c \
     "from otter_tank.cells import CELLS; print(' '.join(c.name for c in CELLS))")

@@ -22,8 +22,8 @@ order of work (the architecture plan, section 12) that builds its cover.
 Section 3 holds the review of the first landing (the foundation, HbtPair and
 GuardRing), section 4 the findings of the spiral step, section 5 those of
 the filter schematic, section 6 the review of the schematic landing,
-section 7 the findings of the dynamic range step and section 8 the review
-of the schematic landings.
+section 7 the findings of the dynamic range step, section 8 the review
+of the schematic landings and section 9 the findings of the primitives step.
 Section numbers in the tables of sections 1 and 2 refer to the architecture
 plan.
 
@@ -1052,4 +1052,93 @@ repository.
        step re-centres the filter and moves Q0, the steering and the IM3,
        so the emitter split is sized again there and checked at every
        crossing.
+
+
+9. Findings of the primitives step
+==================================
+
+MirrorArray, CapArray and ResistorPair were drawn, signed off with ``signoff
+run signoff/qfilter.toml --only drc,lvs,pex,lef`` and characterised with
+``make characterise`` (Primitives, sections 4 to 6). The findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - PM-1
+     - medium
+     - With its S bar 2 um wide the mirror_array's extracted ratios were up
+       to 0.53 % high, because the whole 5.3 mA of the cell flows along the
+       bar and the common centroid cancels only a linear drop.
+     - S bar 8 um wide, and the cell extracted with wire resistance
+       (parasitics = "rc"), which leaves 0.12 % at worst.
+     - extracted_worst_pct in designs/primitives/mirror_array.txt and
+       the pex of mirror_array in ``signoff run``.
+   * - PM-2
+     - medium
+     - The planned mirror_array is 625.9 um long, while the floorplan's
+       core column is 150 to 250 um wide, so the filter cannot place the
+       core sinks as one row.
+     - Open for the filter layout step: the sinks are split into arrays
+       of their own (each with a reference share) or the primitive gains
+       rows, with the ratio and Monte Carlo figures run again.
+     - Open, carried by unbuilt:cell:qfilter.
+   * - PM-3
+     - medium
+     - The schematic ties X to the MIM bottom plates (XC2P INP XP puts XP
+       on MINUS), while the floorplan puts the top plates on the X side.
+       The extracted cap_array gives 29.6 to 36.9 fF from each bottom plate
+       to other nets against 14.3 to 16.8 fF from each top plate, which
+       would add to Cx and lower f0 and alpha.
+     - Open for the filter layout step: C1 and C2 are turned so that X is
+       on their top plates, in the schematic and the drawing alike.
+     - designs/primitives/cap_array_extracted.txt; open, carried by
+       unbuilt:cell:qfilter.
+   * - PM-4
+     - low
+     - The kit's rppd mismatch card draws its numbers of standard deviations
+       as gauss(1, 1), whose mean is one, so in a mismatch run every rppd
+       moves one sigma high together: 0.48 % for a 1 by 3.9 um segment,
+       with 0.60 % seen over the 20 samples. A ratio of equal resistors is
+       unaffected, but the sampled runs of the filter carry R_L, V_RL and
+       the degeneration that much high.
+     - The kit's card is not the project's to change. The figure is
+       stated in Primitives, section 6.6, and the mirror's and resistors'
+       estimates are ratios.
+     - mismatch_mean_shift_pct and drawn_shift_pct in
+       designs/primitives/resistor_pair.txt.
+   * - PM-5
+     - low
+     - The r3_cmc card adds its own xw of 6 nm to the width that the rppd
+       subcircuit has already widened by 6 nm, so a hand figure with
+       w + 6 nm is 0.6 % high at w = 1 um.
+     - The hand figure uses w + 12 nm, and the rc head term rzspec/w per
+       end as the model's set-up code applies it.
+     - the hand check in tests/test_resistor_pair_sim.py.
+   * - PM-6
+     - low
+     - The sg13_hv_nmos card draws w and l once per instance, unscaled by
+       m, so the schematic's multiplied sinks (m = 28) share one length
+       draw among their units. The cap_cmim card has one random term per
+       device and no gradient or edge term, so no Monte Carlo here can show
+       what a common centroid or a dummy ring does.
+     - The primitives' SPICE views write one instance per unit, which LVS
+       merges. The limits of the Monte Carlo are stated in Primitives,
+       sections 4.6 and 5.6.
+     - the Monte Carlo figures of designs/primitives/mirror_array.txt and
+       cap_array.txt against their Pelgrom estimates.
+   * - PM-7
+     - low
+     - Kit.rule reads every SI suffix as a length in um, so a capacitance
+       limit such as cmim_maxC ("8p") read as 8e-6.
+     - Kit.quantity reads technology parameters in SI units, and CapArray
+       takes its capacitance limits from it.
+     - test_kit_quantities_and_the_unit_capacitance and test_si_numbers in
+       tests/test_cap_array.py.
 

@@ -5,10 +5,9 @@
 import pytest
 from conftest import lef_pins
 
-from otter_tank.kit import Kit
+from otter_tank.kit import Kit, si_number
 from otter_tank.primitives import CapArray
-from otter_tank.primitives.cap_array import (kit_quantity, least_unit, si_number,
-                                             top_plate_width, unit_capacitance)
+from otter_tank.primitives.cap_array import least_unit, top_plate_width, unit_capacitance
 
 PLANNED = (("c1p", 4), ("c2p", 6), ("c1n", 4), ("c2n", 6))
 
@@ -108,12 +107,12 @@ def test_limits_themselves_are_accepted():
 
 def test_kit_quantities_and_the_unit_capacitance():
     kit = Kit()
-    assert kit_quantity(kit, "cmim_caspec") == pytest.approx(1.5e-3)
-    assert kit_quantity(kit, "cmim_maxC") == pytest.approx(8e-12)
+    assert kit.quantity("cmim_caspec") == pytest.approx(1.5e-3)
+    assert kit.quantity("cmim_maxC") == pytest.approx(8e-12)
     # 1.5 fF/um2 x 2.92^2 + 40 aF/um x 4 x 2.92 = 12.7896 + 0.4672 fF
     assert unit_capacitance(kit, 2.92) == pytest.approx(13.2568e-15, rel=1e-9)
     with pytest.raises(ValueError, match="no parameter"):
-        kit_quantity(kit, "cmim_none")
+        kit.quantity("cmim_none")
 
 
 @pytest.mark.parametrize("text, value", [("1.5m", 1.5e-3), ("40p", 40e-12), ("1f", 1e-15),

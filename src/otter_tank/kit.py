@@ -4,7 +4,9 @@
 
 import functools
 import json
+import math
 import os
+import re
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +19,7 @@ DRC_RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 # Lengths written with an SI suffix are metres, returned in um
 SUFFIX_UM = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+SI_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def pdk_root():
@@ -118,9 +121,36 @@ class Kit:
             raise ValueError(f"kit {self.name} DRC rule {name!r} is not a number: {value!r}")
         return float(value)
 
+    def quantity(self, name):
+        """A technology parameter in SI units (F, F/m2, F/m, m), such as 'cmim_maxC'.
+
+        rule() reads every suffix as a length in um, so '8p' there is 8e-6.
+        """
+        params = _json_table(str(self.path / TECH_JSON), "techParams", "rules")
+        if name not in params:
+            raise ValueError(f"kit {self.name} has no parameter {name!r}")
+        return si_number(name, params[name])
+
     @property
     def grid(self):
         return self.rule("grid")
+
+
+def si_number(name, value):
+    """A number written plain or with one SI suffix (1.5m, 40p, 8p)."""
+    if isinstance(value, bool):
+        raise ValueError(f"kit parameter {name!r} is not a number: {value!r}")
+    if isinstance(value, (int, float)):
+        number = float(value)
+    else:
+        match = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnum]?)\s*",
+                             str(value))
+        if not match:
+            raise ValueError(f"kit parameter {name!r} is not a number: {value!r}")
+        number = float(match.group(1)) * SI_SUFFIX.get(match.group(2), 1.0)
+    if not math.isfinite(number):
+        raise ValueError(f"kit parameter {name!r} is not finite: {value!r}")
+    return number
 
 
 def nm(value_um):

@@ -10,7 +10,6 @@ from pathlib import Path
 
 from ..cells import cell
 from ..kit import Kit
-from ..primitives.cap_array import kit_quantity
 from .common import CharacteriseError, report, run_deck, samples, spread
 
 CELL = "cap_array"
@@ -37,8 +36,8 @@ def hand_capacitance(kit, unit_um, count):
     side = unit_um * 1e-6
     area = side * side
     perimeter = 4 * side
-    return count * (kit_quantity(kit, "cmim_caspec") * area
-                    + kit_quantity(kit, "cmim_cpspec") * perimeter)
+    return count * (kit.quantity("cmim_caspec") * area
+                    + kit.quantity("cmim_cpspec") * perimeter)
 
 
 def relative_error(measured, expected):

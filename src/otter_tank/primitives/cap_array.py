@@ -2,13 +2,11 @@
 # cap_array.py      Common-centroid cap_cmim array with a dummy ring
 # ==============================================================================
 
-import json
 import math
-import re
 from dataclasses import dataclass
 
 from ..geometry import Device, Plan, Rect, cut_array
-from ..kit import TECH_JSON, Kit, nm
+from ..kit import Kit, nm
 from .base import Primitive, check_count, check_grid, check_number
 from .guard_ring import GuardRing
 
@@ -37,45 +35,13 @@ RING_WIDTH = 1.0
 STRAP_WIDTH = 2000
 TAB_CLEARANCE = 200
 
-SI_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def kit_quantity(kit, name):
-    """A tech parameter such as cmim_maxC in SI units (F, F/m2, F/m, m)."""
-    path = kit.path / TECH_JSON
-    try:
-        params = json.loads(path.read_text())["techParams"]
-    except FileNotFoundError:
-        raise ValueError(f"kit tech parameters not found: {path}") from None
-    except (json.JSONDecodeError, KeyError) as error:
-        raise ValueError(f"kit tech parameters unreadable: {path}: {error}") from None
-    if name not in params:
-        raise ValueError(f"kit {kit.name} has no parameter {name!r}")
-    return si_number(name, params[name])
-
-
-def si_number(name, value):
-    """A number written plain or with one SI suffix (1.5m, 40p, 8p)."""
-    if isinstance(value, bool):
-        raise ValueError(f"kit parameter {name!r} is not a number: {value!r}")
-    if isinstance(value, (int, float)):
-        number = float(value)
-    else:
-        match = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnum]?)\s*",
-                             str(value))
-        if not match:
-            raise ValueError(f"kit parameter {name!r} is not a number: {value!r}")
-        number = float(match.group(1)) * SI_SUFFIX.get(match.group(2), 1.0)
-    if not math.isfinite(number):
-        raise ValueError(f"kit parameter {name!r} is not finite: {value!r}")
-    return number
 
 
 def unit_capacitance(kit, side_um):
     """Capacitance in F of one square cmim unit, area and perimeter terms."""
     side = side_um * 1e-6
-    return (kit_quantity(kit, "cmim_caspec") * side * side
-            + kit_quantity(kit, "cmim_cpspec") * 4 * side)
+    return (kit.quantity("cmim_caspec") * side * side
+            + kit.quantity("cmim_cpspec") * 4 * side)
 
 
 def vmim_columns(kit, side_um):
@@ -153,8 +119,8 @@ class CapArray(Primitive):
         check_grid("unit", self.unit, kit.grid)
         side = self.unit
         capacitance = unit_capacitance(kit, side)
-        least_c = kit_quantity(kit, "cmim_minC")
-        most_c = kit_quantity(kit, "cmim_maxC")
+        least_c = kit.quantity("cmim_minC")
+        most_c = kit.quantity("cmim_maxC")
         least_side = max(kit.rule("cmim_minLW"), kit.rule("Mim_a"))
         most_side = kit.rule("cmim_maxLW")
 

@@ -18,11 +18,14 @@ cell (kit devices from the SG13_dev PCells) and a LEF abstract.
 
 The primitives built so far are listed below.
 
-| Primitive | Devices              | Ports             | Layout                                                                                             |
-|-----------|----------------------|-------------------|----------------------------------------------------------------------------------------------------|
-| HbtPair   | npn13G2 x2, dummies  | C1 C2 B1 B2 E SUB | mirrored pair, shorted dummies at both ends, shared E, own guard ring                              |
-| GuardRing | none                 | SUB (NW)          | closed ptap ring with Metal1 strap, NWell ring as an option                                        |
-| Spiral    | inductor2, own model | LA LB SUB         | square TopMetal2 spiral, TopMetal1 underpass, feed lines, the kit's inductor marks, own guard ring |
+| Primitive    | Devices                | Ports                      | Layout                                                                                               |
+|--------------|------------------------|----------------------------|------------------------------------------------------------------------------------------------------|
+| HbtPair      | npn13G2 x2, dummies    | C1 C2 B1 B2 E SUB          | mirrored pair, shorted dummies at both ends, shared E, own guard ring                                |
+| MirrorArray  | sg13_hv_nmos, rppd     | REF G D1 ... DN S SUB      | one row of ratioed units in mirror image, shorted dummies, one gate line, rppd degeneration per unit |
+| CapArray     | cap_cmim               | per capacitor TOP BOT, SUB | common-centroid rows, dummy ring, top plates on TopMetal2, bottom plates on Metal4                   |
+| ResistorPair | rppd                   | A1 A2 B1 B2 SUB            | interdigitated segments (ABBA), parallel or series, shorted dummies at both ends                     |
+| GuardRing    | none                   | SUB (NW)                   | closed ptap ring with Metal1 strap, NWell ring as an option                                          |
+| Spiral       | inductor2, own model   | LA LB SUB                  | square TopMetal2 spiral, TopMetal1 underpass, feed lines, the kit's inductor marks, own guard ring   |
 
 The signed-off sizes are in `src/otter_tank/cells.py`. The cell hbt_pair uses
 two-emitter devices, as planned for the filter's quad and input diodes, and
@@ -33,7 +36,19 @@ across, 20 um feed lines, about 23.5 nH), and spiral_least, spiral_most and
 spiral_wide lie at the ends of its ranges. The kit has no inductor model, so
 the spiral's closed-form model (doc/spiral_model.rst) is generated from the
 kit's layer table into `build/models/inductor2.spice` and included in every
-simulation.
+simulation. The cells mirror_array, cap_array and resistor_pair hold the
+filter's core sinks (2 : 28 : 28 : 24 : 24 units with rppd degeneration), its
+four tank capacitors (4 and 6 units of 2.92 um per side) and its load
+resistors (two segments of 1 x 3.9 um each), each with its _least and _most
+cells at the ends of its ranges.
+
+doc/primitives.rst describes every primitive with its fields, limits, ports
+and a picture of its layout. `make characterise` simulates the SPICE views of
+the mirror, capacitor and resistor cells against hand figures and runs a
+20-sample Monte Carlo with the kit's mismatch models against a Pelgrom
+estimate, and writes the figures to `designs/primitives`. `make pictures`
+draws the pictures from the built GDS and `make commit-pictures` copies them
+into doc/pictures.
 
 ## 2. Filter
 
@@ -116,7 +131,7 @@ with Python, the filter netlist with xschem, runs the project's two layout check
 `signoff run signoff/qfilter.toml`. `make rings` judges that each labelled
 guard ring is closed, contacted and on a net of its own. `make layout-check`
 measures every spiral against its model instance in the schematic and finds
-every HBT, MOS and resistor inside a closed guard ring. Every view is rebuilt
+every HBT, MOS gate, resistor and MIM plate inside a closed guard ring. Every view is rebuilt
 when the sources, the Makefile or the kit's files change. Both commands
 install the Python packages they use and need no HOME. `.ci/run` calls
 `make test`, then `make signoff`, and prints `signoff/pending`.
@@ -158,11 +173,13 @@ The repository is laid out as follows.
 | src/otter_tank/checks/         | layout checks (guard rings, spiral geometry)                |
 | src/otter_tank/measure/        | bench driver, Q, stability, search, ring, tones and noise   |
 | src/otter_tank/analysis/       | the paper's analysis, its behavioural benches, prediction   |
-| scripts/                       | GDS build (KLayout) and view writer                         |
+| src/otter_tank/characterise/   | primitives against hand figures and mismatch models         |
+| scripts/                       | GDS build and pictures (KLayout), view writer               |
 | views/                         | committed SPICE, LEF, model and filter netlist, generated   |
 | designs/qfilter/               | filter schematic, benches and studies                       |
+| designs/primitives/            | figures of the primitives' characterisation                 |
 | signoff/                       | configuration, locked limits, pending list                  |
-| doc/                           | datasheet, design review, spiral model, analysis            |
+| doc/                           | datasheet, primitives, review, spiral model, analysis       |
 | tests/                         | pytest; own cases, fixtures from runs, planted faults       |
 
 After a change to a primitive or its sizes, `make commit-views` renews the
