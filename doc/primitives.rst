@@ -244,8 +244,8 @@ matches 212, 3 and 256 devices after the shorted dummies are dropped.
 ``make layout-check`` finds every gate and resistor body inside the ring.
 
 
-4.5 Ratios by hand and in ngspice
----------------------------------
+4.5 Ratios against the hand figures
+-----------------------------------
 
 With G tied to REF, 100 uA into REF and every output drain held at the
 reference's drain voltage, each unit sees the same gate, drain and source
