@@ -304,12 +304,10 @@ unit's current moves by
 a branch of n units averages n such draws, and the forced reference adds its
 own, so sigma_k = sigma_unit sqrt(1/n_k + 1/n_REF). The sg13_hv_nmos card of
 mos_tt_mismatch draws delvto (7 mV) and factuo (0.5 %) over sqrt(m l w) in
-um2, and w and l by 3 nm each instance. The rppd card of res_typ_mismatch is
-an r3_cmc model with sw_mman = 1. Its Verilog-A source in the kit varies rsh
-by smm_rsh / sqrt(m L W) in percent, W by smm_w / sqrt(m L) and L by
-smm_l / sqrt(m W) in um, with L and W drawn (sw_mmgeo = 0) and W including
-the card's 6 nm offset. With smm_rsh = 1.5, smm_w = 0.01 and smm_l = 0.01,
-one 1 um by 10 um resistor varies by 0.577 %. A unit of 10 um by 2 um varies
+um2, and w and l by 3 nm each instance. The rppd draw is the one of the
+ResistorPair's estimate (section 6.6), with the card read by the same code,
+so one 1 um by 10 um resistor varies by 0.560 %, its body's share, since the
+heads are not drawn. A unit of 10 um by 2 um varies
 by 1.565 mV in threshold and 0.189 % in beta. Every value is parsed from the
 model files when the estimate is made. Note that the rppd card draws its
 numbers of standard deviations as gauss(1, 1), with a mean of 1, so every
@@ -331,25 +329,25 @@ each output's I_out / (n I_REF) is compared with the estimate below.
    * - D1
      - -0.160
      - 0.408
-     - 0.353
-     - 1.16
+     - 0.350
+     - 1.17
    * - D2
      - -0.139
      - 0.412
-     - 0.353
-     - 1.17
+     - 0.350
+     - 1.18
    * - D3
      - -0.120
      - 0.379
-     - 0.355
-     - 1.07
+     - 0.352
+     - 1.08
    * - D4
      - -0.146
      - 0.420
-     - 0.355
-     - 1.18
+     - 0.352
+     - 1.19
 
-The worst quotient, 1.18, is inside the factor of 1.5. Twenty samples give a
+The worst quotient, 1.19, is inside the factor of 1.5. Twenty samples give a
 sigma to about 16 %, and the reference's two units dominate every output's
 error, so the four rows are not independent checks and their means move
 together.

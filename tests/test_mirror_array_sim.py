@@ -11,7 +11,7 @@ from otter_tank.characterise.common import CharacteriseError, report
 from otter_tank.characterise.mirror import (FIGURES, MODELS, check_estimate, check_hand,
                                             currents, figures, hand_currents, nmos_draws,
                                             nmos_mismatch, nominal, parameters, ratio_sigmas,
-                                            rppd_mismatch, unit_sigmas, worst_deviation,
+                                            unit_sigmas, worst_deviation,
                                             worst_quotient)
 from otter_tank.kit import Kit
 
@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mirror"
 
 MOS = {"delvto": 0.007, "factuo": 0.005, "w": 3e-9, "l": 3e-9}
-RES = {"smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01, "width_offset": 0.006}
 
 # ------------------------------------------------------------------------------
 # Hand check
@@ -73,13 +72,10 @@ def test_missing_or_garbled_currents_fail(simulated, expected, message):
 
 
 def test_unit_sigmas_against_worked_numbers():
-    # 7 mV / sqrt(10 x 2); sqrt((0.5 % / sqrt(20))^2 + (3 nm / 2 um)^2 + (3 nm / 10 um)^2);
-    # sqrt(1.5 %^2 / (10 x 1.006) + (0.01 / sqrt(10) / 1.006)^2 + (0.01 / sqrt(1.006) / 10)^2)
-    threshold, beta, resistance = unit_sigmas(MOS, RES, 10.0, 2.0, 1.0, 10.0)
+    # 7 mV / sqrt(10 x 2); sqrt((0.5 % / sqrt(20))^2 + (3 nm / 2 um)^2 + (3 nm / 10 um)^2)
+    threshold, beta = unit_sigmas(MOS, 10.0, 2.0)
     assert threshold == pytest.approx(1.56525e-3, rel=1e-5)
     assert beta == pytest.approx(1.89473e-3, rel=1e-5)
-    assert resistance == pytest.approx(5.76549e-3, rel=1e-5)
-    assert unit_sigmas(MOS, RES, 10.0, 2.0)[2] == 0.0
 
 
 def test_ratio_sigmas_against_a_worked_number():
@@ -123,7 +119,6 @@ def test_missing_or_unusable_sigmas_fail(simulated, estimated):
 def test_kit_mismatch_cards_are_read():
     models = Kit().path / MODELS
     assert nmos_mismatch(models) == MOS
-    assert rppd_mismatch(models / "resistors_mod_mismatch.lib") == pytest.approx(RES)
 
 
 def test_parameters_are_read_once_each():
@@ -161,16 +156,6 @@ def test_nmos_card_of_another_form_fails(case, message):
         nmos_draws(CASES / case)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("rppd_missing.lib", "sets smm_w 0 times"),
-    ("rppd_garbled.lib", "no number"),
-    ("rppd_effective.lib", "sw_mmgeo"),
-    ("rppd_wide_draw.lib", "nsmm_l"),
-    ("nmos_good.lib", "no .subckt rppd"),
-])
-def test_rppd_card_missing_garbled_or_of_another_form_fails(case, message):
-    with pytest.raises(CharacteriseError, match=message):
-        rppd_mismatch(CASES / case)
 
 
 # ------------------------------------------------------------------------------

@@ -119,6 +119,7 @@ def test_card_of_the_right_form_is_read():
     ("rppd_weff_scaled.lib", "weff is not w plus a number"),
     ("rppd_no_head.lib", "rc is not rz"),
     ("rppd_two_contacts.lib", "c1 is not 1"),
+    ("rppd_scaled_draws.lib", "sw_mmgeo is set"),
     ("rppd_no_end.lib", "no end of the block"),
     ("rppd_no_subckt.lib", "no block"),
     ("rppd_missing.lib", "cannot read"),

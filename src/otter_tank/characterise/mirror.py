@@ -12,6 +12,7 @@ from ..cells import cell
 from ..kit import Kit
 from ..primitives.mirror_array import RES_WIDTH
 from .common import SAMPLES, CharacteriseError, report, run_deck, samples, spread
+from .resistors import MISMATCH_CARD, kit_card, segment_sigma
 
 CELL = "mirror_array"
 REFERENCE_CURRENT = 100e-6
@@ -25,7 +26,6 @@ COMMAND = ("signoff extract signoff/qfilter.toml mirror_array; python3 -m "
 MODELS = Path("libs.tech") / "ngspice" / "models"
 MOS_PARAMETERS = "sg13g2_moshv_mismatch.lib"
 MOS_CARD = "sg13g2_moshv_mod_mismatch.lib"
-RES_CARD = "resistors_mod_mismatch.lib"
 
 NOMINAL = (("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"))
 MISMATCH = (("cornerMOShv.lib", "mos_tt_mismatch"), ("cornerRES.lib", "res_typ_mismatch"))
@@ -181,53 +181,18 @@ def nmos_mismatch(models):
     return {key: values[name] for key, name in draws.items()}
 
 
-def rppd_mismatch(path):
-    """smm_rsh (%), smm_w and smm_l (um) of rppd's r3_cmc card and its width offset (um)."""
-    body = block(read_text(path), "subckt", "rppd", path)
-    found = {}
-    for name in ("smm_rsh", "smm_w", "smm_l"):
-        values = re.findall(rf"^\+\s*{name}\s*=\s*(\S+)", body, re.M)
-        if len(values) != 1:
-            raise CharacteriseError(f"{path}: rppd sets {name} {len(values)} times")
-        if not re.fullmatch(NUMBER, values[0]):
-            raise CharacteriseError(f"{path}: rppd {name} = {values[0]} is no number")
-        found[name] = float(values[0])
-    for name in ("nsmm_rsh", "nsmm_w", "nsmm_l"):
-        if not re.search(rf"\b{name}='gauss\(1,\s*1,", body):
-            raise CharacteriseError(f"{path}: rppd draws {name} in a form the estimate "
-                                    f"does not know")
-    if re.search(r"\bsw_mmgeo\s*=", body):
-        raise CharacteriseError(f"{path}: rppd sets sw_mmgeo, so its scaling differs")
-    offset = re.search(rf"^\+\s*weff\s*=\s*w\s*\+\s*({NUMBER})", body, re.M)
-    if not offset:
-        raise CharacteriseError(f"{path}: rppd has no weff = w + offset")
-    found["width_offset"] = float(offset.group(1)) * 1e6
-    return found
-
-
 # ------------------------------------------------------------------------------
 # Pelgrom estimate
 # ------------------------------------------------------------------------------
 
 
-def unit_sigmas(mos, res, w, l, res_w=None, res_l=None):
-    """Relative or absolute one-sigma draws of one unit, lengths in um.
-
-    Threshold in V, beta and resistance relative. The r3_cmc card varies
-    rsh by smm_rsh % over sqrt(m L W), W by smm_w over sqrt(m L) and L by
-    smm_l over sqrt(m W), L and W drawn (sw_mmgeo = 0), m = 1 a unit.
-    """
+def unit_sigmas(mos, w, l):
+    """One unit's threshold draw in V and its beta draw, relative; lengths in um."""
     area = w * l
     threshold = mos["delvto"] / math.sqrt(area)
     beta = math.sqrt((mos["factuo"] / math.sqrt(area)) ** 2
                      + (mos["l"] * 1e6 / l) ** 2 + (mos["w"] * 1e6 / w) ** 2)
-    resistance = 0.0
-    if res_l is not None:
-        width = res_w + res["width_offset"]
-        resistance = math.sqrt((0.01 * res["smm_rsh"]) ** 2 / (res_l * width)
-                               + (res["smm_w"] / math.sqrt(res_l) / width) ** 2
-                               + (res["smm_l"] / math.sqrt(width) / res_l) ** 2)
-    return threshold, beta, resistance
+    return threshold, beta
 
 
 def ratio_sigmas(ratios, gm_over_i, gmb_over_i, unit_current, resistance, sigmas):
@@ -322,9 +287,11 @@ def figures(folder, mirror, models, netlist=None):
     unit_current = REFERENCE_CURRENT / mirror.ratios[0]
     gm_over_i, gmb_over_i = op["gm"] / op["ids"], op["gmb"] / op["ids"]
     resistance = op["vsource"] / unit_current if mirror.degeneration is not None else 0.0
-    sigmas = unit_sigmas(nmos_mismatch(models), rppd_mismatch(Path(models) / RES_CARD),
-                         mirror.w, mirror.l,
-                         None if mirror.degeneration is None else RES_WIDTH, mirror.degeneration)
+    spread_r = 0.0
+    if mirror.degeneration is not None:
+        spread_r = segment_sigma(kit_card(section="res_typ_mismatch", card=MISMATCH_CARD),
+                                 RES_WIDTH, mirror.degeneration)
+    sigmas = (*unit_sigmas(nmos_mismatch(models), mirror.w, mirror.l), spread_r)
     estimate = ratio_sigmas(mirror.ratios, gm_over_i, gmb_over_i, unit_current, resistance,
                             sigmas)
     rows += [("vgs_v", op["vref"] - op["vsource"]), ("gm_over_i", gm_over_i),

@@ -150,6 +150,10 @@ def rppd_card(path, sheet):
         if number(values, name, where) != 1:
             raise CharacteriseError(f"{where}: {name} is not 1, so the head is not rc per end")
 
+    # segment_sigma scales the draws by the drawn sizes, as r3_cmc does without sw_mmgeo
+    if "sw_mmgeo" in values:
+        raise CharacteriseError(f"{where}: sw_mmgeo is set, so the draws scale otherwise")
+
     return RppdCard(
         sheet=sheet,
         width_offset=float(match.group(1)) * 1e6,
