@@ -105,8 +105,8 @@ def check_hand(simulated, expected, tolerance=TOLERANCE):
     index, deviation = worst_deviation(simulated, expected)
     if abs(deviation) > tolerance:
         raise CharacteriseError(
-            f"output {index + 1}: {simulated[index]:.4g} A against {expected[index]:.4g} A "
-            f"by hand, {100 * deviation:+.2f} %, beyond {100 * tolerance:g} %")
+            f"output {index + 1}: {simulated[index]:.4g} A against the hand figure "
+            f"{expected[index]:.4g} A, {100 * deviation:+.2f} %, beyond {100 * tolerance:g} %")
     return deviation
 
 
