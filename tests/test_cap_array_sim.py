@@ -9,7 +9,7 @@ import pytest
 
 from otter_tank.cells import cell
 from otter_tank.characterise.capacitors import (ac_deck, characterise, check_hand,
-                                                check_pelgrom, extracted_subcircuit,
+                                                check_pelgrom,
                                                 hand_capacitance, hand_check, mismatch_deck,
                                                 mismatch_model, ratio_sigma, relative_error,
                                                 unit_sigma)
@@ -59,15 +59,6 @@ def test_ac_deck_drives_one_plate_and_holds_the_rest():
     assert "va_top a_top 0 dc 0" in deck.splitlines()
     assert deck.splitlines()[deck.splitlines().index(".control") + 1] == "set num_threads=1"
     assert "let c_through = abs(imag(i(vb_top))/(2*pi*1e+06))" in deck
-
-
-def test_extracted_netlist_missing_or_of_another_cell_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="no extracted netlist"):
-        extracted_subcircuit(tmp_path / "none.spice", "cap_array")
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt hbt_pair C1 C2\n.ends hbt_pair\n")
-    with pytest.raises(CharacteriseError, match="no .subckt cap_array"):
-        extracted_subcircuit(other, "cap_array")
 
 
 # ------------------------------------------------------------------------------

@@ -4,8 +4,8 @@
 
 import pytest
 
-from otter_tank.characterise.common import (CharacteriseError, printed, report, samples,
-                                            seeded, spread)
+from otter_tank.characterise.common import (CharacteriseError, extracted_subcircuit, printed,
+                                            report, samples, seeded, spread)
 
 DECK = """seeded resistor
 .subckt unit a b
@@ -78,3 +78,15 @@ def test_fewer_than_two_samples_and_a_failing_deck_are_refused(tmp_path):
         samples(tmp_path, DECK, ["volts"], count=1)
     with pytest.raises(CharacteriseError, match="ngspice failed"):
         samples(tmp_path, DECK.replace("i1 0 out", "i1 0 out nonsense"), ["volts"], count=2)
+
+
+def test_extracted_netlist_missing_or_without_its_cell_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read extracted netlist"):
+        extracted_subcircuit(tmp_path / "none.spice", "cell")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no .subckt cell"):
+        extracted_subcircuit(other, "cell")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a b\n.ends\n")
+    assert extracted_subcircuit(netlist, "cell").startswith(".subckt cell")

@@ -10,7 +10,8 @@ from pathlib import Path
 
 from ..cells import cell
 from ..kit import Kit
-from .common import CharacteriseError, report, run_deck, samples, spread
+from .common import (CharacteriseError, extracted_subcircuit, read_text, report, run_deck,
+                     samples, spread)
 
 CELL = "cap_array"
 PAIRS = (("c1p", "c2p"), ("c1n", "c2n"))
@@ -101,11 +102,7 @@ def mismatch_model(text):
 def unit_sigma(kit, unit_um):
     """Relative sigma of one unit from the kit's mismatch library."""
     path = kit.path / "libs.tech" / "ngspice" / "models" / MISMATCH_LIBRARY
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CharacteriseError(f"no mismatch library at {path}") from None
-    return mismatch_model(text) / math.sqrt(unit_um * unit_um)
+    return mismatch_model(read_text(path, "mismatch library")) / math.sqrt(unit_um * unit_um)
 
 
 def ratio_sigma(sigma, first, second):
@@ -196,16 +193,6 @@ def mismatch_deck(subcircuit, name, labels):
         ".endc",
         ".end",
         ""])
-
-
-def extracted_subcircuit(path, name):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CharacteriseError(f"no extracted netlist at {path}; run signoff extract") from None
-    if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
-        raise CharacteriseError(f"{path}: no .subckt {name}")
-    return text
 
 
 # ------------------------------------------------------------------------------

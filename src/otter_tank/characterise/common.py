@@ -20,6 +20,21 @@ class CharacteriseError(RuntimeError):
     """A characterisation run that failed or printed no usable figure."""
 
 
+def read_text(path, what="file"):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {what} {path}: {error.strerror}") from None
+
+
+def extracted_subcircuit(path, name):
+    """Text of a netlist that signoff extract wrote, holding .subckt `name`."""
+    text = read_text(path, "extracted netlist (run signoff extract)")
+    if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
+        raise CharacteriseError(f"{path}: no .subckt {name}")
+    return text
+
+
 def run_deck(folder, deck, names):
     """Run one deck in its own folder and return the printed `names` as floats.
 

@@ -11,7 +11,8 @@ from pathlib import Path
 from ..cells import cell
 from ..kit import Kit
 from ..primitives.mirror_array import RES_WIDTH
-from .common import SAMPLES, CharacteriseError, report, run_deck, samples, spread
+from .common import (SAMPLES, CharacteriseError, extracted_subcircuit, read_text, report,
+                     run_deck, samples, spread)
 from .resistors import MISMATCH_CARD, kit_card, segment_sigma
 
 CELL = "mirror_array"
@@ -113,13 +114,6 @@ def check_hand(simulated, expected, tolerance=TOLERANCE):
 # ------------------------------------------------------------------------------
 # Kit mismatch parameters
 # ------------------------------------------------------------------------------
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {path}: {error.strerror}") from None
 
 
 def parameters(path, names):
@@ -250,9 +244,7 @@ def nominal(folder, mirror):
 
 def extracted(folder, mirror, netlist):
     """The extracted netlist at tt, output currents only."""
-    text = read_text(netlist)
-    if not re.search(rf"^\.subckt\s+{mirror.name}\s", text, re.M | re.I):
-        raise CharacteriseError(f"{netlist}: no .subckt {mirror.name}")
+    text = extracted_subcircuit(netlist, mirror.name)
     figures = run_deck(Path(folder) / "extracted",
                        deck(mirror, text, NOMINAL, probes=False),
                        [f"iout{index}" for index in range(1, mirror.outputs + 1)])

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from ..kit import Kit
 from ..primitives import ResistorPair
-from .common import CharacteriseError, report, run_deck, samples, spread
+from .common import (CharacteriseError, extracted_subcircuit, read_text, report, run_deck,
+                     samples, spread)
 
 MODELS = "libs.tech/ngspice/models"
 CORNERS = "cornerRES.lib"
@@ -113,22 +114,15 @@ def number(values, name, where):
 def sheet_resistance(path, section="res_typ"):
     """rsh_rppd of one section of the corner library, in ohm per square."""
     path = Path(path)
-    text = read(path)
+    text = read_text(path)
     lines = block(text, rf"\.lib\s+{section}", rf"\.endl\s+{section}", path.name)
     return number(assignments(lines), "rsh_rppd", f"{path.name} {section}")
-
-
-def read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {path}: {error.strerror}") from None
 
 
 def rppd_card(path, sheet):
     """The rppd subcircuit's width offset, head resistance and r3_cmc mismatch card."""
     path = Path(path)
-    lines = block(read(path), r"\.subckt\s+rppd\s+.*", r"\.ends(\s+rppd)?", path.name)
+    lines = block(read_text(path), r"\.subckt\s+rppd\s+.*", r"\.ends(\s+rppd)?", path.name)
     values = assignments(lines)
     where = f"{path.name} rppd"
 
@@ -320,7 +314,7 @@ def main(argv=None):
         text = figures(args.out_dir)
         if args.extracted:
             r_a, r_b, expected = hand_check(args.out_dir, kit_card(), ResistorPair(),
-                                            read(args.extracted), "extracted")
+                                            extracted_subcircuit(args.extracted, "resistor_pair"), "extracted")
             print(f"extracted {args.extracted}: r_a = {r_a:.6g}, r_b = {r_b:.6g}, "
                   f"hand {expected:.6g} ohm")
     except (CharacteriseError, ValueError) as error:
