@@ -39,10 +39,14 @@ all: gds views
 
 install: $(BUILD)/.installed
 
-# The package runs from src through PYTHONPATH, so only the test runner is installed
+# The package runs from src through PYTHONPATH, so only the packages it imports
+# and the test runner are installed; pip leaves those already present alone
+REQUIREMENTS = $(shell $(PYTHON) -c "import tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+    print(' '.join(repr(package) for package in project['dependencies'] + project['optional-dependencies']['test']))")
+
 $(BUILD)/.installed: pyproject.toml
 	mkdir -p $(BUILD)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check "pytest>=8"
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(REQUIREMENTS)
 	touch $@
 
 # The stamp changes only when the kit's path or files do, so a new kit rebuilds all
