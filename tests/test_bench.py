@@ -304,7 +304,37 @@ def test_runner_refuses_a_deck_that_ngspice_refuses(tmp_path, deck):
     runner = Runner(tmp_path / "runs", header(tmp_path), CASES / "rlc_cells.spice",
                     decks=CASES)
     with pytest.raises(BenchError, match="ngspice failed"):
-        runner.run(deck, ictrl_ua=0)
+        runner.run(deck)
+
+
+def test_runner_refuses_a_missing_deck(tmp_path):
+    runner = Runner(tmp_path / "runs", header(tmp_path), CASES / "rlc_cells.spice")
+    with pytest.raises(BenchError, match="no deck nosuch.sp"):
+        runner.run("nosuch")
+
+
+def test_first_setting_starts_from_the_supply_ramp(tmp_path):
+    runner = Runner(tmp_path / "runs", header(tmp_path), CASES / "rlc_cells.spice")
+    runner.run("loop_ac", ictrl_ua=20.0)
+    runner.run("loop_ac", ictrl_ua=0.0)
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == \
+        ["001_start", "002_loop_ac", "003_loop_ac"]
+    ramp = (tmp_path / "runs" / "001_start" / "solution.ic").read_text()
+    assert ".ic v(vcc) = 3.3" in ramp
+    assert (tmp_path / "runs" / "002_loop_ac" / "nodeset.spice").read_text() == \
+        "* solved at ictrl 20 uA\n" + "".join(f".nodeset {line[4:]}\n"
+                                              for line in ramp.splitlines()
+                                              if line.startswith(".ic "))
+
+
+def test_a_ramp_that_leaves_no_solution_fails(tmp_path):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "fixture.spice").write_text((bench.DECKS / "fixture.spice").read_text())
+    (decks / "start.sp").write_text((CASES / "start_no_solution.sp").read_text())
+    runner = Runner(tmp_path / "runs", header(tmp_path), CASES / "rlc_cells.spice", decks=decks)
+    with pytest.raises(BenchError, match="left no solution.ic"):
+        runner.run("start_no_solution", ictrl_ua=0.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -423,7 +453,8 @@ def test_hbt_nets_refuses_an_unknown_model(tmp_path):
 def vccb_level(tmp_path, header_text):
     decks = tmp_path / "decks"
     decks.mkdir()
-    shutil.copy(bench.DECKS / "fixture.spice", decks / "fixture.spice")
+    for deck in ("fixture.spice", "start.sp"):
+        shutil.copy(bench.DECKS / deck, decks / deck)
     shutil.copy(CASES / "vccb_probe.sp", decks / "vccb_probe.sp")
     runner = Runner(tmp_path / "runs", header(tmp_path, header_text),
                     CASES / "rlc_cells.spice", decks=decks)

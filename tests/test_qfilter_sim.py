@@ -165,12 +165,12 @@ def test_spiral_metal_resistance_rises_with_temperature(tmp_path):
 REVIEWED = ROOT / "tests" / "cases" / "bench" / "rv7"
 
 
-def sample_header(tmp_path):
+def sample_header(tmp_path, folder=REVIEWED, sample="sample_612200005.spice"):
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set")
     path = tmp_path / "header.spice"
-    path.write_text(os.path.expandvars((REVIEWED / "sample_612200005.spice").read_text())
-                    + f'.include "{REVIEWED / "inductor2.spice"}"\n')
+    path.write_text(os.path.expandvars((folder / sample).read_text())
+                    + f'.include "{folder / "inductor2.spice"}"\n')
     return path
 
 
@@ -180,14 +180,64 @@ def test_mismatch_sample_solves_4ua_from_the_0ua_setting(tmp_path):
 
     # The case is only worth keeping while the op from nothing still fails
     with pytest.raises(BenchError, match="operating point could not be simulated"):
-        Runner(tmp_path / "cold", header, cells).run("tails", ictrl_ua=4)
+        Runner(tmp_path / "cold", header, cells)._run("tails", {"ictrl_ua": 4})
 
     runner = Runner(tmp_path / "runs", header, cells)
     loop = bench.Loop(runner)
     loop(0)
     found = loop(4 / bench.ICTRL_FULL_UA)
-    nodeset = (tmp_path / "runs" / "002_loop_ac" / "nodeset.spice").read_text()
+    nodeset = (tmp_path / "runs" / "003_loop_ac" / "nodeset.spice").read_text()
     assert nodeset.startswith("* solved at ictrl 0 uA")
     assert found.stable
     assert found.f0 == pytest.approx(2.5184e9, rel=1e-3)
     assert found.q == pytest.approx(3.741, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# First setting of a mismatch sample
+# ------------------------------------------------------------------------------
+
+RAMPED = ROOT / "tests" / "cases" / "bench" / "rw1"
+
+# Loop resonance of the sample at ICTRL 0 uA on the netlist kept with it
+F0_612210008 = 2.5435e9
+Q_612210008 = 3.158
+
+
+def solution(folder):
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"^\.ic (\S+) = (\S+)$",
+                                     (folder / "solution.ic").read_text(), re.MULTILINE)}
+
+
+def test_mismatch_sample_solves_its_first_setting_from_the_supply_ramp(tmp_path):
+    header = sample_header(tmp_path, RAMPED, "sample_612210008.spice")
+    cells = RAMPED / "qfilter.spice"
+
+    with pytest.raises(BenchError, match="operating point could not be simulated"):
+        Runner(tmp_path / "cold", header, cells)._run("loop_ac", {"ictrl_ua": 0})
+
+    runner = Runner(tmp_path / "runs", header, cells)
+    found = bench.Loop(runner)(0)
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == \
+        ["001_start", "002_loop_ac"]
+    nodeset = (tmp_path / "runs" / "002_loop_ac" / "nodeset.spice").read_text()
+    assert nodeset.startswith("* solved at ictrl 0 uA\n.nodeset v(vcc) = 3.3\n")
+    assert found.stable
+    assert found.f0 == pytest.approx(F0_612210008, rel=1e-3)
+    assert found.q == pytest.approx(Q_612210008, rel=0.01)
+
+
+def test_supply_ramp_reaches_the_point_solved_from_nothing(tmp_path):
+    header_path = tmp_path / "header.spice"
+    header_path.write_text(header("tt") + "\n")
+    cold = Runner(tmp_path / "cold", header_path, CELLS)._run("loop_ac", {"ictrl_ua": 0.0})
+    ramped = Runner(tmp_path / "ramped", header_path, CELLS).run("loop_ac", ictrl_ua=0.0)
+
+    first, second = solution(cold), solution(ramped)
+    assert len(first) > 80 and first.keys() == second.keys()
+    for node, value in first.items():
+        # wrnodev prints six digits, and the thermal nodes hold kelvin of self-heating
+        tolerance = 0.01 if node.endswith(".t)") else 2e-5
+        assert second[node] == pytest.approx(value, abs=tolerance), node
+    assert ramped.parent.joinpath("001_start", "solution.ic").is_file()

@@ -418,7 +418,7 @@ def variant(out, name, header, text, solutions):
 def decks_folder(out):
     folder = out / "decks"
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("fixture.spice", "loop_ac.sp"):
+    for name in ("fixture.spice", "start.sp", "loop_ac.sp"):
         shutil.copy(bench.DECKS / name, folder / name)
     for deck in DECKS:
         shutil.copy(STUDY / f"{deck}.sp", folder / f"{deck}.sp")

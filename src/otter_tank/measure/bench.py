@@ -102,7 +102,8 @@ class Runner:
     A run at a setting starts its operating point from the node voltages of
     the nearest setting solved before, which loop_ac leaves in solution.ic.
     From nothing, Newton's method can drive the self-heating HBTs to NaN at
-    scattered settings of a mismatch sample, and no stepping recovers.
+    scattered settings of a mismatch sample, and no stepping recovers, so
+    the first setting starts from the end of a supply ramp (start.sp).
     """
 
     def __init__(self, folder, header, cells, decks=DECKS):
@@ -122,12 +123,25 @@ class Runner:
             raise BenchError(f"kit .spiceinit not found at {self.spiceinit}; set PDK_ROOT")
 
     def run(self, deck, **params):
+        if "ictrl_ua" in params and not self.solutions:
+            self.start(params)
+        return self._run(deck, params)
+
+    def start(self, params):
+        """Solve the setting of `params` by the supply ramp, for the runs that follow."""
+        folder = self._run("start", params)
+        if params["ictrl_ua"] not in self.solutions:
+            raise BenchError(f"the supply ramp in {folder} left no solution.ic")
+
+    def _run(self, deck, params):
         self.count += 1
         folder = self.folder / f"{self.count:03d}_{deck}"
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
 
+        if not (self.decks / f"{deck}.sp").is_file():
+            raise BenchError(f"no deck {deck}.sp in {self.decks}")
         shutil.copy(self.decks / f"{deck}.sp", folder / "deck.sp")
         shutil.copy(self.decks / "fixture.spice", folder / "fixture.spice")
         shutil.copy(self.spiceinit, folder / ".spiceinit")
@@ -143,7 +157,7 @@ class Runner:
         ngspice(folder, dict(os.environ, PDK="ihp-sg13g2"))
 
         solution = folder / "solution.ic"
-        if "ictrl_ua" in params and solution.is_file():
+        if "ictrl_ua" in params and solution.is_file() and ".ic " in solution.read_text():
             self.solutions[params["ictrl_ua"]] = solution.read_text()
         return folder
 

@@ -102,7 +102,8 @@ Q is nearest 20, with that Q, and the rows f0_q20_setting and
 f0_q20_setting_corners hold it within 2 % of 20. Each ngspice run starts its
 operating point from a .nodeset of the nearest setting already solved,
 because from nothing the self-heating HBTs can leave the solver with no
-solution (design review RV-7). `make sizing-rule`
+solution (design review RV-7). The first setting of a bench starts from the
+end of a DC ramp of VCC from 0 V (`start.sp`, design review RW-1). `make sizing-rule`
 runs the qrange bench at slow, 85 C and R_L low, the crossing of the sizing
 rule (doc/datasheet.rst, section 3). On the present schematic it fails, with
 Q 34.6 at most there (design review DN-12).
