@@ -15,7 +15,12 @@ guard ring are drawn by the primitive, and a LEF 5.8 abstract with its pins
 on metal and an obstruction over the rest. Construction checks every field
 against the kit's rules, read from the kit's technology file and DRC rule
 table, and against the primitive's own design limits, and raises
-``ValueError`` naming the field and the limit before anything is drawn.
+``ValueError`` naming the field and the limit before anything is drawn. A
+value of the wrong type is refused with the kind of value expected, and a
+range that is the primitive's own carries the words "a design limit". A list
+given for a sequence field (the ratios of MirrorArray, and the capacitors of
+CapArray with each of their pairs) is stored as a tuple, so the cell stays
+hashable and equal to one built from tuples.
 
 The signed-off cells are listed in ``src/otter_tank/cells.py``, each
 primitive at the size the filter will use and at the ends of its field

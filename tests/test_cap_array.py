@@ -54,6 +54,9 @@ def test_unit_just_past_each_limit_raises(value, message):
     ((("a", 2), "b"), "pair expected"),
     ("c1p", "pairs expected"),
     (None, "pairs expected"),
+    ({"c1p": 4, "c2p": 6}, "pairs expected"),
+    ([["a", 2], ["b", "2"]], "whole number"),
+    ([["a", 2], ["b", 2, 2]], "pair expected"),
 ])
 def test_bad_capacitors_raise(capacitors, message):
     with pytest.raises(ValueError, match=message) as error:
@@ -66,11 +69,39 @@ def test_bad_capacitors_raise(capacitors, message):
     (5, "1 to 4"),
     (2.0, "whole number"),
     (False, "whole number"),
+    ("2", "whole number"),
 ])
 def test_columns_just_past_each_limit_raise(columns, message):
     with pytest.raises(ValueError, match=message) as error:
         CapArray(capacitors=(("a", 4), ("b", 8)), columns=columns)
     assert "columns" in str(error.value)
+
+
+def test_design_limits_are_named_as_such():
+    for fields in ({"capacitors": (("a", 17), ("b", 2))}, {"columns": 5},
+                   {"capacitors": tuple((f"c{index}", 2) for index in range(5))}):
+        with pytest.raises(ValueError, match="design limit"):
+            CapArray(**fields)
+
+
+@pytest.mark.parametrize("fields", [{"capacitors": (("a", True), ("b", 2))},
+                                    {"capacitors": (("a", "2"), ("b", 2))},
+                                    {"columns": True}, {"columns": "2"}])
+def test_wrong_types_are_not_called_design_limits(fields):
+    with pytest.raises(ValueError, match="whole number expected") as error:
+        CapArray(**fields)
+    assert "design limit" not in str(error.value)
+
+
+@pytest.mark.parametrize("given", [
+    [list(pair) for pair in PLANNED],
+    list(PLANNED),
+    tuple(list(pair) for pair in PLANNED),
+])
+def test_capacitors_given_as_lists_are_kept_as_tuples(given):
+    array = CapArray(capacitors=given)
+    assert array.capacitors == PLANNED
+    assert array == CapArray() and hash(array) == hash(CapArray())
 
 
 def test_counts_that_leave_part_of_a_row_are_refused():

@@ -34,6 +34,14 @@ def test_just_past_each_limit_raises(field, value, message):
     assert field in str(error.value)
 
 
+def test_dummies_limit_is_named_and_a_wrong_type_is_not():
+    with pytest.raises(ValueError, match=r"dummies: 5 outside 0 to 4 \(a design limit\)"):
+        HbtPair(dummies=5)
+    with pytest.raises(ValueError, match="dummies: a whole number expected") as error:
+        HbtPair(dummies=True)
+    assert "design limit" not in str(error.value)
+
+
 def test_bad_cell_name_is_refused():
     with pytest.raises(ValueError, match="name"):
         HbtPair(name="hbt-pair")

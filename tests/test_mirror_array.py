@@ -38,12 +38,19 @@ from otter_tank.primitives.mirror_array import centroids, placement
     ("ratios", (2, -2), "1 to 128"),
     ("ratios", (2, 2.0), "whole number"),
     ("ratios", (2, True), "whole number"),
+    ("ratios", (2, 127), "129 units in all"),
     ("ratios", (2, 128), "130 units in all"),
     ("ratios", "2, 28", "unit counts"),
     ("ratios", None, "unit counts"),
+    ("ratios", (2, "28"), "whole number"),
+    ("ratios", (2, None), "whole number"),
+    ("ratios", [2, "28"], "whole number"),
+    ("ratios", {2, 28}, "unit counts"),
     ("dummies", -1, "0 to 4"),
     ("dummies", 5, "0 to 4"),
     ("dummies", 1.0, "whole number"),
+    ("dummies", True, "whole number"),
+    ("degeneration", 0, "rppd_minL"),
     ("degeneration", 0.495, "rppd_minL"),
     ("degeneration", 50.005, "rppd_minL"),
     ("degeneration", 10.002, "grid"),
@@ -59,9 +66,33 @@ def test_just_past_each_limit_raises(field, value, message):
 
 def test_design_limits_are_named_as_such():
     for fields in ({"dummies": 5}, {"degeneration": 50.005}, {"ratios": (2, 128)},
-                   {"ratios": (2,) * 8}):
+                   {"ratios": (2,) * 8}, {"ratios": (2, 129)}):
         with pytest.raises(ValueError, match="design limit"):
             MirrorArray(**fields)
+
+
+@pytest.mark.parametrize("fields", [{"dummies": True}, {"dummies": 1.0}, {"dummies": "2"},
+                                    {"ratios": (2, True)}])
+def test_wrong_types_are_not_called_design_limits(fields):
+    with pytest.raises(ValueError, match="whole number expected") as error:
+        MirrorArray(**fields)
+    assert "design limit" not in str(error.value)
+
+
+def test_one_finger_just_under_the_least_width_raises():
+    with pytest.raises(ValueError, match="nmosHV_minW") as error:
+        MirrorArray(w=0.295, ng=1, l=0.45, ratios=(1, 2), dummies=0, degeneration=None)
+    assert str(error.value).startswith("w:")
+    MirrorArray(w=0.3, ng=1, l=0.45, ratios=(1, 2), dummies=0, degeneration=None)
+
+
+def test_ratios_given_as_a_list_are_kept_as_a_tuple():
+    given = [2, 28, 28, 24, 24]
+    mirror = MirrorArray(ratios=given)
+    given.append(4)
+    assert mirror.ratios == (2, 28, 28, 24, 24)
+    assert mirror == MirrorArray() and hash(mirror) == hash(MirrorArray())
+    assert len({mirror, MirrorArray()}) == 1
 
 
 @pytest.mark.parametrize("ratios", [(1, 1), (2, 3, 5), (1, 2, 2, 1)])

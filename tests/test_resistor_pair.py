@@ -34,9 +34,11 @@ from otter_tank.primitives.resistor_pair import assign_tracks
     ("segments", 3, "odd"),
     ("segments", 2.0, "whole number"),
     ("segments", True, "whole number"),
+    ("segments", "2", "whole number"),
     ("dummies", -1, "0 to 4"),
     ("dummies", 5, "0 to 4"),
     ("dummies", 1.5, "whole number"),
+    ("dummies", True, "whole number"),
     ("connection", "serial", "parallel, series"),
     ("connection", "Parallel", "parallel, series"),
     ("connection", None, "parallel, series"),
@@ -45,6 +47,8 @@ from otter_tank.primitives.resistor_pair import assign_tracks
     ("order", "ABB", "not 2 A and 2 B"),
     ("order", "abba", "not 2 A and 2 B"),
     ("order", 1221, "a string of A and B"),
+    ("order", None, "a string of A and B"),
+    ("order", ["A", "B", "B", "A"], "a string of A and B"),
 ])
 def test_just_past_each_limit_raises(field, value, message):
     with pytest.raises(ValueError, match=message) as error:
@@ -56,6 +60,20 @@ def test_design_limits_say_so():
     for fields in ({"segments": 9}, {"dummies": 5}, {"segments": 5}):
         with pytest.raises(ValueError, match="design limit"):
             ResistorPair(**fields)
+
+
+@pytest.mark.parametrize("fields", [{"segments": True}, {"segments": "2"},
+                                    {"dummies": True}, {"dummies": 1.5}])
+def test_wrong_types_are_not_called_design_limits(fields):
+    with pytest.raises(ValueError, match="whole number expected") as error:
+        ResistorPair(**fields)
+    assert "design limit" not in str(error.value)
+
+
+def test_one_segment_takes_one_letter_of_each():
+    with pytest.raises(ValueError, match="order: 'AA' is not 1 A and 1 B"):
+        ResistorPair(segments=1, order="AA")
+    ResistorPair(segments=1, order="AB")
 
 
 def test_order_off_centre_for_more_segments_is_refused():

@@ -17,11 +17,12 @@ def check_number(field, value):
         raise ValueError(f"{field}: a finite number expected, got {value!r}")
 
 
-def check_count(field, value, least, most):
+def check_count(field, value, least, most, reason=None):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{field}: a whole number expected, got {value!r}")
     if not least <= value <= most:
-        raise ValueError(f"{field}: {value} outside {least} to {most}")
+        source = f" ({reason})" if reason else ""
+        raise ValueError(f"{field}: {value} outside {least} to {most}{source}")
 
 
 def check_grid(field, value, grid):
@@ -29,10 +30,24 @@ def check_grid(field, value, grid):
         raise ValueError(f"{field}: {value} um is off the {grid} um grid")
 
 
+def frozen(value):
+    """Lists and tuples, nested ones too, as tuples; anything else unchanged."""
+    if isinstance(value, (list, tuple)):
+        return tuple(frozen(item) for item in value)
+    return value
+
+
 class Primitive:
     """Validation on construction, and the GDS and LEF views of a plan."""
 
+    sequences = ()
+
     def __post_init__(self):
+        # A list given for a sequence field is stored as a tuple, so that the
+        # instance stays hashable and equal to one built from tuples
+        for field in self.sequences:
+            object.__setattr__(self, field, frozen(getattr(self, field)))
+
         if not isinstance(self.name, str) or not self.name.isidentifier():
             raise ValueError(f"name: a cell name of letters, digits and _ expected, got {self.name!r}")
         self.validate(Kit(self.kit))

@@ -79,6 +79,8 @@ class CapArray(Primitive):
     name: str = "cap_array"
     kit: str = "ihp-sg13g2"
 
+    sequences = ("capacitors",)
+
     # ------------------------------------------------------------------------
     # Limits
     # ------------------------------------------------------------------------
@@ -89,7 +91,7 @@ class CapArray(Primitive):
         self.validate_columns()
 
     def validate_capacitors(self):
-        if not isinstance(self.capacitors, (tuple, list)):
+        if not isinstance(self.capacitors, tuple):
             raise ValueError(
                 f"capacitors: (name, units) pairs expected, got {self.capacitors!r}")
         if not LEAST_CAPACITORS <= len(self.capacitors) <= MOST_CAPACITORS:
@@ -98,7 +100,7 @@ class CapArray(Primitive):
                 f"{MOST_CAPACITORS} allowed (a design limit)")
         seen = set()
         for entry in self.capacitors:
-            if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+            if not isinstance(entry, tuple) or len(entry) != 2:
                 raise ValueError(f"capacitors: a (name, units) pair expected, got {entry!r}")
             label, count = entry
             if (not isinstance(label, str) or not label.isascii() or not label.isidentifier()
@@ -109,10 +111,7 @@ class CapArray(Primitive):
                 raise ValueError(
                     f"capacitors: name {label!r} given twice (SPICE ignores case)")
             seen.add(label.upper())
-            try:
-                check_count(f"capacitors: {label} units", count, 1, MOST_UNITS)
-            except ValueError as error:
-                raise ValueError(f"{error} (a design limit)") from None
+            check_count(f"capacitors: {label} units", count, 1, MOST_UNITS, "a design limit")
 
     def validate_unit(self, kit):
         check_number("unit", self.unit)
@@ -155,10 +154,7 @@ class CapArray(Primitive):
                 f"the largest unit)")
 
     def validate_columns(self):
-        try:
-            check_count("columns", self.columns, 1, MOST_COLUMNS)
-        except ValueError as error:
-            raise ValueError(f"{error} (a design limit)") from None
+        check_count("columns", self.columns, 1, MOST_COLUMNS, "a design limit")
         for label, count in self.capacitors:
             if count % self.columns:
                 raise ValueError(

@@ -56,10 +56,7 @@ class HbtPair(Primitive):
     def validate(self, kit):
         check_count("emitters", self.emitters,
                     int(kit.rule("npn13G2_minNX")), int(kit.rule("npn13G2_maxNX")))
-        try:
-            check_count("dummies", self.dummies, 0, MOST_DUMMIES)
-        except ValueError as error:
-            raise ValueError(f"{error} (a design limit)") from None
+        check_count("dummies", self.dummies, 0, MOST_DUMMIES, "a design limit")
         check_number("spacing", self.spacing)
         check_grid("spacing", self.spacing, kit.grid)
         least = kit.rule("pSD_b")

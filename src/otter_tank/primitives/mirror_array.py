@@ -97,6 +97,8 @@ class MirrorArray(Primitive):
     name: str = "mirror_array"
     kit: str = "ihp-sg13g2"
 
+    sequences = ("ratios",)
+
     # ------------------------------------------------------------------------
     # Limits
     # ------------------------------------------------------------------------
@@ -127,7 +129,7 @@ class MirrorArray(Primitive):
                              f"(nmosHV_minL, nmosHV_maxL)")
 
         # Ratios
-        if not isinstance(self.ratios, (tuple, list)):
+        if not isinstance(self.ratios, tuple):
             raise ValueError(f"ratios: unit counts, reference first, expected, "
                              f"got {self.ratios!r}")
         if not 2 <= len(self.ratios) <= MOST_OUTPUTS + 1:
@@ -135,7 +137,7 @@ class MirrorArray(Primitive):
                 f"ratios: a reference and 1 to {MOST_OUTPUTS} outputs expected, got "
                 f"{len(self.ratios)} counts (a design limit)")
         for count in self.ratios:
-            check_count("ratios", count, 1, MOST_UNITS)
+            check_count("ratios", count, 1, MOST_UNITS, "a design limit")
         total = sum(self.ratios)
         if total > MOST_UNITS:
             raise ValueError(f"ratios: {total} units in all, more than {MOST_UNITS} "
@@ -144,14 +146,11 @@ class MirrorArray(Primitive):
         if len(odd) > 1:
             doubled = tuple(2 * count for count in self.ratios)
             raise ValueError(
-                f"ratios: {tuple(self.ratios)} has {len(odd)} odd counts, and a row "
+                f"ratios: {self.ratios} has {len(odd)} odd counts, and a row "
                 f"placed in mirror image centres at most one odd branch on the middle "
                 f"unit; double every count, {doubled}, to keep the ratios")
 
-        try:
-            check_count("dummies", self.dummies, 0, MOST_DUMMIES)
-        except ValueError as error:
-            raise ValueError(f"{error} (a design limit)") from None
+        check_count("dummies", self.dummies, 0, MOST_DUMMIES, "a design limit")
 
         # Degeneration
         if self.degeneration is not None:

@@ -81,11 +81,8 @@ class ResistorPair(Primitive):
             raise ValueError(f"length: {self.length} um outside {least:g} to {most:g} um "
                              f"(rppd_minL, Rppd.e, rppd_maxL)")
 
-        try:
-            check_count("segments", self.segments, 1, MOST_SEGMENTS)
-            check_count("dummies", self.dummies, 0, MOST_DUMMIES)
-        except ValueError as error:
-            raise ValueError(f"{error} (a design limit)") from None
+        check_count("segments", self.segments, 1, MOST_SEGMENTS, "a design limit")
+        check_count("dummies", self.dummies, 0, MOST_DUMMIES, "a design limit")
         if self.segments > 1 and self.segments % 2:
             raise ValueError(
                 f"segments: {self.segments} is odd, and an odd count per resistor has no "
