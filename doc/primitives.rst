@@ -156,8 +156,15 @@ kit's technology file when a cell is constructed.
      - 10
      - 0.5 to 50
      - rppd_minL, design limit
+   * - row length (um, ring included)
+     - 625.9
+     - at most 1000
+     - design limit, the filter block's width (its core column is 150 to
+       250 um, narrower than the planned row)
 
-The rppd width is fixed at 1 um, and every length is checked against the
+The row length is taken from the plan that is drawn, once every other field
+has passed, and a refusal names ratios, dummies, ng and l, which set it. The
+rppd width is fixed at 1 um, and every length is checked against the
 5 nm grid. A finger is never narrower than nmosHV_minW, so the PCell's broken
 contacts on an odd finger under 0.3 um cannot occur. Two or more odd counts
 cannot share one centre in a row placed in mirror image, and such ratios are

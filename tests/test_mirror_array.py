@@ -9,7 +9,7 @@ from conftest import lef_pins
 
 from otter_tank.cells import cell
 from otter_tank.primitives import MirrorArray
-from otter_tank.primitives.mirror_array import centroids, placement
+from otter_tank.primitives.mirror_array import LONGEST_ROW, centroids, placement
 
 # ------------------------------------------------------------------------------
 # Limits
@@ -113,8 +113,49 @@ def test_bad_cell_name_and_wrong_kit_are_refused():
 
 def test_limits_themselves_are_accepted():
     MirrorArray(w=0.3, l=0.45, ng=1, ratios=(1, 2), dummies=0, degeneration=None)
-    MirrorArray(w=9.9, l=10.0, ng=33, ratios=(8,) + (20,) * 6, dummies=4, degeneration=50.0)
+    MirrorArray(w=9.9, l=0.45, ng=33, ratios=(1, 2), dummies=0, degeneration=50.0)
+    MirrorArray(w=10.0, l=10.0, ng=1, ratios=(1, 2), dummies=4, degeneration=50.0)
+    MirrorArray(w=10.0, l=2.0, ng=2, ratios=(8,) + (20,) * 6, dummies=4, degeneration=50.0)
     MirrorArray(w=0.6, ng=2, degeneration=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Row length
+# ------------------------------------------------------------------------------
+
+LONG_ROW = {"w": 10.0, "ng": 2, "ratios": (2, 98), "dummies": 0, "degeneration": None}
+PLANNED_ROW = {"w": 10.0, "ng": 2, "ratios": (2, 28, 28, 24, 24), "dummies": 2,
+               "degeneration": 10.0}
+
+
+@pytest.mark.parametrize("fields, length", [
+    ({**LONG_ROW, "l": 4.155}, 1000.0),
+    ({**PLANNED_ROW, "l": 3.7}, 999.88),
+])
+def test_row_just_inside_the_limit_is_accepted(fields, length):
+    plan = MirrorArray(**fields).placed_plan()
+    assert plan.boundary.width / 1000 == pytest.approx(length, abs=1e-9)
+
+
+@pytest.mark.parametrize("fields, length", [
+    ({**LONG_ROW, "l": 4.16}, "1001 um"),
+    ({**PLANNED_ROW, "l": 3.705}, "1000.98 um"),
+    ({"w": 9.9, "l": 6.33, "ng": 33, "ratios": (56, 10, 41), "dummies": 0,
+      "degeneration": 44.515}, "23792.6 um"),
+    ({"w": 9.9, "l": 10.0, "ng": 33, "ratios": (8,) + (20,) * 6, "dummies": 4,
+      "degeneration": 50.0}, "46711.1 um"),
+])
+def test_row_past_the_limit_is_refused(fields, length):
+    with pytest.raises(ValueError, match="the row is") as error:
+        MirrorArray(**fields)
+    message = str(error.value)
+    assert length in message and "over 1000 um" in message and "design limit" in message
+    assert message.startswith("ratios, dummies, ng, l:")
+
+
+@pytest.mark.parametrize("name", ["mirror_array", "mirror_array_least", "mirror_array_most"])
+def test_signed_off_cells_are_within_the_row_limit(name):
+    assert cell(name).placed_plan().boundary.width / 1000 <= LONGEST_ROW
 
 
 # ------------------------------------------------------------------------------

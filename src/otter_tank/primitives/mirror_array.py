@@ -39,6 +39,10 @@ MOST_DUMMIES = 4
 LONGEST_DEGENERATION = 50.0
 RES_WIDTH = 1.0
 
+# The cell, ring included, may be as long as the filter block is wide. The
+# floorplan's core column (150 to 250 um) is narrower than the planned row.
+LONGEST_ROW = 1000.0
+
 UNIT_GAP = 600
 LEAST_UNIT_PITCH = 2000
 GATE_GAP = 300
@@ -164,6 +168,13 @@ class MirrorArray(Primitive):
                     f"(rppd_minL, and a design limit)")
             if RES_WIDTH < kit.rule("rppd_minW") - 1e-9:
                 raise ValueError(f"degeneration: rppd width {RES_WIDTH} um under rppd_minW")
+
+        # Row length, measured on the plan that is drawn
+        length = self.plan().boundary.width / 1000
+        if length > LONGEST_ROW + 1e-9:
+            raise ValueError(
+                f"ratios, dummies, ng, l: the row is {length:g} um long with its ring, "
+                f"over {LONGEST_ROW:g} um, the filter block's width (a design limit)")
 
     # ------------------------------------------------------------------------
     # Arrangement
