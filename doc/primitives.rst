@@ -15,7 +15,12 @@ guard ring are drawn by the primitive, and a LEF 5.8 abstract with its pins
 on metal and an obstruction over the rest. Construction checks every field
 against the kit's rules, read from the kit's technology file and DRC rule
 table, and against the primitive's own design limits, and raises
-``ValueError`` naming the field and the limit before anything is drawn.
+``ValueError`` naming the field and the limit before anything is drawn. A
+value of the wrong type is refused with the kind of value expected, and a
+range that is the primitive's own carries the words "a design limit". A list
+given for a sequence field (the ratios of MirrorArray, and the capacitors of
+CapArray with each of their pairs) is stored as a tuple, so the cell stays
+hashable and equal to one built from tuples.
 
 The signed-off cells are listed in ``src/otter_tank/cells.py``, each
 primitive at the size the filter will use and at the ends of its field
@@ -151,8 +156,15 @@ kit's technology file when a cell is constructed.
      - 10
      - 0.5 to 50
      - rppd_minL, design limit
+   * - row length (um, ring included)
+     - 625.9
+     - at most 1000
+     - design limit, the filter block's width (its core column is 150 to
+       250 um, narrower than the planned row)
 
-The rppd width is fixed at 1 um, and every length is checked against the
+The row length is taken from the plan that is drawn, once every other field
+has passed, and a refusal names ratios, dummies, ng and l, which set it. The
+rppd width is fixed at 1 um, and every length is checked against the
 5 nm grid. A finger is never narrower than nmosHV_minW, so the PCell's broken
 contacts on an odd finger under 0.3 um cannot occur. Two or more odd counts
 cannot share one centre in a row placed in mirror image, and such ratios are

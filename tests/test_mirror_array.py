@@ -9,7 +9,7 @@ from conftest import lef_pins
 
 from otter_tank.cells import cell
 from otter_tank.primitives import MirrorArray
-from otter_tank.primitives.mirror_array import centroids, placement
+from otter_tank.primitives.mirror_array import LONGEST_ROW, centroids, placement
 
 # ------------------------------------------------------------------------------
 # Limits
@@ -38,12 +38,19 @@ from otter_tank.primitives.mirror_array import centroids, placement
     ("ratios", (2, -2), "1 to 128"),
     ("ratios", (2, 2.0), "whole number"),
     ("ratios", (2, True), "whole number"),
+    ("ratios", (2, 127), "129 units in all"),
     ("ratios", (2, 128), "130 units in all"),
     ("ratios", "2, 28", "unit counts"),
     ("ratios", None, "unit counts"),
+    ("ratios", (2, "28"), "whole number"),
+    ("ratios", (2, None), "whole number"),
+    ("ratios", [2, "28"], "whole number"),
+    ("ratios", {2, 28}, "unit counts"),
     ("dummies", -1, "0 to 4"),
     ("dummies", 5, "0 to 4"),
     ("dummies", 1.0, "whole number"),
+    ("dummies", True, "whole number"),
+    ("degeneration", 0, "rppd_minL"),
     ("degeneration", 0.495, "rppd_minL"),
     ("degeneration", 50.005, "rppd_minL"),
     ("degeneration", 10.002, "grid"),
@@ -59,9 +66,33 @@ def test_just_past_each_limit_raises(field, value, message):
 
 def test_design_limits_are_named_as_such():
     for fields in ({"dummies": 5}, {"degeneration": 50.005}, {"ratios": (2, 128)},
-                   {"ratios": (2,) * 8}):
+                   {"ratios": (2,) * 8}, {"ratios": (2, 129)}):
         with pytest.raises(ValueError, match="design limit"):
             MirrorArray(**fields)
+
+
+@pytest.mark.parametrize("fields", [{"dummies": True}, {"dummies": 1.0}, {"dummies": "2"},
+                                    {"ratios": (2, True)}])
+def test_wrong_types_are_not_called_design_limits(fields):
+    with pytest.raises(ValueError, match="whole number expected") as error:
+        MirrorArray(**fields)
+    assert "design limit" not in str(error.value)
+
+
+def test_one_finger_just_under_the_least_width_raises():
+    with pytest.raises(ValueError, match="nmosHV_minW") as error:
+        MirrorArray(w=0.295, ng=1, l=0.45, ratios=(1, 2), dummies=0, degeneration=None)
+    assert str(error.value).startswith("w:")
+    MirrorArray(w=0.3, ng=1, l=0.45, ratios=(1, 2), dummies=0, degeneration=None)
+
+
+def test_ratios_given_as_a_list_are_kept_as_a_tuple():
+    given = [2, 28, 28, 24, 24]
+    mirror = MirrorArray(ratios=given)
+    given.append(4)
+    assert mirror.ratios == (2, 28, 28, 24, 24)
+    assert mirror == MirrorArray() and hash(mirror) == hash(MirrorArray())
+    assert len({mirror, MirrorArray()}) == 1
 
 
 @pytest.mark.parametrize("ratios", [(1, 1), (2, 3, 5), (1, 2, 2, 1)])
@@ -82,8 +113,49 @@ def test_bad_cell_name_and_wrong_kit_are_refused():
 
 def test_limits_themselves_are_accepted():
     MirrorArray(w=0.3, l=0.45, ng=1, ratios=(1, 2), dummies=0, degeneration=None)
-    MirrorArray(w=9.9, l=10.0, ng=33, ratios=(8,) + (20,) * 6, dummies=4, degeneration=50.0)
+    MirrorArray(w=9.9, l=0.45, ng=33, ratios=(1, 2), dummies=0, degeneration=50.0)
+    MirrorArray(w=10.0, l=10.0, ng=1, ratios=(1, 2), dummies=4, degeneration=50.0)
+    MirrorArray(w=10.0, l=2.0, ng=2, ratios=(8,) + (20,) * 6, dummies=4, degeneration=50.0)
     MirrorArray(w=0.6, ng=2, degeneration=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Row length
+# ------------------------------------------------------------------------------
+
+LONG_ROW = {"w": 10.0, "ng": 2, "ratios": (2, 98), "dummies": 0, "degeneration": None}
+PLANNED_ROW = {"w": 10.0, "ng": 2, "ratios": (2, 28, 28, 24, 24), "dummies": 2,
+               "degeneration": 10.0}
+
+
+@pytest.mark.parametrize("fields, length", [
+    ({**LONG_ROW, "l": 4.155}, 1000.0),
+    ({**PLANNED_ROW, "l": 3.7}, 999.88),
+])
+def test_row_just_inside_the_limit_is_accepted(fields, length):
+    plan = MirrorArray(**fields).placed_plan()
+    assert plan.boundary.width / 1000 == pytest.approx(length, abs=1e-9)
+
+
+@pytest.mark.parametrize("fields, length", [
+    ({**LONG_ROW, "l": 4.16}, "1001 um"),
+    ({**PLANNED_ROW, "l": 3.705}, "1000.98 um"),
+    ({"w": 9.9, "l": 6.33, "ng": 33, "ratios": (56, 10, 41), "dummies": 0,
+      "degeneration": 44.515}, "23792.6 um"),
+    ({"w": 9.9, "l": 10.0, "ng": 33, "ratios": (8,) + (20,) * 6, "dummies": 4,
+      "degeneration": 50.0}, "46711.1 um"),
+])
+def test_row_past_the_limit_is_refused(fields, length):
+    with pytest.raises(ValueError, match="the row is") as error:
+        MirrorArray(**fields)
+    message = str(error.value)
+    assert length in message and "over 1000 um" in message and "design limit" in message
+    assert message.startswith("ratios, dummies, ng, l:")
+
+
+@pytest.mark.parametrize("name", ["mirror_array", "mirror_array_least", "mirror_array_most"])
+def test_signed_off_cells_are_within_the_row_limit(name):
+    assert cell(name).placed_plan().boundary.width / 1000 <= LONGEST_ROW
 
 
 # ------------------------------------------------------------------------------
