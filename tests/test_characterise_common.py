@@ -88,5 +88,33 @@ def test_extracted_netlist_missing_or_without_its_cell_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no .subckt cell"):
         extracted_subcircuit(other, "cell")
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt cell a b\n.ends\n")
-    assert extracted_subcircuit(netlist, "cell").startswith(".subckt cell")
+    netlist.write_text("* cell\n.subckt cell a b\nX0 a b rppd w=1u l=3.9u\n.ends\n")
+    assert extracted_subcircuit(netlist, "cell") == (
+        ".subckt cell a b\nX0 a b rppd w=1u l=3.9u\n.ends\n")
+
+
+def test_extracted_lines_joined_and_other_cells_left_out(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt other a\nX0 a a rppd\n.ends other\n"
+                       ".subckt cell a b\n* wiring\nX0 a b rppd\n+ w=1u l=3.9u\n"
+                       "Cw0 a b 1.5e-15\nRw0 a b 2meg\n.ends cell\n")
+    assert extracted_subcircuit(netlist, "cell") == (
+        ".subckt cell a b\nX0 a b rppd w=1u l=3.9u\nCw0 a b 1.5e-15\nRw0 a b 2meg\n.ends cell\n")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("", "holds no device"),
+    ("Cw0 a b 1f\n", "holds no device"),
+    ("X0 a b rppd w=1u\nCw0 a b\n", "cell.spice:4: Cw0 has 3 fields"),
+    ("X0 a b rppd w=1u\nRw0 a b 1.2.3\n", "Rw0 = 1.2.3 is no number"),
+    ("X0 a b rppd w=1u l=\n", "X0 l =  is no number"),
+    ("X0 a b rppd w=1u 3\n", "'3' is not NAME=VALUE"),
+    ("X0 rppd w=1u\n", "no node or no subcircuit name"),
+    ("X0 a b rppd w=1u\n.subckt inner a\n", "unparsed line '.subckt inner a'"),
+    ("X0 a b rppd w=1u\nL0 a b 1n\n", "unparsed line 'L0 a b 1n'"),
+])
+def test_garbled_extracted_lines_fail(tmp_path, body, message):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f"* cell\n.subckt cell a b\n{body}.ends cell\n")
+    with pytest.raises(CharacteriseError, match=message):
+        extracted_subcircuit(netlist, "cell")

@@ -14,6 +14,8 @@ from ..measure.bench import BenchError, ngspice
 SAMPLES = 20
 FIRST_SEED = 1
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+VALUE = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?:meg|[tgkmunpfa])?", re.I)
+ROOT = Path(__file__).resolve().parents[3]
 
 
 class CharacteriseError(RuntimeError):
@@ -28,11 +30,73 @@ def read_text(path, what="file"):
 
 
 def extracted_subcircuit(path, name):
-    """Text of a netlist that signoff extract wrote, holding .subckt `name`."""
+    """.subckt `name` of a netlist that signoff extract wrote, through its .ends.
+
+    Every line is read before ngspice sees it, because ngspice takes a value
+    such as 1.7x059e-15 for a model name, warns and runs on. Magic writes R, C
+    and X lines only.
+    """
     text = read_text(path, "extracted netlist (run signoff extract)")
-    if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        elif line and not line.startswith("*"):
+            lines.append((number, line))
+
+    start = next((index for index, (_, line) in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{name}(\s|$)", line, re.I)), None)
+    if start is None:
         raise CharacteriseError(f"{path}: no .subckt {name}")
-    return text
+
+    devices = 0
+    for end in range(start + 1, len(lines)):
+        number, line = lines[end]
+        if re.fullmatch(rf"\.ends(\s+{name})?", line, re.I):
+            if not devices:
+                raise CharacteriseError(f"{path}: .subckt {name} holds no device")
+            return "\n".join(line for _, line in lines[start:end + 1]) + "\n"
+        element(line, f"{path}:{number}")
+        devices += line[0] in "xX"
+    raise CharacteriseError(f"{path}: .subckt {name} has no .ends, so the netlist is cut short")
+
+
+def element(line, where):
+    """One R, C or X line of an extracted netlist, every value a SPICE number."""
+    fields = line.split()
+    kind = fields[0][0].lower()
+    if kind in "rc":
+        if len(fields) != 4:
+            raise CharacteriseError(f"{where}: {fields[0]} has {len(fields)} fields, "
+                                    f"not name, two nodes and a value")
+        spice_value(fields[3], fields[0], where)
+    elif kind == "x":
+        named = [index for index, field in enumerate(fields) if "=" in field]
+        first = named[0] if named else len(fields)
+        if first < 3:
+            raise CharacteriseError(f"{where}: {fields[0]} has no node or no subcircuit name")
+        for field in fields[first:]:
+            key, equals, value = field.partition("=")
+            if not equals or not re.fullmatch(r"\w+", key):
+                raise CharacteriseError(f"{where}: {fields[0]}: {field!r} is not NAME=VALUE")
+            spice_value(value, f"{fields[0]} {key}", where)
+    else:
+        raise CharacteriseError(f"{where}: unparsed line {line!r}")
+
+
+def spice_value(text, label, where):
+    if not VALUE.fullmatch(text):
+        raise CharacteriseError(f"{where}: {label} = {text} is no number")
+
+
+def shown(path):
+    """A path as a figures file names it, from the project's root where it lies inside."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 def run_deck(folder, deck, names):
