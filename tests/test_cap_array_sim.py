@@ -8,16 +8,18 @@ from pathlib import Path
 import pytest
 
 from otter_tank.cells import cell
-from otter_tank.characterise.capacitors import (ac_deck, characterise, check_hand,
-                                                check_pelgrom,
-                                                hand_capacitance, hand_check, mismatch_deck,
-                                                mismatch_model, ratio_sigma, relative_error,
-                                                unit_sigma)
+from otter_tank.characterise.capacitors import (WIRING_TOLERANCE, ac_deck, characterise,
+                                                check_hand, check_pelgrom, extracted_check,
+                                                extracted_report, hand_capacitance, hand_check,
+                                                mismatch_deck, mismatch_model, ratio_sigma,
+                                                relative_error, unit_sigma)
 from otter_tank.characterise.common import CharacteriseError, run_deck, seeded
 from otter_tank.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "tests" / "cases" / "cap_cmim_mismatch.lib"
+NETLIST = ROOT / "tests" / "cases" / "capacitors" / "cap_array.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "cap_array.spice"
 
 # ------------------------------------------------------------------------------
 # Hand check
@@ -59,6 +61,81 @@ def test_ac_deck_drives_one_plate_and_holds_the_rest():
     assert "va_top a_top 0 dc 0" in deck.splitlines()
     assert deck.splitlines()[deck.splitlines().index(".control") + 1] == "set num_threads=1"
     assert "let c_through = abs(imag(i(vb_top))/(2*pi*1e+06))" in deck
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlist
+# ------------------------------------------------------------------------------
+
+
+def test_wiring_check_just_inside_and_just_past_its_tolerance():
+    expected = 53.0272e-15
+    assert check_hand("c1p extracted", expected * 1.039, expected,
+                      WIRING_TOLERANCE) == pytest.approx(0.039)
+    for measured in (expected * 1.041, expected * 0.959):
+        with pytest.raises(CharacteriseError, match="c1p extracted: .* beyond 4 %"):
+            check_hand("c1p extracted", measured, expected, WIRING_TOLERANCE)
+
+
+@pytest.mark.parametrize("count", [4, 6])
+def test_wiring_check_refuses_a_factor_of_two_and_a_unit_lost_or_added(count):
+    expected = hand_capacitance(Kit(), 2.92, count)
+    for units in (2 * count, count / 2, count - 1, count + 1):
+        with pytest.raises(CharacteriseError, match="beyond 4 %"):
+            check_hand("c", expected * units / count, expected, WIRING_TOLERANCE)
+
+
+def test_extracted_case_meets_the_hand_figures_with_its_wiring(tmp_path):
+    # 1.6 fF across each C1 and 2.0 fF across each C2 in the case's Cw lines
+    figures = dict(extracted_check(tmp_path, cell("cap_array"), Kit(), NETLIST))
+    assert figures["c1p_extracted_ff"] == pytest.approx(53.0272 + 1.6, rel=1e-4)
+    assert figures["c2n_extracted_ff"] == pytest.approx(79.5408 + 2.0, rel=1e-4)
+    assert figures["c1p_wiring_pct"] == pytest.approx(100 * 1.6 / 53.0272, rel=1e-3)
+    assert figures["c1p_top_to_others_ff"] == pytest.approx(15.0, rel=1e-4)
+    assert figures["c1p_bot_to_others_ff"] == pytest.approx(31.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X1 C1P_TOP C1P_BOT cap_cmim l=2.92u w=2.92u\n", ""), "c1p extracted: .* beyond 4 %"),
+    (("X5 C2P_TOP C2P_BOT cap_cmim l=2.92u w=2.92u", "X5 C2P_TOP C2P_BOT cap_cmim l=2.92u w=2.92"),
+     "c2p extracted: .* beyond 4 %"),
+])
+def test_extracted_case_with_a_unit_lost_or_a_scale_lost_fails(tmp_path, change, message):
+    text = NETLIST.read_text()
+    assert change[0] in text
+    netlist = tmp_path / "cap_array.spice"
+    netlist.write_text(text.replace(*change))
+    with pytest.raises(CharacteriseError, match=message):
+        extracted_check(tmp_path / "runs", cell("cap_array"), Kit(), netlist)
+
+
+@pytest.mark.parametrize("change, message", [
+    ((".subckt cap_array", ".subckt cap_other"), "no .subckt cap_array"),
+    ((".ends cap_array\n", ""), "no .ends, so the netlist is cut short"),
+    (("C2P_BOT 1.2e-15\n.ends cap_array\n", ""), "Cw6 has 2 fields"),
+    (("Cw5 C1P_BOT SUB 3e-14", "Cw5 C1P_BOT SUB 3x-14"), "Cw5 = 3x-14 is no number"),
+    (("X7 C2P_TOP C2P_BOT cap_cmim l=2.92u", "X7 C2P_TOP C2P_BOT cap_cmim l=2.9.2u"),
+     "X7 l = 2.9.2u is no number"),
+    (("X0 SUB SUB", "Q0 SUB SUB"), "unparsed line 'Q0"),
+])
+def test_garbled_extracted_netlist_fails(tmp_path, change, message):
+    text = NETLIST.read_text()
+    assert change[0] in text
+    netlist = tmp_path / "cap_array.spice"
+    netlist.write_text(text.replace(*change))
+    with pytest.raises(CharacteriseError, match=message):
+        extracted_check(tmp_path / "runs", cell("cap_array"), Kit(), netlist)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read extracted netlist"):
+        extracted_check(tmp_path, cell("cap_array"), Kit(), tmp_path / "cap_array.spice")
+
+
+def test_extracted_rerun_equals_the_committed_figures(tmp_path):
+    # make test runs signoff extract first; without its netlist the rerun fails
+    committed = (ROOT / "designs" / "primitives" / "cap_array_extracted.txt").read_text()
+    assert extracted_report(tmp_path, EXTRACTED) == committed
 
 
 # ------------------------------------------------------------------------------

@@ -10,8 +10,8 @@ from pathlib import Path
 
 from ..cells import cell
 from ..kit import Kit
-from .common import (CharacteriseError, extracted_subcircuit, read_text, report, run_deck,
-                     samples, spread)
+from .common import (ROOT, CharacteriseError, extracted_subcircuit, read_text, report,
+                     run_deck, samples, shown, spread)
 
 CELL = "cap_array"
 PAIRS = (("c1p", "c2p"), ("c1n", "c2n"))
@@ -19,8 +19,11 @@ FREQUENCY = 1e6
 TOLERANCE = 0.03
 PELGROM_FACTOR = 1.5
 MISMATCH_LIBRARY = "capacitors_mod_mismatch.lib"
-ROOT = Path(__file__).resolve().parents[3]
 FIGURES = ROOT / "designs" / "primitives"
+
+# The plate wiring and side buses add 1.6 fF to C1 and 2.0 fF to C2 (2.5 to 3.0 %), and a
+# unit lost or added moves a capacitor by 16.7 % or more
+WIRING_TOLERANCE = 0.04
 COMMAND = "python3 -m otter_tank.characterise.capacitors build/characterise/capacitors"
 
 
@@ -239,7 +242,11 @@ def monte_carlo(folder, primitive, kit, pairs=PAIRS):
 
 
 def extracted_check(folder, primitive, kit, netlist):
-    """Through and total capacitance of each capacitor in the extracted netlist."""
+    """Through and total capacitance of each capacitor in the extracted netlist.
+
+    The through figure is held to the hand figure with the wiring's share. The
+    plates' capacitance to other nets has no hand figure and is only reported.
+    """
     subcircuit = extracted_subcircuit(netlist, primitive.name)
     labels = [label for label, _ in primitive.capacitors]
     figures = []
@@ -252,12 +259,21 @@ def extracted_check(folder, primitive, kit, netlist):
                                      ["c_through", "c_total"])
         through = values["top"]["c_through"]
         expected = hand_capacitance(kit, primitive.unit, count)
+        wiring = check_hand(f"{label} extracted", through, expected, WIRING_TOLERANCE)
         figures += [(f"{label}_extracted_ff", through * 1e15),
-                    (f"{label}_wiring_pct", relative_error(through, expected) * 100),
+                    (f"{label}_wiring_pct", wiring * 100),
                     (f"{label}_top_to_others_ff", (values["top"]["c_total"] - through) * 1e15),
                     (f"{label}_bot_to_others_ff",
                      (values["bot"]["c_total"] - values["bot"]["c_through"]) * 1e15)]
     return figures
+
+
+def extracted_report(folder, netlist, name=CELL):
+    """The figures file text of the extracted netlist's runs."""
+    primitive = cell(name)
+    figures = extracted_check(folder, primitive, Kit(primitive.kit), netlist)
+    return report(f"signoff extract signoff/qfilter.toml {name}; {COMMAND} --extracted "
+                  f"{shown(netlist)}  (cap_typ)", figures)
 
 
 def characterise(folder, name=CELL):
@@ -286,10 +302,7 @@ def main(argv=None):
         (options.figures / f"{CELL}.txt").write_text(text)
         print(text, end="")
         if options.extracted:
-            primitive = cell(CELL)
-            figures = extracted_check(options.out / "extracted", primitive, Kit(primitive.kit),
-                                      options.extracted)
-            extracted = report(f"{COMMAND} --extracted {options.extracted}  (cap_typ)", figures)
+            extracted = extracted_report(options.out / "extracted", options.extracted)
             (options.figures / f"{CELL}_extracted.txt").write_text(extracted)
             print(extracted, end="")
     except CharacteriseError as error:
