@@ -11,7 +11,9 @@ from otter_tank.characterise import resistors
 from otter_tank.characterise.common import CharacteriseError
 from otter_tank.primitives import ResistorPair
 
-CASES = Path(__file__).resolve().parent / "cases" / "resistors"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "resistors"
+EXTRACTED = ROOT / "build" / "extracted" / "resistor_pair.spice"
 
 
 @pytest.fixture(scope="module")
@@ -61,6 +63,58 @@ def test_hand_check_refuses_a_figure_that_is_not_one(value):
         resistors.within(value, 535.988, 0.03)
     with pytest.raises(CharacteriseError, match="positive finite"):
         resistors.within(535.988, value, 0.03)
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlist
+# ------------------------------------------------------------------------------
+
+
+def test_wiring_check_just_inside_and_just_past_its_tolerance():
+    assert resistors.within(535.988 * 1.019, 535.988,
+                            resistors.WIRING_TOLERANCE) == pytest.approx(0.019)
+    for simulated in (535.988 * 1.021, 535.988 * 0.979):
+        with pytest.raises(CharacteriseError, match="past 2%"):
+            resistors.within(simulated, 535.988, resistors.WIRING_TOLERANCE)
+
+
+@pytest.mark.parametrize("factor", [2, 1 / 2, 3 / 2, 2 / 3])
+def test_wiring_check_refuses_a_factor_of_two_and_a_segment_lost_or_added(factor):
+    with pytest.raises(CharacteriseError, match="past 2%"):
+        resistors.within(535.988 * factor, 535.988, resistors.WIRING_TOLERANCE)
+
+
+def test_extracted_case_meets_the_hand_figure(tmp_path):
+    text = resistors.extracted_figures(tmp_path, CASES / "extracted_good.spice")
+    rows = dict(line.split(" = ") for line in text.splitlines()[1:])
+    assert float(rows["hand_ohm"]) == pytest.approx(535.988, rel=1e-5)
+    assert float(rows["extracted_r_a_ohm"]) == pytest.approx(535.988, rel=1e-5)
+    assert float(rows["extracted_r_b_ohm"]) == pytest.approx(535.988, rel=1e-5)
+
+
+def test_extracted_case_with_a_segment_lost_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="resistor_pair extracted r_a: .* past 2%"):
+        resistors.extracted_figures(tmp_path, CASES / "extracted_segment_lost.spice")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("extracted_no_subckt.spice", "no .subckt resistor_pair"),
+    ("extracted_no_ends.spice", "no .ends, so the netlist is cut short"),
+    ("extracted_truncated.spice", "Cw1 has 2 fields"),
+    ("extracted_garbled_value.spice", "X2 w = 1x0u is no number"),
+    ("extracted_garbled_wiring.spice", "Cw2 = 7.66x42e-16 is no number"),
+    ("extracted_unparsed_line.spice", "unparsed line 'M0"),
+    ("extracted_missing.spice", "cannot read extracted netlist"),
+])
+def test_garbled_or_missing_extracted_netlist_is_refused(tmp_path, name, message):
+    with pytest.raises(CharacteriseError, match=message):
+        resistors.extracted_figures(tmp_path, CASES / name)
+
+
+def test_extracted_rerun_equals_the_committed_figures(tmp_path):
+    # make test runs signoff extract first; without its netlist the rerun fails
+    committed = resistors.FIGURES.with_name("resistor_pair_extracted.txt")
+    assert resistors.extracted_figures(tmp_path, EXTRACTED) == committed.read_text()
 
 
 # ------------------------------------------------------------------------------

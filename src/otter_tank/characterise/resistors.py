@@ -9,21 +9,27 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cells import cell
 from ..kit import Kit
 from ..primitives import ResistorPair
-from .common import (CharacteriseError, extracted_subcircuit, read_text, report, run_deck,
-                     samples, spread)
+from .common import (ROOT, CharacteriseError, extracted_subcircuit, read_text, report,
+                     run_deck, samples, shown, spread)
 
 MODELS = "libs.tech/ngspice/models"
 CORNERS = "cornerRES.lib"
 MODEL_CARD = "resistors_mod.lib"
 MISMATCH_CARD = "resistors_mod_mismatch.lib"
-FIGURES = Path(__file__).resolve().parents[3] / "designs" / "primitives" / "resistor_pair.txt"
+CELL = "resistor_pair"
+FIGURES = ROOT / "designs" / "primitives" / "resistor_pair.txt"
 COMMAND = "python3 -m otter_tank.characterise.resistors OUT_DIR"
 
 HAND_TOLERANCE = 0.03
 PELGROM_FACTOR = 1.5
 BIAS = 0.1
+
+# An rc extraction adds 7.4 to 7.9 ohm (1.4 to 1.5 %) of contacts, Metal1 and Metal2 to the
+# load pair, and a segment lost or added moves a resistor by a third or more
+WIRING_TOLERANCE = 0.02
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
@@ -258,12 +264,15 @@ def deck(pair, section, subcircuit=None):
                        subcircuit=subcircuit or pair.spice(), bias=BIAS, name=pair.name)
 
 
-def hand_check(folder, card, pair, subcircuit=None, run="typ"):
+def hand_check(folder, card, pair, subcircuit=None, run="typ", tolerance=HAND_TOLERANCE):
     figures = run_deck(Path(folder) / f"{pair.name}_{run}",
                        deck(pair, "res_typ", subcircuit), ["r_a", "r_b"])
     expected = pair_resistance(card, pair)
     for name in ("r_a", "r_b"):
-        within(figures[name], expected, HAND_TOLERANCE)
+        try:
+            within(figures[name], expected, tolerance)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{pair.name} {run} {name}: {error}") from None
     return figures["r_a"], figures["r_b"], expected
 
 
@@ -300,6 +309,21 @@ def figures(folder, kit=None):
                   f"{BIAS} V across, 20 mismatch seeds from 1", rows)
 
 
+def extracted_figures(folder, netlist, kit=None):
+    """The figures file text of the extracted netlist against the hand figure."""
+    pair = cell(CELL)
+    subcircuit = extracted_subcircuit(netlist, pair.name)
+    r_a, r_b, expected = hand_check(folder, kit_card(kit), pair, subcircuit, "extracted",
+                                    WIRING_TOLERANCE)
+    rows = [("hand_ohm", expected), ("extracted_r_a_ohm", r_a), ("extracted_r_b_ohm", r_b),
+            ("r_a_wiring_pct", 100 * (r_a / expected - 1)),
+            ("r_b_wiring_pct", 100 * (r_b / expected - 1))]
+    return report(f"signoff extract signoff/qfilter.toml {pair.name}; {COMMAND} --extracted "
+                  f"{shown(netlist)}; {pair.name} w={pair.width:g}u l={pair.length:g}u, "
+                  f"{pair.segments} segments each in {pair.connection}, {BIAS} V across, "
+                  f"res_typ", rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m otter_tank.characterise.resistors",
@@ -308,20 +332,20 @@ def main(argv=None):
     parser.add_argument("--figures", type=Path, default=FIGURES,
                         help="figures file to write (default: the committed one)")
     parser.add_argument("--extracted", type=Path,
-                        help="also check this extracted resistor_pair netlist, printed only")
+                        help="netlist from signoff extract, for a second figures file "
+                             "beside the first, named *_extracted.txt")
     args = parser.parse_args(argv)
     try:
         text = figures(args.out_dir)
-        if args.extracted:
-            r_a, r_b, expected = hand_check(args.out_dir, kit_card(), ResistorPair(),
-                                            extracted_subcircuit(args.extracted, "resistor_pair"), "extracted")
-            print(f"extracted {args.extracted}: r_a = {r_a:.6g}, r_b = {r_b:.6g}, "
-                  f"hand {expected:.6g} ohm")
+        extracted = extracted_figures(args.out_dir, args.extracted) if args.extracted else ""
     except (CharacteriseError, ValueError) as error:
         sys.exit(f"resistors: {error}")
     args.figures.parent.mkdir(parents=True, exist_ok=True)
     args.figures.write_text(text)
     print(text, end="")
+    if extracted:
+        args.figures.with_name(f"{args.figures.stem}_extracted.txt").write_text(extracted)
+        print(extracted, end="")
 
 
 if __name__ == "__main__":
