@@ -28,8 +28,8 @@ KIT_FILES := $(KLAYOUT_PATH)/tech/sg13g2.lyp \
              $(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf \
              $(shell find $(KLAYOUT_PATH)/python/sg13g2_pycell_lib -name '*.py' -o -name '*.json' 2>/dev/null | sort)
 
-.PHONY: all install gds views pictures rings layout-check sizing-rule amplifier-study analysis \
-        characterise commit-views commit-pictures test signoff clean
+.PHONY: all install gds views extract pictures rings layout-check sizing-rule amplifier-study \
+        analysis characterise commit-views commit-pictures test signoff clean
 
 all: gds views
 
@@ -123,15 +123,25 @@ analysis: install $(BUILD)/.schematic
 	$(PYTHON) -m otter_tank.analysis.design $(STUDIES)/amplifier_tt.txt \
 	    $(BUILD)/schematic/qfilter.spice --out $(STUDIES)/design_table.txt
 
+# Netlists of the characterised cells as signoff extracts them, which the
+# characterisation and the tests that rerun it both read
+EXTRACTED := mirror_array cap_array resistor_pair
+
+extract: $(BUILD)/.extracted
+
+$(BUILD)/.extracted: $(BUILD)/.gds $(BUILD)/.spice $(CONFIG)
+	signoff extract $(CONFIG) $(EXTRACTED)
+	touch $@
+
 # Each primitive's views against hand figures and the kit's mismatch models,
-# with the netlists that signoff extracts; rewrites designs/primitives/*.txt
-characterise: install gds views
-	signoff extract $(CONFIG) mirror_array cap_array
+# with the extracted netlists; rewrites designs/primitives/*.txt
+characterise: install $(BUILD)/.extracted
 	$(PYTHON) -m otter_tank.characterise.mirror $(BUILD)/characterise/mirror \
 	    --extracted $(BUILD)/extracted/mirror_array.spice
 	$(PYTHON) -m otter_tank.characterise.capacitors $(BUILD)/characterise/capacitors \
 	    --extracted $(BUILD)/extracted/cap_array.spice
-	$(PYTHON) -m otter_tank.characterise.resistors $(BUILD)/characterise/resistors
+	$(PYTHON) -m otter_tank.characterise.resistors $(BUILD)/characterise/resistors \
+	    --extracted $(BUILD)/extracted/resistor_pair.spice
 
 # Layout pictures of every signed-off cell for doc/primitives.rst
 CELL_NAMES = $(shell PYTHONPATH=src $(PYTHON) -c \
@@ -160,7 +170,7 @@ commit-views: views
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: install $(BUILD)/.schematic $(BUILD)/.spice
+test: install $(BUILD)/.schematic $(BUILD)/.spice $(BUILD)/.extracted
 	$(PYTHON) -m pytest -q
 
 # Stands in for lvs of the bare guard ring, which has no device
