@@ -652,49 +652,67 @@ are listed below.
      - 79.541
      - 3 %
 
+The hand figure uses the kit's own card equation and constants, which the
+cap_cmim model evaluates in the same way, so the check confirms the unit count
+and the drawn unit size of the SPICE view and cannot find an error in the
+model. The tests compare each committed figures file of this section with a
+rerun of the same code, which shows that a run is reproducible.
+
 The same runs on the netlist of ``signoff extract signoff/qfilter.toml
 cap_array``, made by the command above with ``--extracted
-build/extracted/cap_array.spice``, are listed below. The through figure
-includes the wiring's capacitance from plate to plate, and the last two
-columns are each plate's capacitance to every other net, SUB included.
+build/extracted/cap_array.spice``, are listed below and kept in
+designs/primitives/cap_array_extracted.txt. The through figure includes the
+wiring's capacitance from plate to plate, and the two columns after it are
+each plate's capacitance to every other net, SUB included.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 17 15 19 19 14
 
    * - Capacitor
      - Through (fF)
      - Over hand
      - Top to others (fF)
      - Bottom to others (fF)
+     - Limit
    * - c1p
      - 54.603
      - +2.97 %
      - 16.14
      - 30.33
+     - 4 %
    * - c2p
      - 81.511
      - +2.48 %
      - 16.80
      - 36.88
+     - 4 %
    * - c1n
      - 54.594
      - +2.95 %
      - 15.36
      - 29.58
+     - 4 %
    * - c2n
      - 81.502
      - +2.47 %
      - 14.32
      - 33.71
+     - 4 %
 
 The wiring adds about 1.6 fF across C1 and 2.0 fF across C2, which lifts both
-by 2.5 to 3 % over the units alone. The bottom plates carry about twice the
-parasitic capacitance of the top plates, because the Metal5 plates are
-larger than the top plates and lie, with the Metal4 tracks, nearer the
-substrate. The c2n top plate sees about 2.5 fF less than c2p. The two c2n rows
-at the centre line face each other, where every other row faces rows of other
-nets.
+by 2.5 to 3.0 % over the units alone. The check refuses a through figure more
+than 4 % from the hand figure. That leaves room for the wiring and refuses a
+unit lost or added, which moves a capacitor by 16.7 % or more. The
+capacitance of the plates to other nets is reported and not judged, because
+no hand figure gives it and signoff's pex figure of section 5.4 sums the
+wiring of every net, so it bounds none of these figures alone.
+
+The bottom plates carry about twice the parasitic capacitance of the top
+plates, because the Metal5 plates are larger than the top plates and lie,
+with the Metal4 tracks, nearer the substrate. The c2n top plate sees about
+2.5 fF less than c2p. The two c2n rows at the centre line face each other,
+where every other row faces rows of other nets.
 
 
 5.6 Matching
@@ -711,7 +729,7 @@ Pelgrom estimate is
 which is 0.6 x 0.342 % x 0.6455 = 0.1326 % for 4 and 6 units. The
 characterisation reads the draw's 0.01 and 1 and the root-area scaling from
 the kit's library, and stops if the form differs. Twenty runs of the SPICE view with ngspice seeds 1 to 20 gave
-the results below, made by the command of section 5.2.
+the results below, made by the command of section 5.5.2.
 
 .. list-table::
    :header-rows: 1
@@ -962,13 +980,34 @@ figure.
      - 2143.95 ohm
      - 2143.95 ohm
 
+The hand figure takes rsh_rppd, rzspec and both width offsets from the kit's
+own card and corner library, which also evaluate the view's rppd instances,
+so the check confirms the segment count, the connection and the drawn sizes
+of the SPICE view and cannot find an error in the model. The tests compare
+each committed figures file of this section with a rerun of the same code,
+which shows that a run is reproducible.
+
 The netlist extracted by ``signoff extract signoff/qfilter.toml
 resistor_pair`` was run with the same deck by adding
-``--extracted build/extracted/resistor_pair.spice`` to the command above, and
-gave 535.989 ohm for both resistors. Magic extracts the segments at their
-drawn size and the wiring as capacitance only (parasitics "c"), so the
-extracted netlist holds no metal resistance and this run cannot differ from
-the view's.
+``--extracted build/extracted/resistor_pair.spice`` to the command above,
+which wrote designs/primitives/resistor_pair_extracted.txt. Both resistors
+read 535.989 ohm, 0.0002 % over the hand figure, and the check refuses a
+figure more than 2 % from it. signoff/qfilter.toml extracts this cell with
+capacitance only (parasitics "c", the default), so Magic writes the segments
+at their drawn size and no metal resistance, and the figure cannot differ
+from the view's. The check therefore confirms the extracted segments, their
+sizes and their connection, and cannot judge the resistance of the wiring.
+
+An rc extraction of the cell, run once from a copy of signoff/qfilter.toml
+that sets parasitics = "rc" for resistor_pair and not kept in the figures
+file, gave 543.42 ohm for R_A and 543.89 ohm for R_B with the same deck,
+1.39 % and 1.47 % over the hand figure. That netlist holds 9.6 to 10.8 ohm
+between each segment end and its track and 0.9 to 1.3 ohm along the tracks
+to the ports, and it marks every rppd postsim=1, which takes rqrc / w =
+4.5 ohm from each head. The 2 % limit leaves room for that wiring and
+refuses a segment lost or added, which moves a resistor by a third or more.
+R_B reads 0.09 % above R_A in that run, a systematic offset that the Monte
+Carlo of section 6.6, run on the SPICE view, does not contain.
 
 
 6.6 Matching
@@ -1045,6 +1084,8 @@ The following was not run:
 - the scaling of the mismatch terms measured on single resistors, because it
   was taken from the R3-CMC source that the kit's model is compiled from,
 - any temperature, corner or bias other than 27 C, res_typ and 0.1 V,
-- gradient effects and the metal resistance of the tracks, which no model
-  of the kit holds,
+- gradient effects, which no model of the kit holds,
+- an extraction with wire resistance in ``make characterise``, which needs
+  parasitics = "rc" for resistor_pair in signoff/qfilter.toml, so the
+  committed extracted figures hold no metal resistance,
 - the layout picture, which is made separately.

@@ -44,9 +44,10 @@ cells at the ends of its ranges.
 
 doc/primitives.rst describes every primitive with its fields, limits, ports
 and a picture of its layout. `make characterise` simulates the SPICE views of
-the mirror, capacitor and resistor cells against hand figures and runs a
-20-sample Monte Carlo with the kit's mismatch models against a Pelgrom
-estimate, and writes the figures to `designs/primitives`. `make pictures`
+the mirror, capacitor and resistor cells and the netlists that `signoff
+extract` writes for them against hand figures, runs a 20-sample Monte Carlo
+of each view with the kit's mismatch models against a Pelgrom estimate, and
+writes the figures to `designs/primitives`. `make pictures`
 draws the pictures from the built GDS and `make commit-pictures` copies them
 into doc/pictures.
 
