@@ -20,11 +20,11 @@ TOLERANCE = 0.03
 PELGROM_FACTOR = 1.5
 MISMATCH_LIBRARY = "capacitors_mod_mismatch.lib"
 FIGURES = ROOT / "designs" / "primitives"
+COMMAND = "python3 -m otter_tank.characterise.capacitors build/characterise/capacitors"
 
 # The plate wiring and side buses add 1.6 fF to C1 and 2.0 fF to C2 (2.5 to 3.0 %), and a
 # unit lost or added moves a capacitor by 16.7 % or more
 WIRING_TOLERANCE = 0.04
-COMMAND = "python3 -m otter_tank.characterise.capacitors build/characterise/capacitors"
 
 
 # ------------------------------------------------------------------------------
