@@ -1002,24 +1002,17 @@ which shows that a run is reproducible.
 The netlist extracted by ``signoff extract signoff/qfilter.toml
 resistor_pair`` was run with the same deck by adding
 ``--extracted build/extracted/resistor_pair.spice`` to the command above,
-which wrote designs/primitives/resistor_pair_extracted.txt. Both resistors
-read 535.989 ohm, 0.0002 % over the hand figure, and the check refuses a
-figure more than 2 % from it. signoff/qfilter.toml extracts this cell with
-capacitance only (parasitics "c", the default), so Magic writes the segments
-at their drawn size and no metal resistance, and the figure cannot differ
-from the view's. The check therefore confirms the extracted segments, their
-sizes and their connection, and cannot judge the resistance of the wiring.
-
-An rc extraction of the cell, run once from a copy of signoff/qfilter.toml
-that sets parasitics = "rc" for resistor_pair and not kept in the figures
-file, gave 543.42 ohm for R_A and 543.89 ohm for R_B with the same deck,
-1.39 % and 1.47 % over the hand figure. That netlist holds 9.6 to 10.8 ohm
-between each segment end and its track and 0.9 to 1.3 ohm along the tracks
-to the ports, and it marks every rppd postsim=1, which takes rqrc / w =
-4.5 ohm from each head. The 2 % limit leaves room for that wiring and
-refuses a segment lost or added, which moves a resistor by a third or more.
-R_B reads 0.09 % above R_A in that run, a systematic offset that the Monte
-Carlo of section 6.6, run on the SPICE view, does not contain.
+which wrote designs/primitives/resistor_pair_extracted.txt. signoff/qfilter.toml
+extracts this cell with wire resistance (parasitics = "rc"), as it does the
+mirror_array. R_A reads 543.421 ohm and R_B 543.891 ohm, 1.39 % and 1.47 %
+over the hand figure (``make characterise``). The netlist holds 9.6 to
+10.8 ohm between each segment end and its track and 0.9 to 1.3 ohm along the
+tracks to the ports, and Magic marks every rppd postsim=1, which takes
+rqrc / w = 4.5 ohm from each head. The check refuses a figure more than 2 %
+from the hand figure, which leaves room for that wiring and refuses a segment
+lost or added, since either moves a resistor by a third or more. R_B reads
+0.09 % above R_A, a systematic offset of the wiring that the Monte Carlo of
+section 6.6, run on the SPICE view, does not contain.
 
 
 6.6 Matching
@@ -1097,7 +1090,4 @@ The following was not run:
   was taken from the R3-CMC source that the kit's model is compiled from,
 - any temperature, corner or bias other than 27 C, res_typ and 0.1 V,
 - gradient effects, which no model of the kit holds,
-- an extraction with wire resistance in ``make characterise``, which needs
-  parasitics = "rc" for resistor_pair in signoff/qfilter.toml, so the
-  committed extracted figures hold no metal resistance,
 - the layout picture, which is made separately.
