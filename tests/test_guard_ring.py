@@ -42,6 +42,20 @@ def test_just_past_each_limit_raises(field, value, message):
     assert field in str(error.value) or field == "kit"
 
 
+def test_box_given_as_a_list_is_kept_as_a_tuple():
+    given = [0.0, 0.0, 10.0, 10.0]
+    ring = GuardRing(box=given)
+    given[2] = 20.0
+    assert ring.box == (0.0, 0.0, 10.0, 10.0)
+    assert ring == GuardRing() and hash(ring) == hash(GuardRing())
+
+
+@pytest.mark.parametrize("box", [{0.0, 10.0}, "0 0 10 10", None])
+def test_box_of_another_kind_raises(box):
+    with pytest.raises(ValueError, match="box: four numbers"):
+        GuardRing(box=box)
+
+
 def test_smallest_box_and_width_are_accepted():
     GuardRing(box=(0.0, 0.0, 0.37, 20.0), width=0.3, nwell=True, nwell_width=0.3)
     GuardRing(box=(0.0, 0.0, 0.56, 0.56), width=10.0, nwell=True, nwell_width=10.0)

@@ -23,12 +23,14 @@ class GuardRing(Primitive):
     name: str = "guard_ring"
     kit: str = "ihp-sg13g2"
 
+    sequences = ("box",)
+
     # ------------------------------------------------------------------------
     # Limits
     # ------------------------------------------------------------------------
 
     def validate(self, kit):
-        if not isinstance(self.box, (tuple, list)) or len(self.box) != 4:
+        if not isinstance(self.box, tuple) or len(self.box) != 4:
             raise ValueError(f"box: four numbers (x0, y0, x1, y1) expected, got {self.box!r}")
         for value in self.box:
             check_number("box", value)
