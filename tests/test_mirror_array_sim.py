@@ -164,10 +164,11 @@ def test_nmos_card_of_another_form_fails(case, message):
 
 
 def test_rerun_with_the_same_seeds_equals_the_committed_figures(tmp_path):
-    # The extracted rows need signoff extract, so only the spice view's rows are rerun
+    # make test runs signoff extract first; without its netlist the rerun fails
     committed = (ROOT / FIGURES).read_text().splitlines()
-    rows = figures(tmp_path, cell("mirror_array"), Kit().path / MODELS)
+    rows = figures(tmp_path, cell("mirror_array"), Kit().path / MODELS,
+                   ROOT / "build" / "extracted" / "mirror_array.spice")
     rerun = report("rerun", rows).splitlines()[1:]
-    assert rerun == [line for line in committed[1:] if not line.startswith("extracted_")]
-    assert any(line.startswith("extracted_worst_pct") for line in committed)
-    assert len(rerun) == 31
+    assert rerun == committed[1:]
+    assert any(line.startswith("extracted_worst_pct") for line in rerun)
+    assert len(rerun) == 36
