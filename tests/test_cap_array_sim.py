@@ -95,18 +95,23 @@ def test_extracted_case_meets_the_hand_figures_with_its_wiring(tmp_path):
     assert figures["c1p_bot_to_others_ff"] == pytest.approx(31.2, rel=1e-4)
 
 
+def changed(tmp_path, change):
+    """The extracted case with one piece of text replaced."""
+    text = NETLIST.read_text()
+    assert change[0] in text
+    netlist = tmp_path / "cap_array.spice"
+    netlist.write_text(text.replace(*change))
+    return netlist
+
+
 @pytest.mark.parametrize("change, message", [
     (("X1 C1P_TOP C1P_BOT cap_cmim l=2.92u w=2.92u\n", ""), "c1p extracted: .* beyond 4 %"),
     (("X5 C2P_TOP C2P_BOT cap_cmim l=2.92u w=2.92u", "X5 C2P_TOP C2P_BOT cap_cmim l=2.92u w=2.92"),
      "c2p extracted: .* beyond 4 %"),
 ])
 def test_extracted_case_with_a_unit_lost_or_a_scale_lost_fails(tmp_path, change, message):
-    text = NETLIST.read_text()
-    assert change[0] in text
-    netlist = tmp_path / "cap_array.spice"
-    netlist.write_text(text.replace(*change))
     with pytest.raises(CharacteriseError, match=message):
-        extracted_check(tmp_path / "runs", cell("cap_array"), Kit(), netlist)
+        extracted_check(tmp_path / "runs", cell("cap_array"), Kit(), changed(tmp_path, change))
 
 
 @pytest.mark.parametrize("change, message", [
@@ -119,12 +124,8 @@ def test_extracted_case_with_a_unit_lost_or_a_scale_lost_fails(tmp_path, change,
     (("X0 SUB SUB", "Q0 SUB SUB"), "unparsed line 'Q0"),
 ])
 def test_garbled_extracted_netlist_fails(tmp_path, change, message):
-    text = NETLIST.read_text()
-    assert change[0] in text
-    netlist = tmp_path / "cap_array.spice"
-    netlist.write_text(text.replace(*change))
     with pytest.raises(CharacteriseError, match=message):
-        extracted_check(tmp_path / "runs", cell("cap_array"), Kit(), netlist)
+        extracted_check(tmp_path / "runs", cell("cap_array"), Kit(), changed(tmp_path, change))
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
