@@ -20,8 +20,12 @@ from otter_tank.analysis.behavioural import (COMPRESSING, DIODE, DR_TOLERANCE_DB
                                              check_unstable, decibels, fit_modes,
                                              modes_from_roots, relative, simulate)
 from otter_tank.analysis.behavioural import main as behavioural_main
-from otter_tank.analysis.distortion import (Cubic, enhancement, filter_im3, im3_dbc,
-                                            intermodulation, junction_cubic, landing_current)
+from otter_tank.analysis.behavioural import tone_pair
+from otter_tank.analysis.distortion import (CARRIED_SETTLED, CARRIED_STEPS, Carried, Cubic,
+                                            carried_filter_im3, carried_im3_dbc,
+                                            carried_landing_current, enhancement, filter_im3,
+                                            harmonic_balance, im3_dbc, intermodulation,
+                                            junction_cubic, landing_current, settle)
 from otter_tank.analysis.loop import (AnalysisError, Loop, UnstableError, closed_mode,
                                       exact_mode, ideal_mode, parallel_q, polynomial, series_q)
 from otter_tank.analysis.noise import (band_power, closed_band_power, densities, h2_norm,
@@ -444,6 +448,173 @@ def test_intermodulation_needs_a_positive_lower_product():
     assert all(np.isfinite(intermodulation(FILTER, DIODE, 0.01, 1e9, 2e9 - 1.0)))
     with pytest.raises(AnalysisError, match="not a positive frequency"):
         intermodulation(FILTER, DIODE, 0.01, 1e9, 2e9)
+
+
+# ------------------------------------------------------------------------------
+# Carried forms of relation (18)
+# ------------------------------------------------------------------------------
+
+TERM_KINDS = [DIODE, COMPRESSING, EXPANDING, TRANSRESISTANCE, Cubic(transresistance=2e7),
+              Cubic(follower=1e9), Cubic(follower=-1e9),
+              Cubic(series=1e6 + 2e6j, output=3e6 - 1e7j)]
+TERM_IDS = ["diode", "compressing_output", "expanding_output", "compressing_rm",
+            "expanding_rm", "follower", "expanding_follower", "complex"]
+
+
+def landing_drive(loop, cubic):
+    """(input amplitude at the landing of relation (18), lower tone, upper tone)."""
+    mode, lower, upper = tone_pair(loop)
+    return landing_current(loop, cubic) / abs(loop.loop_current(mode.frequency)[0]), lower, upper
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["expanding", "compressing"])
+def test_carried_form_of_a_transresistance_term_by_hand(sign):
+    # c I^2 = +-0.1 ohm, so the sideband meets Rm = 8 +- 4.5 0.1 and the tones 8 +- 2.25 0.1
+    cubic = Cubic(transresistance=sign * 1e3)
+    sideband_rm, tone_rm = 8.0 + sign * 0.45, 8.0 + sign * 0.225
+    hand = 0.75 * 0.1 * 10.0 / ((10.0 - 0.25 * sideband_rm) * tone_rm)
+    assert carried_filter_im3(HAND, cubic, 0.01) == pytest.approx(hand, rel=1e-9)
+    assert filter_im3(HAND, cubic, 0.01) == pytest.approx(0.75 * 0.1 * 10.0 / 64.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_carried_form_of_a_series_term_by_hand(sign):
+    # R_eff = 8 ohm, and the sideband meets 8 + 4.5 c_s I^2 = 8 +- 0.45 ohm
+    hand = 0.75 * 0.1 / (8.0 + sign * 0.45)
+    assert carried_filter_im3(HAND, Cubic(series=sign * 1e3), 0.01) == \
+        pytest.approx(hand, rel=1e-9)
+
+
+def test_carried_form_just_below_the_sideband_limit():
+    # An expanding c_m = 1e3 meets d = -250, so a = 8 - 750 I^2 equals |b| = 375 I^2
+    # at I^2 = 8/1125
+    limit = math.sqrt(8.0 / 1125.0)
+    assert carried_filter_im3(HAND, Cubic(transresistance=1e3), limit * (1 - 1e-6)) > 0
+    with pytest.raises(UnstableError, match="no stable loop"):
+        carried_filter_im3(HAND, Cubic(transresistance=1e3), limit * (1 + 1e-6))
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-3, math.nan, math.inf, "1e-3", True, None])
+def test_carried_form_refuses_a_garbled_current(current):
+    with pytest.raises(AnalysisError, match="loop current"):
+        carried_filter_im3(FILTER, DIODE, current)
+
+
+@pytest.mark.parametrize("cubic", TERM_KINDS, ids=TERM_IDS)
+def test_harmonic_balance_meets_the_volterra_step_far_below_the_landing(cubic):
+    amplitude, lower, upper = landing_drive(FILTER, cubic)
+    assert carried_im3_dbc(FILTER, cubic, amplitude * 1e-3, lower, upper) == \
+        pytest.approx(im3_dbc(FILTER, cubic, amplitude * 1e-3, lower, upper), abs=1e-4)
+
+
+def carried_pair(loop, cubic):
+    """(harmonic balance at the landing drive, carried form at its carried current), dBc."""
+    amplitude, lower, upper = landing_drive(loop, cubic)
+    found = harmonic_balance(loop, cubic, amplitude, lower, upper)
+    carried = min(abs(current) for current in found.currents)
+    return (carried_im3_dbc(loop, cubic, amplitude, lower, upper),
+            20 * math.log10(carried_filter_im3(loop, cubic, carried)), carried)
+
+
+@pytest.mark.parametrize("loop", [FILTER, IDEAL], ids=["pole", "ideal"])
+@pytest.mark.parametrize("cubic", TERM_KINDS, ids=TERM_IDS)
+def test_harmonic_balance_meets_the_carried_form_at_the_landing(loop, cubic):
+    balance, closed, _ = carried_pair(loop, cubic)
+    assert balance == pytest.approx(closed, abs=0.1)
+
+
+@pytest.mark.parametrize("loop", [FILTER, IDEAL], ids=["pole", "ideal"])
+@pytest.mark.parametrize("cubic", TERM_KINDS[:-1], ids=TERM_IDS[:-1])
+def test_carried_form_moves_a_real_term_from_the_third_order_relation(loop, cubic):
+    # A compressing term lowers the enhancement the sideband meets, an expanding one raises it
+    _, closed, carried = carried_pair(loop, cubic)
+    third = 20 * math.log10(filter_im3(loop, cubic, carried))
+    compressing = cubic in (DIODE, COMPRESSING, TRANSRESISTANCE, Cubic(follower=1e9))
+    assert 0.3 < (third - closed if compressing else closed - third) < 0.6
+
+
+@pytest.mark.parametrize("sidebands", [(0.1, 0.01), (0.01, 0.1)])
+def test_harmonic_balance_takes_the_larger_of_either_order(monkeypatch, sidebands):
+    found = Carried((1e-4, 1e-4), (1.0, 1.0), sidebands)
+    monkeypatch.setattr(distortion, "harmonic_balance", lambda *arguments: found)
+    assert carried_im3_dbc(FILTER, DIODE, 0.01, 2.38e9, 2.39e9) == pytest.approx(-20.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -1e-3, math.nan, math.inf, "0.01", None])
+def test_harmonic_balance_refuses_a_garbled_amplitude(amplitude):
+    with pytest.raises(AnalysisError, match="amplitude"):
+        harmonic_balance(FILTER, DIODE, amplitude, 2.38e9, 2.39e9)
+
+
+@pytest.mark.parametrize("lower, upper", [(2.39e9, 2.38e9), (2.38e9, 2.38e9), (0.0, 2.38e9),
+                                          (2.38e9, math.inf), (math.nan, 2.38e9)])
+def test_harmonic_balance_refuses_tones_out_of_order(lower, upper):
+    with pytest.raises(AnalysisError, match="must rise"):
+        harmonic_balance(FILTER, DIODE, 0.01, lower, upper)
+
+
+def test_harmonic_balance_needs_a_positive_lower_product():
+    assert math.isfinite(carried_im3_dbc(FILTER, DIODE, 0.01, 1e9, 2e9 - 1.0))
+    with pytest.raises(AnalysisError, match="not a positive frequency"):
+        harmonic_balance(FILTER, DIODE, 0.01, 1e9, 2e9)
+
+
+def test_harmonic_balance_past_the_fold_of_an_expanding_term_fails():
+    cubic = Cubic(transresistance=2e7)
+    amplitude, lower, upper = landing_drive(FILTER, cubic)
+    assert carried_im3_dbc(FILTER, cubic, 2 * amplitude, lower, upper) < -20
+    with pytest.raises(AnalysisError, match="past the weak cubic"):
+        harmonic_balance(FILTER, cubic, 3 * amplitude, lower, upper)
+
+
+def settling_rate():
+    """Rate r of x -> 1 + r (x - 1) from 0 whose last step moves x by exactly CARRIED_SETTLED."""
+    def last_change(rate):
+        return rate ** (CARRIED_STEPS - 1) * (1 - rate) / (1 - rate ** CARRIED_STEPS)
+    low, high = 0.0, 0.999
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if last_change(middle) < CARRIED_SETTLED else (low, middle)
+    return low
+
+
+def test_settle_just_inside_and_past_its_limit():
+    rate = settling_rate()
+    assert 0.5 < rate < 0.9
+    inside = settle(lambda x: 1 + rate * (1 - 1e-6) * (x - 1), np.zeros(1), "test")
+    assert inside == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(AnalysisError, match="still move"):
+        settle(lambda x: 1 + rate * (1 + 1e-6) * (x - 1), np.zeros(1), "test")
+
+
+def test_settle_fails_on_a_value_that_grows_without_bound():
+    with pytest.raises(AnalysisError, match="without bound"):
+        settle(lambda x: x * 1e300, np.ones(1), "test")
+
+
+@pytest.mark.parametrize("target", [-40.0, -60.0])
+@pytest.mark.parametrize("loop, cubic", [(FILTER, DIODE), (FILTER, EXPANDING),
+                                         (IDEAL, TRANSRESISTANCE)],
+                         ids=["diode", "expanding_output", "cubic_rm"])
+def test_carried_landing_current_inverts_the_carried_form(loop, cubic, target):
+    current = carried_landing_current(loop, cubic, target)
+    assert 20 * math.log10(carried_filter_im3(loop, cubic, current)) == \
+        pytest.approx(target, abs=1e-6)
+
+
+def test_carried_landing_moves_with_the_sense_of_the_term():
+    assert carried_landing_current(FILTER, COMPRESSING) > landing_current(FILTER, COMPRESSING)
+    assert carried_landing_current(FILTER, EXPANDING) < landing_current(FILTER, EXPANDING)
+
+
+def test_carried_landing_without_a_cubic_term_fails():
+    with pytest.raises(AnalysisError, match="no cubic term"):
+        carried_landing_current(FILTER, Cubic())
+
+
+def test_carried_landing_refuses_a_cubic_of_the_level():
+    with pytest.raises(AnalysisError, match="one Cubic"):
+        carried_landing_current(FILTER, lambda current: DIODE)
 
 
 # ------------------------------------------------------------------------------

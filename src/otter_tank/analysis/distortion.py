@@ -3,23 +3,27 @@
 # ==============================================================================
 """IM3 of the loop from weak cubic terms, by one step of a Volterra expansion.
 
-Three cubic terms are held, each in V/A^3:
+Four cubic terms are held, each in V/A^3:
 
     series           a drop c_s i^3 in the loop, the input diode's
                      VT ln(1 + i/I_D) taken to third order, c_s = VT/(3 I_D^3)
     transresistance  c_m i^3 added to Rm i ahead of the amplifier's pole
     follower         c_f i_f^3 taken off v_o, i_f the follower's current into
                      C1, c_f = VT/(3 I_F^3)
+    output           c_o i^3 added to v_o
 
 Two tones drive loop currents I1 and I2 (complex, peak). Each cubic term
 makes (3/4) X1^2 X2* at 2 f1 - f2, which enters the linear loop where the
 term sits, and the output there is compared with the output tone at f1.
+The carried forms keep the fifth-order products of each term with the tones
+it carries, which the enhancement multiplies near -40 dBc.
 """
 
 import cmath
 import math
 import numbers
 from dataclasses import dataclass, fields
+from typing import NamedTuple
 
 import numpy as np
 
@@ -27,6 +31,16 @@ from .loop import BOLTZMANN, AnalysisError, UnstableError, is_number, closed_mod
 
 ELECTRON = 1.602176634e-19
 LANDING_STEPS = 8
+
+# Fixed-point steps of the carried forms, and the change left after the last
+CARRIED_STEPS = 60
+CARRIED_SETTLED = 1e-9
+
+# Each term: its field, the loop input it enters by, its sign there, the current it takes
+TERMS = (("series",          "e_loop", -1.0, "loop"),
+         ("transresistance", "e_gain",  1.0, "loop"),
+         ("output",          "e_out",   1.0, "loop"),
+         ("follower",        "e_out",  -1.0, "follower"))
 
 
 @dataclass(frozen=True)
@@ -174,3 +188,167 @@ def landing_current(loop, cubic, target_dbc=-40.0):
     if unit == 0:
         raise AnalysisError("no cubic term, so the IM3 never reaches its target")
     return math.sqrt(10 ** (target_dbc / 20) / unit)
+
+
+# ------------------------------------------------------------------------------
+# Harmonic-balance step at the carried tones
+# ------------------------------------------------------------------------------
+
+class Carried(NamedTuple):
+    """Loop current tones, output tones and output sidebands (2 f1 - f2, then 2 f2 - f1), peak."""
+    currents: tuple
+    outputs: tuple
+    sidebands: tuple
+
+
+def _coefficients(cubic):
+    return np.array([complex(getattr(cubic, name)) for name, *_ in TERMS])
+
+
+def _transfers(loop, frequency):
+    """(current each term takes, v_o) per volt of each term's cubic at one frequency."""
+    count = len(TERMS)
+    to_current = np.zeros((count, count), dtype=complex)
+    to_output = np.zeros(count, dtype=complex)
+    for column, (_, source, sign, _) in enumerate(TERMS):
+        taken = {"loop": loop.loop_current(frequency, source)[0],
+                 "follower": follower_current(loop, frequency, source)[0]}
+        for row, (*_, current) in enumerate(TERMS):
+            to_current[row, column] = sign * taken[current]
+        to_output[column] = sign * loop.response(frequency, source)[0]
+    return to_current, to_output
+
+
+def settle(step, start, what):
+    """CARRIED_STEPS fixed-point steps of `step` from `start`, which must settle by the last."""
+    value = start
+    for _ in range(CARRIED_STEPS):
+        with np.errstate(over="ignore", invalid="ignore"):
+            following = step(value)
+        if not np.all(np.isfinite(following)):
+            raise AnalysisError(f"{what} grow without bound, the level is past the weak cubic")
+        change = np.max(np.abs(following - value)) / max(np.max(np.abs(following)), 1e-300)
+        value = following
+    if not change < CARRIED_SETTLED:
+        raise AnalysisError(f"{what} still move by {change:.2g} after {CARRIED_STEPS} steps, "
+                            "the level is past the weak cubic")
+    return value
+
+
+def harmonic_balance(loop, cubic, amplitude, lower, upper):
+    """Tones and third-order sidebands of two input tones of `amplitude` V peak, to fifth order.
+
+    Each term's fundamental, (3/4 |X1|^2 + 3/2 |X2|^2) X1, goes back into the
+    loop until the tones settle. A sideband then sees the term's slope at the
+    tones, 3/2 (|X1|^2 + |X2|^2), and the other sideband through 3/2 X1 X2.
+    """
+    if not (is_number(amplitude) and math.isfinite(amplitude) and amplitude > 0):
+        raise AnalysisError(f"tone amplitude must be positive, not {amplitude!r}")
+    if not (is_number(lower) and is_number(upper) and 0 < lower < upper < math.inf):
+        raise AnalysisError(f"tones {lower!r} and {upper!r} Hz must rise and be positive")
+    products = (2 * lower - upper, 2 * upper - lower)
+    if products[0] <= 0:
+        raise AnalysisError(f"2 f1 - f2 = {products[0]:g} Hz is not a positive frequency")
+    coefficients = _coefficients(cubic)
+
+    # Tones
+    tones = (lower, upper)
+    drive = []
+    for frequency in tones:
+        current = loop.loop_current(frequency)[0]
+        follower = follower_current(loop, frequency)[0]
+        drive.append(amplitude * np.array([follower if taken == "follower" else current
+                                           for *_, taken in TERMS]))
+    drive = np.array(drive)
+    at_tones = [_transfers(loop, frequency) for frequency in tones]
+
+    def fundamentals(currents):
+        power = np.abs(currents) ** 2
+        return coefficients * (0.75 * power + 1.5 * power[::-1]) * currents
+
+    def tone_step(currents):
+        terms = fundamentals(currents)
+        return drive + np.array([at_tones[k][0] @ terms[k] for k in range(2)])
+
+    currents = settle(tone_step, drive, "tones")
+    terms = fundamentals(currents)
+    outputs = [amplitude * loop.response(tones[k])[0] + at_tones[k][1] @ terms[k]
+               for k in range(2)]
+
+    # Sidebands
+    at_products = [_transfers(loop, frequency) for frequency in products]
+    source = np.array([0.75 * coefficients * currents[k] ** 2 * np.conj(currents[1 - k])
+                       for k in range(2)])
+    slope = 1.5 * coefficients * (np.abs(currents[0]) ** 2 + np.abs(currents[1]) ** 2)
+    cross = 1.5 * coefficients * currents[0] * currents[1]
+
+    def sideband_step(voltages):
+        taken = np.array([at_products[k][0] @ voltages[k] for k in range(2)])
+        return source + slope * taken + cross * np.conj(taken[::-1])
+
+    voltages = settle(sideband_step, source, "sidebands")
+    sidebands = [at_products[k][1] @ voltages[k] for k in range(2)]
+    loop_index = [taken for *_, taken in TERMS].index("loop")
+    return Carried(tuple(currents[:, loop_index]), tuple(outputs), tuple(sidebands))
+
+
+def carried_im3_dbc(loop, cubic, amplitude, lower, upper):
+    """IM3 in dBc of the harmonic-balance step, the larger sideband against its neighbour tone."""
+    found = harmonic_balance(loop, cubic, amplitude, lower, upper)
+    ratios = [abs(side) / abs(tone) for side, tone in zip(found.sidebands, found.outputs)]
+    return 20 * math.log10(max(ratios))
+
+
+# ------------------------------------------------------------------------------
+# Relation (18) at the carried current
+# ------------------------------------------------------------------------------
+
+def carried_filter_im3(loop, cubic, current):
+    """Relation (18) with the loop taken at the tones' own level, `current` A peak per tone.
+
+    At the centre the terms give a cubic c_s in the loop and c_O at v_o, so the
+    loop meets d = c_s - alpha c_O. The tones see Z + (9/4) d I^2 and the
+    output Rm A + (9/4) c_O I^2. The sideband S sees Z + 3 d I^2 and its twin
+    through (3/2) d I^2, so a S + b S* = -(3/4) d I^3.
+    """
+    if not (is_number(current) and math.isfinite(current) and current > 0):
+        raise AnalysisError(f"loop current must be positive, not {current!r}")
+    omega, impedance, gain = centre(loop)
+    share = centre_follower_share(loop)
+    ahead = 1.0 if loop.ideal else 1 / (1 + 1j * omega / loop.pole)
+    output = (cubic.transresistance * ahead - cubic.follower * abs(share) ** 2 * share
+              + cubic.output)
+    drop = cubic.series - loop.alpha * output
+    square = current ** 2
+
+    direct = impedance + 3 * drop * square
+    twin = 1.5 * drop * square
+    source = -0.75 * drop * square * current
+    determinant = abs(direct) ** 2 - abs(twin) ** 2
+    if determinant <= 0:
+        raise UnstableError(f"the sidebands have no stable loop at {current:.4g} A per tone",
+                            roots=None)
+    sideband = (source * np.conj(direct) - twin * np.conj(source)) / determinant
+    output_sideband = (gain * sideband
+                       + output * (0.75 * square * current + 3 * square * sideband
+                                   + 1.5 * square * np.conj(sideband)))
+    tone = current * (gain + 2.25 * output * square)
+    if tone == 0:
+        raise AnalysisError(f"the output tone vanishes at {current:.4g} A per tone")
+    return abs(output_sideband) / abs(tone)
+
+
+def carried_landing_current(loop, cubic, target_dbc=-40.0):
+    """Loop current (A peak) at which the carried relation (18) gives `target_dbc`."""
+    if not isinstance(cubic, Cubic):
+        raise AnalysisError(f"the carried landing takes one Cubic, not {type(cubic).__name__}")
+    target = 10 ** (target_dbc / 20)
+    current = landing_current(loop, cubic, target_dbc)
+    for _ in range(CARRIED_STEPS):
+        following = current * math.sqrt(target / carried_filter_im3(loop, cubic, current))
+        change = abs(following / current - 1)
+        current = following
+    if not change < CARRIED_SETTLED:
+        raise AnalysisError(f"landing current still moves by {change:.2g} after "
+                            f"{CARRIED_STEPS} steps")
+    return current
