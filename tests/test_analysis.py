@@ -18,9 +18,9 @@ from otter_tank.analysis.behavioural import (COMPRESSING, DIODE, DR_TOLERANCE_DB
                                              check_ideal, check_noise, check_parallel,
                                              check_pole, check_range, check_series,
                                              check_unstable, decibels, fit_modes,
-                                             modes_from_roots, relative, simulate)
-from otter_tank.analysis.behavioural import main as behavioural_main
+                                             modes_from_roots, relative, simulate, two_tone_run)
 from otter_tank.analysis.behavioural import tone_pair
+from otter_tank.analysis.behavioural import main as behavioural_main
 from otter_tank.analysis.distortion import (CARRIED_SETTLED, CARRIED_STEPS, Carried, Cubic,
                                             carried_filter_im3, carried_im3_dbc,
                                             carried_landing_current, enhancement, filter_im3,
@@ -739,19 +739,25 @@ def test_bench_agrees_with_the_analysis(tmp_path, check):
 
 @pytest.mark.parametrize("loop, cubic, name", [(IDEAL, TRANSRESISTANCE, "cubic Rm"),
                                                (FILTER, DIODE, "diode"),
-                                               (FILTER, COMPRESSING, "compressing output")],
-                         ids=["cubic_rm", "diode", "compressing_output"])
+                                               (FILTER, COMPRESSING, "compressing output"),
+                                               (FILTER, EXPANDING, "expanding output")],
+                         ids=["cubic_rm", "diode", "compressing_output", "expanding_output"])
 def test_bench_distortion_agrees_with_relation_18(tmp_path, loop, cubic, name):
-    assert_passed(check_distortion(tmp_path, loop, cubic, name))
+    checks = check_distortion(tmp_path, loop, cubic, name)
+    assert len(checks) == 4
+    assert_passed(checks)
 
 
-# Listed miss: at -40 dBc an output term that expands the loop gain also
-# raises the enhancement, which the third-order relation leaves out; the
-# bench gives -38.79 dBc against -39.46 predicted, 0.67 dB past the limit.
-@pytest.mark.xfail(strict=True, reason="an expanding output term misses relation (18) by "
-                   "0.67 dB at -40 dBc (doc/analysis.rst, section 8)")
-def test_bench_distortion_of_an_expanding_output_term(tmp_path):
-    assert_passed(check_distortion(tmp_path, FILTER, EXPANDING, "expanding output"))
+def test_bench_record_meets_the_harmonic_balance_under_the_landing(tmp_path):
+    # 6 dB under the landing a deck of 8 steps a sample put IM3 1 dB high
+    amplitude, lower, upper = landing_drive(FILTER, EXPANDING)
+    amplitude *= 10 ** (-6 / 20)
+    record = two_tone_run(tmp_path, FILTER, EXPANDING, amplitude)
+    found = harmonic_balance(FILTER, EXPANDING, amplitude, lower, upper)
+    assert record.im3_dbc == pytest.approx(carried_im3_dbc(FILTER, EXPANDING, amplitude, lower,
+                                                           upper), abs=0.05)
+    assert record.currents == pytest.approx(np.abs(found.currents), rel=5e-3)
+    assert record.outputs == pytest.approx(np.abs(found.outputs), rel=5e-3)
 
 
 def test_every_check_passes_but_the_listed_misses(tmp_path, capsys):
@@ -796,3 +802,4 @@ def test_closed_mode_needs_the_pole_above_w0(ratio, fails):
             closed_mode(loop)
     else:
         closed_mode(loop)
+

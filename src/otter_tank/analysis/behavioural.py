@@ -18,6 +18,7 @@ import math
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -25,7 +26,8 @@ from ..measure.bench import BenchError, ngspice
 from ..measure.data import MeasureError, read_ac, read_spectrum, read_tran
 from ..measure.resonance import resonance
 from ..measure.twotone import band_noise, intermodulation, tone_amplitudes
-from .distortion import Cubic, im3_dbc, filter_im3, landing_current
+from .distortion import (Cubic, carried_filter_im3, carried_im3_dbc, carried_landing_current,
+                         filter_im3, im3_dbc, landing_current)
 from .loop import (AnalysisError, Loop, UnstableError, closed_mode, exact_mode, ideal_mode,
                    parallel_q, series_q)
 from .noise import band_power, closed_band_power, closed_dynamic_range, dynamic_range, three_db_band
@@ -44,7 +46,11 @@ NOISE_POINTS = 2001
 RECORD_BIN_HZ = 2e6
 RECORD_POINTS = 8192
 SETTLE_TIME_CONSTANTS = 30
-STEPS_PER_SAMPLE = 8
+
+# At 8 steps a sample the truncation error follows the two-tone envelope and
+# lands on the IM3 bins, some 1 dB at -51 dBc. At 16 the record agrees with
+# 32 and 64 steps within 0.01 dB from -80 to -30 dBc, and runs faster than 8.
+STEPS_PER_SAMPLE = 16
 
 
 # ------------------------------------------------------------------------------
@@ -67,12 +73,7 @@ COMPRESSING = Cubic(output=-1.5e7)
 EXPANDING = Cubic(output=1.5e7)
 
 # Checks known to miss their limit, each with its reason (doc/analysis.rst, section 8)
-LISTED_MISSES = {
-    ("(18)", "IM3, expanding output, closed form"):
-        "an expanding term raises the enhancement itself near -40 dBc",
-    ("(18)", "IM3, expanding output, Volterra step"):
-        "an expanding term raises the enhancement itself near -40 dBc",
-}
+LISTED_MISSES = {}
 
 
 @dataclass(frozen=True)
@@ -91,8 +92,9 @@ class Check:
 
     def line(self):
         verdict = "pass" if self.passed else "MISS"
-        return (f"{self.relation:8s} {self.figure:34s} {self.predicted:14.6g} {self.measured:14.6g} "
-                f"{self.error:+10.4g} {self.tolerance:8.4g} {self.unit:3s} {verdict}")
+        return (f"{self.relation:8s} {self.figure:46s} {self.predicted:14.6g} "
+                f"{self.measured:14.6g} {self.error:+10.4g} {self.tolerance:8.4g} {self.unit:3s} "
+                f"{verdict}")
 
 
 def relative(relation, figure, predicted, measured, tolerance):
@@ -271,9 +273,10 @@ def tones_deck(loop, cubic, amplitude, lower, upper, settle):
 {loop_netlist(loop, cubic, source)}.options reltol=1e-6 abstol=1e-15 vntol=1e-12
 .tran {_value(step)} {_value(settle + 1 / RECORD_BIN_HZ)} {_value(settle)} {_value(step / STEPS_PER_SAMPLE)}
 {CONTROL}run
-linearize v(vo)
+linearize v(vo) vl#branch
 let out = v(vo)
-wrdata tones.txt out
+let loop = vl#branch
+wrdata tones.txt out loop
 .endc
 .end
 """
@@ -428,40 +431,59 @@ def tone_pair(loop):
     return mode, lower, lower + RECORD_BIN_HZ
 
 
+class Record(NamedTuple):
+    """IM3 in dBc, output tones in V peak and loop current tones in A peak, lower tone first."""
+    im3_dbc: float
+    outputs: tuple
+    currents: tuple
+
+
 def two_tone_run(folder, loop, cubic, amplitude):
-    """(IM3 in dBc, the smaller output tone in V peak) of one coherent two-tone record."""
+    """One coherent two-tone record of Fig. 2, two tones of `amplitude` V peak at the input."""
     mode, lower, upper = tone_pair(loop)
     settle = SETTLE_TIME_CONSTANTS * 2 * mode.q / mode.omega
     folder = simulate(folder, tones_deck(loop, cubic, amplitude, lower, upper, settle))
-    time, out = read_tran(folder / "tones.txt", "out")
+    path = folder / "tones.txt"
+    time, out = read_tran(path, "out")
+    _, current = read_tran(path, "loop")
     if time.size != RECORD_POINTS + 1:
-        raise MeasureError(f"{folder / 'tones.txt'}: {time.size} samples, "
-                           f"{RECORD_POINTS + 1} expected")
-    tones = tone_amplitudes(time[:-1], out[:-1], (lower, upper, 2 * lower - upper,
-                                                  2 * upper - lower))
+        raise MeasureError(f"{path}: {time.size} samples, {RECORD_POINTS + 1} expected")
+    frequencies = (lower, upper, 2 * lower - upper, 2 * upper - lower)
+    tones = tone_amplitudes(time[:-1], out[:-1], frequencies)
+    currents = tone_amplitudes(time[:-1], current[:-1], frequencies[:2])
     im3, _ = intermodulation(*tones)
-    return im3, min(abs(tones[0]), abs(tones[1]))
+    return Record(im3, tuple(abs(tone) for tone in tones[:2]),
+                  tuple(abs(tone) for tone in currents))
 
 
 def check_distortion(folder, loop=IDEAL, cubic=TRANSRESISTANCE, name="cubic Rm"):
-    """Relation (18) near -40 dBc, and the Volterra step there.
+    """Relation (18) near -40 dBc, third order and carried, and the Volterra step there.
 
     Near -40 dBc the tones have compressed (or expanded) by some 0.2 dB, which
     moves IM3 by 0.5 to 0.7 dB at a fixed input. Relation (18) holds at the
-    loop current the filter carries, so both forms are taken at the loop
-    current of the smaller output tone, read through |Rm A|.
+    loop current the filter carries, so the closed forms and the Volterra step
+    are taken at the smaller loop current tone of the record. The
+    harmonic-balance step is taken at the input level, because it finds the
+    carried tones itself.
     """
     mode, lower, upper = tone_pair(loop)
     current = landing_current(loop, cubic)
     amplitude = current / abs(loop.loop_current(mode.frequency)[0])
-    measured, tone = two_tone_run(folder, loop, cubic, amplitude)
-    linear = np.abs(loop.response([lower, upper])) * amplitude
-    carried = tone / abs(loop.amplifier(mode.omega))
+    record = two_tone_run(folder, loop, cubic, amplitude)
+    measured = record.im3_dbc
+    linear = np.abs(loop.loop_current([lower, upper])) * amplitude
+    carried = min(record.currents)
     closed = 20 * math.log10(filter_im3(loop, cubic, carried))
     volterra = (im3_dbc(loop, cubic, amplitude, lower, upper)
-                + 40 * math.log10(tone / float(np.min(linear))))
+                + 40 * math.log10(carried / float(np.min(linear))))
+    corrected = 20 * math.log10(carried_filter_im3(loop, cubic, carried))
+    balance = carried_im3_dbc(loop, cubic, amplitude, lower, upper)
     return [decibels("(18)", f"IM3, {name}, closed form", closed, measured, IM3_TOLERANCE_DB),
             decibels("(18)", f"IM3, {name}, Volterra step", volterra, measured,
+                     IM3_TOLERANCE_DB),
+            decibels("(18)", f"IM3, {name}, carried form", corrected, measured,
+                     IM3_TOLERANCE_DB),
+            decibels("(18)", f"IM3, {name}, harmonic balance", balance, measured,
                      IM3_TOLERANCE_DB)]
 
 
@@ -475,15 +497,18 @@ def check_range(folder, loop=FILTER, cubic=DIODE):
     mode, lower, upper = tone_pair(loop)
     current = landing_current(loop, cubic)
     amplitude = current / abs(loop.loop_current(mode.frequency)[0])
-    im3, tone = two_tone_run(folder / "tones", loop, cubic, amplitude)
-    landed = tone * 10 ** ((-40.0 - im3) / 40)
+    record = two_tone_run(folder / "tones", loop, cubic, amplitude)
+    landed = min(record.outputs) * 10 ** ((-40.0 - record.im3_dbc) / 40)
     low, high = three_db_band(loop)
     noise = band_noise_of(folder / "noise", loop, low, high)
     measured = 10 * math.log10(landed ** 2 / 2 / noise ** 2)
+    carried = carried_landing_current(loop, cubic)
     return [decibels("(17)", "DR, transfers", dynamic_range(loop, current), measured,
                      DR_TOLERANCE_DB),
             decibels("(17)", "DR, closed form", closed_dynamic_range(loop, current), measured,
-                     DR_TOLERANCE_DB)]
+                     DR_TOLERANCE_DB),
+            decibels("(17)", "DR, transfers, carried landing", dynamic_range(loop, carried),
+                     measured, DR_TOLERANCE_DB)]
 
 
 def run_all(out):
@@ -512,7 +537,7 @@ def main(argv=None):
     except (AnalysisError, MeasureError, BenchError) as error:
         print(f"behavioural: {error}", file=sys.stderr)
         return 1
-    print(f"{'relation':8s} {'figure':34s} {'analysis':>14s} {'ngspice':>14s} {'error':>10s} "
+    print(f"{'relation':8s} {'figure':46s} {'analysis':>14s} {'ngspice':>14s} {'error':>10s} "
           f"{'limit':>8s}")
     for check in checks:
         listed = (check.relation, check.figure) in LISTED_MISSES
