@@ -109,11 +109,13 @@ amplifier-study: install $(BUILD)/.schematic
 	    cp $(BUILD)/studies/amplifier_$$corner/amplifier.txt $(STUDIES)/amplifier_$$corner.txt; \
 	done
 
-# Behavioural checks of the paper's relations, the filter at each corner
-# predicted from its parts and the design table of relation (17), which
-# rewrite the committed prediction_*.txt and design_table.txt
+# Behavioural checks of the paper's relations and of relation (18) at the
+# landing level, the filter at each corner predicted from its parts and the
+# design table of relation (17), which rewrite the committed prediction_*.txt
+# and design_table.txt
 analysis: install $(BUILD)/.schematic
 	$(PYTHON) -m otter_tank.analysis.behavioural $(BUILD)/analysis/behavioural
+	$(PYTHON) -m otter_tank.analysis.landing $(BUILD)/analysis/landing
 	for corner in tt slow fast; do \
 	    $(PYTHON) -m otter_tank.analysis.predict $(STUDIES)/amplifier_$$corner.txt \
 	        $(BUILD)/schematic/qfilter.spice tests/fixtures/twotone_$$corner.txt \

@@ -19,7 +19,8 @@ from otter_tank.analysis.behavioural import (COMPRESSING, DIODE, DR_TOLERANCE_DB
                                              check_pole, check_range, check_series,
                                              check_unstable, decibels, fit_modes,
                                              modes_from_roots, relative, simulate, two_tone_run)
-from otter_tank.analysis.behavioural import tone_pair
+from otter_tank.analysis import landing
+from otter_tank.analysis.behavioural import Record, tone_pair
 from otter_tank.analysis.behavioural import main as behavioural_main
 from otter_tank.analysis.distortion import (CARRIED_SETTLED, CARRIED_STEPS, Carried, Cubic,
                                             carried_filter_im3, carried_im3_dbc,
@@ -32,6 +33,7 @@ from otter_tank.analysis.noise import (band_power, closed_band_power, densities,
                                        h2_power, three_db_band)
 from otter_tank.measure.bench import BenchError
 from otter_tank.measure.data import MeasureError
+from otter_tank.measure.twotone import Run
 
 CASES = Path(__file__).parent / "cases" / "analysis"
 
@@ -803,3 +805,195 @@ def test_closed_mode_needs_the_pole_above_w0(ratio, fails):
     else:
         closed_mode(loop)
 
+
+# ------------------------------------------------------------------------------
+# Relation (18) at the landing level
+# ------------------------------------------------------------------------------
+
+def balanced_record(folder, loop, cubic, amplitude):
+    """A two-tone record made by the harmonic-balance step in place of ngspice."""
+    Path(folder).mkdir(parents=True)
+    _, lower, upper = tone_pair(loop)
+    found = harmonic_balance(loop, cubic, amplitude, lower, upper)
+    return Record(carried_im3_dbc(loop, cubic, amplitude, lower, upper),
+                  tuple(abs(tone) for tone in found.outputs),
+                  tuple(abs(current) for current in found.currents))
+
+
+@pytest.fixture
+def balanced(monkeypatch):
+    monkeypatch.setattr(landing, "two_tone_run", balanced_record)
+
+
+def test_start_level_lies_start_db_under_the_third_order_landing():
+    loop, cubic = landing.CASES["compressing Rm, Q 20"]
+    _, lower, upper = tone_pair(loop)
+    amplitude = 10 ** ((landing.start_level(loop, cubic) - landing.START_DB) / 20)
+    assert landing.START_DB < 0
+    assert im3_dbc(loop, cubic, amplitude, lower, upper) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_recorder_gives_each_run_a_folder_and_four_tones(tmp_path, balanced):
+    loop, cubic = landing.CASES["expanding Rm, Q 20"]
+    measure = landing.recorder(tmp_path, loop, cubic)
+    level = landing.start_level(loop, cubic)
+    first, second = measure(level), measure(level - 1.0)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run0", "run1"]
+    assert len(first.tones) == 4 and first.level_db == level
+    assert first.im3_dbc == pytest.approx(second.im3_dbc + 2.0, abs=0.3)
+
+
+@pytest.mark.parametrize("tones", [(1.0, 1.0, 2e-4, 3e-4), (1.0, 1.0, 3e-4, 2e-4)])
+def test_carried_current_takes_the_smaller_loop_tone_of_either_order(tones):
+    assert landing.carried_current(Run(-20.0, -40.0, tones)) == 2e-4
+
+
+@pytest.mark.parametrize("tones", [(1.0, 1.0, 2e-4), (1.0, 1.0, 2e-4, 3e-4, 4e-4), ()])
+def test_carried_current_refuses_a_run_without_four_tones(tones):
+    with pytest.raises(MeasureError, match="4 expected"):
+        landing.carried_current(Run(-20.0, -40.0, tones))
+
+
+def test_forms_give_infinity_for_a_level_a_form_refuses():
+    loop, cubic = landing.CASES["expanding Rm, Q 20"]
+    level = landing.start_level(loop, cubic) - landing.START_DB + 20 * math.log10(3)
+    figures = landing.forms(loop, cubic, level, landing_current(loop, cubic))
+    assert figures["harmonic balance"] == math.inf
+    assert all(math.isfinite(figures[form]) for form in ("Volterra step", "closed form",
+                                                         "carried form"))
+
+
+def test_landing_on_the_harmonic_balance_itself(tmp_path, balanced):
+    # The balance then meets its own landing within the interpolation, and the
+    # Volterra step misses it by the cubic's own change of Rm
+    loop, cubic = landing.CASES["compressing Rm, Q 35"]
+    checks, landed = landing.check_landing(tmp_path, loop, cubic, "case")
+    errors = {check.figure: check.error for check in checks}
+    assert len(landed.runs) <= 3
+    assert abs(errors["case, harmonic balance"]) < 0.02
+    assert abs(errors["case, carried form"]) < 0.05
+    assert 0.7 < errors["case, Volterra step"] < 1.1
+    assert 0.3 < errors["case, closed form"] < 0.5
+    assert abs(errors["case, landing current, carried form"]) < 0.05
+    assert -0.3 < errors["case, landing current, closed form"] < -0.1
+
+
+def test_sweep_takes_each_offset_from_the_landing(tmp_path, balanced):
+    loop, cubic = landing.CASES["expanding Rm, Q 35"]
+    base = landing.start_level(loop, cubic)
+    rows = landing.sweep(tmp_path, loop, cubic, base, offsets=(-10.0, 0.0))
+    assert [row[0] for row in rows] == [-10.0, 0.0]
+    assert rows[1][1] - rows[0][1] == pytest.approx(20.0, abs=1.0)
+    for _, _, errors in rows:
+        assert set(errors) == set(landing.FORMS)
+        assert errors["harmonic balance"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_holds_up_to_interpolates_the_crossing():
+    assert landing.holds_up_to([-60.0, -50.0, -40.0], [0.1, -0.3, 0.7], 0.5) == \
+        pytest.approx(-45.0, abs=1e-12)
+
+
+def test_holds_up_to_takes_the_lowest_of_two_crossings_in_either_order():
+    levels = [-60.0, -50.0, -40.0, -30.0]
+    assert landing.holds_up_to(levels, [0.1, 0.9, 0.1, 0.7], 0.5) == pytest.approx(-55.0)
+    assert landing.holds_up_to(levels, [0.1, 0.1, 0.9, 0.7], 0.5) == pytest.approx(-45.0)
+
+
+def test_holds_up_to_at_the_limit_and_just_past_it():
+    assert landing.holds_up_to([-60.0, -50.0], [0.1, 0.5], 0.5) == math.inf
+    assert landing.holds_up_to([-60.0, -50.0], [0.1, 0.5 + 1e-9], 0.5) == \
+        pytest.approx(-50.0, abs=1e-6)
+
+
+def test_holds_up_to_stops_under_a_form_that_refuses():
+    assert landing.holds_up_to([-60.0, -50.0, -40.0], [0.1, 0.2, math.inf], 0.5) == -50.0
+
+
+def test_holds_up_to_fails_where_the_lowest_level_misses():
+    with pytest.raises(MeasureError, match="lowest level"):
+        landing.holds_up_to([-60.0, -50.0], [-0.6, 0.1], 0.5)
+
+
+@pytest.mark.parametrize("levels, errors, tolerance", [
+    ([-60.0], [0.1], 0.5),
+    ([-60.0, -50.0], [0.1], 0.5),
+    ([-60.0, -50.0], [0.1, math.nan], 0.5),
+    ([-60.0, math.inf], [0.1, 0.2], 0.5),
+    ([-50.0, -60.0], [0.1, 0.2], 0.5),
+    ([-60.0, -60.0], [0.1, 0.2], 0.5),
+    ([-60.0, -50.0], [0.1, 0.2], 0.0),
+    ([-60.0, -50.0], [0.1, 0.2], math.nan),
+], ids=["one_level", "unequal", "nan_error", "infinite_level", "falling", "repeated",
+        "zero_tolerance", "nan_tolerance"])
+def test_holds_up_to_refuses_garbled_input(levels, errors, tolerance):
+    with pytest.raises(MeasureError):
+        landing.holds_up_to(levels, errors, tolerance)
+
+
+def landing_study(monkeypatch, checks, listed):
+    monkeypatch.setattr(landing, "LISTED_MISSES", listed)
+    rows = [(offset, -40.0 + 2 * offset, dict.fromkeys(landing.FORMS, 0.1))
+            for offset in (-1.0, 0.0)]
+    monkeypatch.setattr(landing, "run_all", lambda out: (checks, {"case": rows}))
+
+
+def test_landing_study_passes_with_every_check_in_its_limit(monkeypatch, capsys):
+    landing_study(monkeypatch, [decibels("(18)", "case, closed form", -40.1, -40.0, 0.5)], {})
+    assert landing.main(["out"]) == 0
+    assert "holds" in capsys.readouterr().out
+
+
+def test_landing_study_fails_on_an_unlisted_miss(monkeypatch, capsys):
+    landing_study(monkeypatch, [decibels("(18)", "case, closed form", -39.0, -40.0, 0.5)], {})
+    assert landing.main(["out"]) == 1
+    assert "misses its limit" in capsys.readouterr().err
+
+
+def test_landing_study_fails_on_a_listed_miss_that_passes(monkeypatch, capsys):
+    landing_study(monkeypatch, [decibels("(18)", "case, closed form", -40.1, -40.0, 0.5)],
+                  {("(18)", "case, closed form"): "listed"})
+    assert landing.main(["out"]) == 1
+    assert "passes but is listed" in capsys.readouterr().err
+
+
+def test_landing_study_fails_when_the_bench_cannot_run(monkeypatch, capsys):
+    def refuse(out):
+        raise BenchError("ngspice failed in out")
+    monkeypatch.setattr(landing, "run_all", refuse)
+    assert landing.main(["out"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err
+
+
+LANDING_FIGURES = [(relation, f"{name}, {figure}") for name in landing.CASES
+                   for relation, figure in
+                   [("(18)", form) for form in landing.FORMS]
+                   + [("(17)", f"landing current, {form}")
+                      for form in ("closed form", "carried form")]]
+
+
+@pytest.fixture(scope="module")
+def landed(tmp_path_factory):
+    """Checks of each landing case by name, each case searched once."""
+    found = {}
+
+    def checks(name):
+        if name not in found:
+            loop, cubic = landing.CASES[name]
+            folder = tmp_path_factory.mktemp("landing")
+            found[name] = {(check.relation, check.figure): check
+                           for check in landing.check_landing(folder, loop, cubic, name)[0]}
+        return found[name]
+
+    return checks
+
+
+@pytest.mark.parametrize("relation, figure", [
+    pytest.param(relation, figure, marks=pytest.mark.xfail(
+        strict=True, reason=landing.LISTED_MISSES[(relation, figure)]))
+    if (relation, figure) in landing.LISTED_MISSES else (relation, figure)
+    for relation, figure in LANDING_FIGURES])
+def test_bench_landing_agrees_with_relation_18(landed, relation, figure):
+    name = figure.split(", ")[0] + ", " + figure.split(", ")[1]
+    check = landed(name)[(relation, figure)]
+    assert check.passed, check.line()
