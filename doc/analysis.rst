@@ -267,11 +267,11 @@ so the filter's IM3 is the amplifier's, referred to the loop's own drop R I,
 times the enhancement. With a pole, R becomes |Z + alpha Rm A| and R_eff the
 loop impedance Z at the realised w. An expanding output term (c_o of the sign
 of Rm) and the compressing diode subtract. Relation (18) holds at the loop
-current the filter carries. Near -40 dBc the cubic terms also compress or
-expand the tones by some 0.2 dB, which is 0.5 to 0.7 dB of IM3 at a fixed
-input level, and the tones must lie well inside the band, where |Z| is
-R_eff. An expanding term also raises the enhancement itself as the level
-grows, which the third-order relation leaves out (section 8).
+current the filter carries, and the tones must lie well inside the band,
+where |Z| is R_eff. The Volterra step takes the tones that the linear loop
+gives at the input level. Near -40 dBc the cubic terms compress or expand the
+tones by some 0.2 dB, which is 0.4 dB of IM3, so the step is also taken at
+the carried current where a bench gives one (section 8).
 
 In this filter the follower's VBE term is small: with I_F = 1.21 mA its share
 at the landing is -68 dBc. The IM3 split study of the datasheet (section 4)
@@ -280,6 +280,57 @@ The VBE cubic of the C1 current is therefore not what the followers add. The
 study's linear follower also removes the follower's base current and its load
 on the collector node, and the output cubic of the amplifier study holds all
 of it.
+
+7.1 Relation (18) at the carried current
+----------------------------------------
+
+Near -40 dBc each term also changes the loop it sits in, by an amount the
+enhancement multiplies, and relation (18) leaves that out. Let the terms add
+a cubic c_s in the loop and c_O = c_m A + c_o - c_f |k|^2 k at the output,
+so that the loop meets d = c_s - alpha c_O. Two tones of loop current I each
+(peak) give a term's fundamental (3/4 + 3/2) I^2 = (9/4) I^2 times its
+coefficient, so the tones see the loop impedance Z + (9/4) d I^2 and the
+output Rm A + (9/4) c_O I^2. For a transresistance Rm (i + a3 i^3) this is
+the change of Rm by (9/4) a3 Rm I^2.
+
+A sideband S at 2 f1 - f2 sees more. The term's slope at the two tones is
+3 I^2, and the product of the two tones with the other sideband, (3/2) I1 I2
+S2*, falls on the same frequency. At the centre the two sidebands are of
+equal size, which gives the carried form of relation (18), numbered (18c)
+here because the paper has none.
+
+::
+
+    a S + b S* = -(3/4) d I^3,   a = Z + 3 d I^2,   b = (3/2) d I^2
+    v_s = Rm A S + c_O ((3/4) I^3 + 3 I^2 S + (3/2) I^2 S*)
+    IM3 = |v_s| / (I |Rm A + (9/4) c_O I^2|)                     (18c)
+
+Where d/Z is real, as for a real term and an ideal amplifier, S* = S and the
+sideband sees Z + (9/2) d I^2. A transresistance term alone then gives
+
+::
+
+    IM3 = (Q'/Q0) IM3_amplifier Rm/(Rm + (9/4) c_m I^2)
+    Q'/Q0 = R/(R - alpha (Rm + (9/2) c_m I^2))
+
+so the enhancement is taken at twice the tones' change of Rm. The change of
+the sideband's loop resistance is 6 (1 - Q0/Q) times the IM3 ratio, 5 % at
+-40 dBc and Q = 20, which moves IM3 by 0.4 dB. A compressing term lowers the
+enhancement that the sideband meets and an expanding one raises it. The
+Volterra step at the input level also leaves out the tones' own change of
+current, 3 (1 - Q0/Q) times the IM3 ratio, and so misses by about twice as
+much as relation (18) at the carried current. Relation (18c) becomes (18) as I falls. ``carried_filter_im3`` takes
+it at the carried current, and ``carried_landing_current`` gives the current
+at which it reaches -40 dBc.
+
+The harmonic-balance step (``harmonic_balance``) takes the same products with
+the state-space transfers at each tone and product frequency, from the input
+level. It settles the tones by 60 fixed-point steps of their describing
+function and then the sidebands' own loop, and it fails if the last step
+still moves them by 1e-9. It leaves out products of seventh order and the
+harmonics near 3 f0, which the loop does not pass. An expanding term folds
+the tones at some level, where the step fails, and (18c) raises
+``UnstableError`` where |a| falls to |b|.
 
 
 8. Behavioural checks
@@ -297,11 +348,19 @@ study), and its ideal twin has Rm 316 ohm. The poles come from a rational fit
 (Levy's form with three Sanathanan-Koerner steps) to v_o/v_in over 0.1 to
 1.9 w0, because ngspice's pz analysis returned wrong poles for this loop. The
 noise is integrated from the density by the project's own band integral, and
-the two tones sit on adjacent 2 MHz bins about the centre. The limits are
-those of the following table, with 0.8 dB for DR, the sum of the noise and
-IM3 limits.
+the two tones sit on adjacent 2 MHz bins about the centre. The two-tone
+record holds the loop current beside the output, and the carried current is
+its smaller tone. The transient takes 16 steps a sample. At 8 steps the
+truncation error followed the envelope of the two tones onto the IM3 bins
+and put IM3 1 dB high at -51 dBc and 0.25 dB high at -39 dBc (runs of the
+expanding output set at 8, 16, 32 and 64 steps, not kept as a target), and
+the test test_bench_record_meets_the_harmonic_balance_under_the_landing
+fails at 8. The limits are those of the following table, with 0.8 dB for DR,
+the sum of the noise and IM3 limits.
 
-The figures below come from ``make analysis`` at commit fff00c3.
+The figures below come from ``python3 -m otter_tank.analysis.behavioural
+build/analysis/behavioural``, the first step of ``make analysis``, at commit
+7ae2d1a.
 
 .. list-table::
    :header-rows: 1
@@ -363,46 +422,181 @@ The figures below come from ``make analysis`` at commit fff00c3.
      - 0.3 dB
    * - (18)
      - IM3, cubic Rm (ideal), closed form and Volterra step
-     - -40.52, -40.52 dBc
-     - -40.75 dBc
-     - +0.24 dB
+     - -40.43, -40.43 dBc
+     - -40.79 dBc
+     - +0.36, +0.36 dB
+     - 0.5 dB
+   * - (18c)
+     - IM3, cubic Rm (ideal), carried form and harmonic balance
+     - -40.80, -40.79 dBc
+     - -40.79 dBc
+     - -0.01, -0.00 dB
      - 0.5 dB
    * - (18)
      - IM3, diode (with pole), closed form and Volterra step
-     - -40.50, -40.50 dBc
-     - -40.94 dBc
-     - +0.44 dB
+     - -40.49, -40.50 dBc
+     - -40.96 dBc
+     - +0.46, +0.46 dB
+     - 0.5 dB
+   * - (18c)
+     - IM3, diode (with pole), carried form and harmonic balance
+     - -40.97, -40.97 dBc
+     - -40.96 dBc
+     - -0.01, -0.01 dB
      - 0.5 dB
    * - (18)
      - IM3, compressing output term, c_o = -1.5e7
-     - -40.51, -40.48 dBc
-     - -40.84 dBc
-     - +0.33, +0.36 dB
+     - -40.43, -40.40 dBc
+     - -40.77 dBc
+     - +0.34, +0.37 dB
+     - 0.5 dB
+   * - (18c)
+     - IM3, compressing output term, carried form and harmonic balance
+     - -40.81, -40.78 dBc
+     - -40.77 dBc
+     - -0.04, -0.00 dB
      - 0.5 dB
    * - (18)
-     - IM3, expanding output term, c_o = +1.5e7 (listed miss)
-     - -39.46, -39.43 dBc
-     - -38.79 dBc
-     - -0.67, -0.64 dB
+     - IM3, expanding output term, c_o = +1.5e7
+     - -39.53, -39.50 dBc
+     - -39.04 dBc
+     - -0.49, -0.46 dB
+     - 0.5 dB
+   * - (18c)
+     - IM3, expanding output term, carried form and harmonic balance
+     - -39.08, -39.05 dBc
+     - -39.04 dBc
+     - -0.04, -0.01 dB
      - 0.5 dB
    * - (17)
      - DR of one half, transfers and closed form
      - 35.65, 35.74 dB
-     - 35.87 dB
-     - -0.22, -0.12 dB
+     - 35.88 dB
+     - -0.23, -0.14 dB
+     - 0.8 dB
+   * - (17)
+     - DR of one half, transfers at the landing current of (18c)
+     - 35.92 dB
+     - 35.88 dB
+     - +0.04 dB
      - 0.8 dB
 
-Every relation but one case is within its limit. The expanding output term
-misses relation (18) by 0.67 dB at -40 dBc, because its growth with level
-raises the loop gain and with it the enhancement, a fifth-order effect. It
-stays in as a listed miss (tests/test_analysis.py, with the reason), and
-``make analysis`` fails if it passes or if any other check misses. The
-diode's IM3 comes next closest to its limit, at 0.44 dB. At 10 dB lower the
-Volterra step and the transient agree within 0.08 dB (an ngspice run of the
-cubic Rm set at 0.316 of the level). A loop gain past 1 (Rm 500 ohm) is
-refused by the relations with ``UnstableError`` and found unstable by the
-phase slope of the ngspice response. tests/test_analysis.py runs every check
-above and the limits of the code.
+Every relation is within its limit, and none of these checks is a listed
+miss. The IM3 checks run at the input level where relation (18) puts the
+landing, and the closed forms and the Volterra step are taken at the carried
+current. The expanding output term was a listed miss at -0.67 dB. It now
+passes at -0.49 dB, because the deck at 8 steps a sample had put its IM3
+0.25 dB high and the carried current is now read from the loop current, not
+from the output tone through |Rm A|. It and the diode (+0.46 dB) come
+closest to the limit, and the carried forms agree within 0.04 dB in every
+case. ``make analysis`` fails if a listed miss passes or if any other check
+misses. A loop gain past 1 (Rm 500 ohm) is refused by the relations with
+``UnstableError`` and found unstable by the phase slope of the ngspice
+response. tests/test_analysis.py runs every check above and the limits of
+the code.
+
+
+8.1 Landing level
+-----------------
+
+src/otter_tank/analysis/landing.py finds the input level at which the bench
+gives IM3 = -40 dBc by the twotone bench's own level search (a bracket of
+2 dB from 1 dB under the landing of relation (18), interpolated in dB), on
+the two-tone deck of this section. Each form is then taken at that level,
+the steps at the input level and the closed forms at the loop current that
+the bench carries there. Four cases hold a transresistance Rm (i + a3 i^3)
+with c_m = a3 Rm = -+2e7 V/A^3 ahead of the pole, in the filter set at
+Q = 20.1 (Rm 361 ohm) and at Q = 35.3 (Rm 390 ohm). The errors at the landing
+and 10 dB under it are given in the following table, compressing case first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Form (error in dB)
+     - Q 20, -40 dBc
+     - Q 20, 10 dB under
+     - Q 35, -40 dBc
+     - Q 35, 10 dB under
+   * - Volterra step, at the input level
+     - +0.82, -0.79
+     - +0.09, -0.07
+     - +0.90, -0.89
+     - +0.08, -0.09
+   * - closed form (18), at the carried current
+     - +0.35, -0.42
+     - +0.01, -0.07
+     - +0.43, -0.43
+     - +0.04, -0.04
+   * - harmonic balance, at the input level
+     - -0.00, -0.01
+     - +0.00, +0.01
+     - -0.01, -0.03
+     - -0.02, -0.01
+   * - carried form (18c), at the carried current
+     - -0.03, -0.05
+     - -0.03, -0.03
+     - -0.00, -0.02
+     - -0.01, -0.00
+   * - landing current of (18), as DR of (17)
+     - -0.18, +0.21
+     -
+     - -0.22, +0.22
+     -
+   * - landing current of (18c), as DR of (17)
+     - +0.02, +0.03
+     -
+     - +0.00, +0.01
+     -
+
+The Volterra step misses the landing in all four cases, high for the
+compressing term and low for the expanding one. The four checks stay in as
+listed misses (src/otter_tank/analysis/landing.py and tests/test_analysis.py,
+each with its figure), and ``make analysis`` fails if one of them passes.
+The closed form of relation (18) is within its limit at the landing, and its
+landing current moves DR by at most 0.22 dB, within the 0.5 dB share of
+IM3 in the DR limit. Between the runs 1 dB either side of the landing, IM3
+rises by 1.81 to 1.83 dB per dB in the compressing cases and by 2.20 to
+2.22 dB per dB in the expanding ones.
+
+The same runs sweep the input level from 10 dB under the landing to 6 dB
+over it in steps of 1 or 2 dB. The bench IM3 up to which each form stays
+within 0.5 dB is given in the following table, as the lowest of the four
+cases with the range in parentheses. At 8 dB over the landing the expanding
+case at Q = 20 left the weakly nonlinear range and its transient failed (a
+run of the study with the sweep to 8 dB, before commit 7ae2d1a), so 6 dB is
+the top of the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Form
+     - Holds 0.5 dB up to (dBc)
+     - Top of the sweep (dBc)
+   * - Volterra step, at the input level
+     - -45.2 (-45.2 to -43.9)
+     - -
+   * - closed form (18), at the carried current
+     - -38.7 (-38.7 to -37.2)
+     - -
+   * - harmonic balance, at the input level
+     - -23.9 (expanding, Q = 35)
+     - -29.9, -24.4, -30.1 in the other cases
+   * - carried form (18c), at the carried current
+     - every level swept
+     - -29.9, -24.4, -30.1, -23.8
+
+The figures come from ``python3 -m otter_tank.analysis.landing
+build/analysis/landing``, the second step of ``make analysis``, at commit
+7ae2d1a. test_bench_landing_agrees_with_relation_18 searches the four
+landings again (24 checks, some 27 s of ngspice on one core) but not the
+sweep. The third-order forms therefore hold their limit up to -45.2 dBc for
+the Volterra step at the input level and up to -38.7 dBc for the closed form
+at the carried current. The carried forms hold it at every level swept, up
+to -30 dBc in the compressing cases and -24 dBc in the expanding ones, but
+for the harmonic-balance step in the expanding case at Q = 35, which passes
+0.5 dB at -23.9 dBc.
 
 
 9. Prediction of the filter
@@ -636,3 +830,15 @@ ICTRL. The noise split of the amplifier study assumes the quad's base
 voltage noise is the same whether P is open or held at AC ground. The
 amplifier's cubic terms were measured open loop with C1 loading the
 follower to ground, not to node X as in the loop.
+
+The carried forms of section 7.1 were checked on the bench with real terms
+only, because a B source takes no complex term, and never with the
+follower's term. Complex terms and the follower were checked only between
+the harmonic-balance step and relation (18c) (within 0.1 dB at the landing).
+The sweep of section 8.1 holds transresistance terms only, and the other
+kinds were checked at one level. Sections 9 and 10 take the third-order
+forms, which are unchanged, so their figures stand as made at commit fff00c3
+and were not rerun. The prediction of IM3 at the bench's landing takes the
+Volterra step at the input level, which section 8.1 finds 0.8 to 0.9 dB off
+at -40 dBc for one term. How far that moves the filter's IM3, whose input and
+output terms nearly cancel, was not worked out.

@@ -61,13 +61,13 @@ LISTED_MISSES = {
         "within 0.5 dB up to -44.3 dBc",
     ("(18)", "expanding Rm, Q 20, Volterra step"):
         "the Volterra step leaves out the cubic's own change of Rm: -0.79 dB at -40 dBc, "
-        "within 0.5 dB up to -44.0 dBc",
+        "within 0.5 dB up to -43.9 dBc",
     ("(18)", "compressing Rm, Q 35, Volterra step"):
         "the Volterra step leaves out the cubic's own change of Rm: +0.90 dB at -40 dBc, "
-        "within 0.5 dB up to -44.9 dBc",
+        "within 0.5 dB up to -44.8 dBc",
     ("(18)", "expanding Rm, Q 35, Volterra step"):
         "the Volterra step leaves out the cubic's own change of Rm: -0.89 dB at -40 dBc, "
-        "within 0.5 dB up to -45.3 dBc",
+        "within 0.5 dB up to -45.2 dBc",
 }
 
 
