@@ -352,7 +352,8 @@ the two tones sit on adjacent 2 MHz bins about the centre. The two-tone
 record holds the loop current beside the output, and the carried current is
 its smaller tone. The transient takes 16 steps a sample. At 8 steps the
 truncation error followed the envelope of the two tones onto the IM3 bins
-and put IM3 1 dB high at -51 dBc and 0.25 dB high at -39 dBc (runs of the
+and put IM3 1 dB high at -51 dBc and 0.25 dB high at -39 dBc. At 16 steps
+the record agrees with 32 within 0.02 dB from -80 to -39 dBc (runs of the
 expanding output set at 8, 16, 32 and 64 steps, not kept as a target), and
 the test test_bench_record_meets_the_harmonic_balance_under_the_landing
 fails at 8. The limits are those of the following table, with 0.8 dB for DR,

@@ -889,6 +889,16 @@ def test_sweep_takes_each_offset_from_the_landing(tmp_path, balanced):
         assert errors["harmonic balance"] == pytest.approx(0.0, abs=1e-12)
 
 
+def test_study_lands_and_sweeps_each_case(tmp_path, balanced):
+    cases = {name: landing.CASES[name] for name in ("expanding Rm, Q 20", "compressing Rm, Q 35")}
+    checks, sweeps = landing.run_all(tmp_path, cases, offsets=(-10.0, 0.0))
+    assert len(checks) == 2 * (len(landing.FORMS) + 2)
+    assert [check.figure.split(", ")[0] for check in checks[::6]] == ["expanding Rm",
+                                                                      "compressing Rm"]
+    assert list(sweeps) == list(cases)
+    assert all(len(rows) == 2 for rows in sweeps.values())
+
+
 def test_holds_up_to_interpolates_the_crossing():
     assert landing.holds_up_to([-60.0, -50.0, -40.0], [0.1, -0.3, 0.7], 0.5) == \
         pytest.approx(-45.0, abs=1e-12)
@@ -967,7 +977,7 @@ def test_landing_study_fails_when_the_bench_cannot_run(monkeypatch, capsys):
 
 LANDING_FIGURES = [(relation, f"{name}, {figure}") for name in landing.CASES
                    for relation, figure in
-                   [("(18)", form) for form in landing.FORMS]
+                   [(relation, form) for form, relation in landing.FORMS.items()]
                    + [("(17)", f"landing current, {form}")
                       for form in ("closed form", "carried form")]]
 

@@ -49,7 +49,7 @@ SETTLE_TIME_CONSTANTS = 30
 
 # At 8 steps a sample the truncation error follows the two-tone envelope and
 # lands on the IM3 bins, some 1 dB at -51 dBc. At 16 the record agrees with
-# 32 and 64 steps within 0.01 dB from -80 to -30 dBc, and runs faster than 8.
+# 32 steps within 0.02 dB from -80 to -39 dBc.
 STEPS_PER_SAMPLE = 16
 
 
@@ -460,8 +460,8 @@ def check_distortion(folder, loop=IDEAL, cubic=TRANSRESISTANCE, name="cubic Rm")
     """Relation (18) near -40 dBc, third order and carried, and the Volterra step there.
 
     Near -40 dBc the tones have compressed (or expanded) by some 0.2 dB, which
-    moves IM3 by 0.5 to 0.7 dB at a fixed input. Relation (18) holds at the
-    loop current the filter carries, so the closed forms and the Volterra step
+    moves IM3 by 0.4 dB at a fixed input. Relation (18) holds at the loop
+    current the filter carries, so the closed forms and the Volterra step
     are taken at the smaller loop current tone of the record. The
     harmonic-balance step is taken at the input level, because it finds the
     carried tones itself.
@@ -481,9 +481,9 @@ def check_distortion(folder, loop=IDEAL, cubic=TRANSRESISTANCE, name="cubic Rm")
     return [decibels("(18)", f"IM3, {name}, closed form", closed, measured, IM3_TOLERANCE_DB),
             decibels("(18)", f"IM3, {name}, Volterra step", volterra, measured,
                      IM3_TOLERANCE_DB),
-            decibels("(18)", f"IM3, {name}, carried form", corrected, measured,
+            decibels("(18c)", f"IM3, {name}, carried form", corrected, measured,
                      IM3_TOLERANCE_DB),
-            decibels("(18)", f"IM3, {name}, harmonic balance", balance, measured,
+            decibels("(18c)", f"IM3, {name}, harmonic balance", balance, measured,
                      IM3_TOLERANCE_DB)]
 
 

@@ -48,7 +48,11 @@ CASES = {
     "expanding Rm, Q 35":   (Q35, EXPANDING_RM),
 }
 
-FORMS = ("Volterra step", "closed form", "harmonic balance", "carried form")
+# Each form and the relation it is checked as
+FORMS = {"Volterra step":    "(18)",
+         "closed form":      "(18)",
+         "harmonic balance": "(18c)",
+         "carried form":     "(18c)"}
 
 # Search start under the third-order landing, and sweep offsets from the bench's landing
 START_DB = -1.0
@@ -139,7 +143,7 @@ def check_landing(folder, loop, cubic, name):
     """
     landed = level_search(recorder(folder, loop, cubic), start_level(loop, cubic))
     current = carried_current(landed)
-    checks = [decibels("(18)", f"{name}, {form}", value, TARGET_DBC, IM3_TOLERANCE_DB)
+    checks = [decibels(FORMS[form], f"{name}, {form}", value, TARGET_DBC, IM3_TOLERANCE_DB)
               for form, value in forms(loop, cubic, landed.level_db, current).items()]
     for form, predicted in (("closed form", landing_current(loop, cubic)),
                             ("carried form", carried_landing_current(loop, cubic))):
