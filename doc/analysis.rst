@@ -361,7 +361,7 @@ the sum of the noise and IM3 limits.
 
 The figures below come from ``python3 -m otter_tank.analysis.behavioural
 build/analysis/behavioural``, the first step of ``make analysis``, at commit
-7ae2d1a.
+f3bd5be.
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +590,7 @@ the top of the sweep.
 
 The figures come from ``python3 -m otter_tank.analysis.landing
 build/analysis/landing``, the second step of ``make analysis``, at commit
-7ae2d1a. test_bench_landing_agrees_with_relation_18 searches the four
+f3bd5be. test_bench_landing_agrees_with_relation_18 searches the four
 landings again (24 checks, some 27 s of ngspice on one core) but not the
 sweep. The third-order forms therefore hold their limit up to -45.2 dBc for
 the Volterra step at the input level and up to -38.7 dBc for the closed form

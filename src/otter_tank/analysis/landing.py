@@ -58,19 +58,20 @@ FORMS = {"Volterra step":    "(18)",
 START_DB = -1.0
 SWEEP_DB = (-10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0)
 
-# Checks known to miss their limit, each with its reason (doc/analysis.rst, section 8)
+# Checks known to miss their limit, each with its reason (Analysis of the Q-enhanced
+# loop, section 8.1)
 LISTED_MISSES = {
     ("(18)", "compressing Rm, Q 20, Volterra step"):
-        "the Volterra step leaves out the cubic's own change of Rm: +0.82 dB at -40 dBc, "
+        "the Volterra step leaves out the change of Rm at the tones' level: +0.82 dB at -40 dBc, "
         "within 0.5 dB up to -44.3 dBc",
     ("(18)", "expanding Rm, Q 20, Volterra step"):
-        "the Volterra step leaves out the cubic's own change of Rm: -0.79 dB at -40 dBc, "
+        "the Volterra step leaves out the change of Rm at the tones' level: -0.79 dB at -40 dBc, "
         "within 0.5 dB up to -43.9 dBc",
     ("(18)", "compressing Rm, Q 35, Volterra step"):
-        "the Volterra step leaves out the cubic's own change of Rm: +0.90 dB at -40 dBc, "
+        "the Volterra step leaves out the change of Rm at the tones' level: +0.90 dB at -40 dBc, "
         "within 0.5 dB up to -44.8 dBc",
     ("(18)", "expanding Rm, Q 35, Volterra step"):
-        "the Volterra step leaves out the cubic's own change of Rm: -0.89 dB at -40 dBc, "
+        "the Volterra step leaves out the change of Rm at the tones' level: -0.89 dB at -40 dBc, "
         "within 0.5 dB up to -45.2 dBc",
 }
 
