@@ -18,16 +18,22 @@ from otter_tank.analysis.behavioural import (COMPRESSING, DIODE, DR_TOLERANCE_DB
                                              check_ideal, check_noise, check_parallel,
                                              check_pole, check_range, check_series,
                                              check_unstable, decibels, fit_modes,
-                                             modes_from_roots, relative, simulate)
+                                             modes_from_roots, relative, simulate, two_tone_run)
+from otter_tank.analysis import landing
+from otter_tank.analysis.behavioural import Record, tone_pair
 from otter_tank.analysis.behavioural import main as behavioural_main
-from otter_tank.analysis.distortion import (Cubic, enhancement, filter_im3, im3_dbc,
-                                            intermodulation, junction_cubic, landing_current)
+from otter_tank.analysis.distortion import (CARRIED_SETTLED, CARRIED_STEPS, Carried, Cubic,
+                                            carried_filter_im3, carried_im3_dbc,
+                                            carried_landing_current, enhancement, filter_im3,
+                                            harmonic_balance, im3_dbc, intermodulation,
+                                            junction_cubic, landing_current, settle)
 from otter_tank.analysis.loop import (AnalysisError, Loop, UnstableError, closed_mode,
                                       exact_mode, ideal_mode, parallel_q, polynomial, series_q)
 from otter_tank.analysis.noise import (band_power, closed_band_power, densities, h2_norm,
                                        h2_power, three_db_band)
 from otter_tank.measure.bench import BenchError
 from otter_tank.measure.data import MeasureError
+from otter_tank.measure.twotone import Run
 
 CASES = Path(__file__).parent / "cases" / "analysis"
 
@@ -447,6 +453,173 @@ def test_intermodulation_needs_a_positive_lower_product():
 
 
 # ------------------------------------------------------------------------------
+# Carried forms of relation (18)
+# ------------------------------------------------------------------------------
+
+TERM_KINDS = [DIODE, COMPRESSING, EXPANDING, TRANSRESISTANCE, Cubic(transresistance=2e7),
+              Cubic(follower=1e9), Cubic(follower=-1e9),
+              Cubic(series=1e6 + 2e6j, output=3e6 - 1e7j)]
+TERM_IDS = ["diode", "compressing_output", "expanding_output", "compressing_rm",
+            "expanding_rm", "follower", "expanding_follower", "complex"]
+
+
+def landing_drive(loop, cubic):
+    """(input amplitude at the landing of relation (18), lower tone, upper tone)."""
+    mode, lower, upper = tone_pair(loop)
+    return landing_current(loop, cubic) / abs(loop.loop_current(mode.frequency)[0]), lower, upper
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["expanding", "compressing"])
+def test_carried_form_of_a_transresistance_term_by_hand(sign):
+    # c I^2 = +-0.1 ohm, so the sideband meets Rm = 8 +- 4.5 0.1 and the tones 8 +- 2.25 0.1
+    cubic = Cubic(transresistance=sign * 1e3)
+    sideband_rm, tone_rm = 8.0 + sign * 0.45, 8.0 + sign * 0.225
+    hand = 0.75 * 0.1 * 10.0 / ((10.0 - 0.25 * sideband_rm) * tone_rm)
+    assert carried_filter_im3(HAND, cubic, 0.01) == pytest.approx(hand, rel=1e-9)
+    assert filter_im3(HAND, cubic, 0.01) == pytest.approx(0.75 * 0.1 * 10.0 / 64.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_carried_form_of_a_series_term_by_hand(sign):
+    # R_eff = 8 ohm, and the sideband meets 8 + 4.5 c_s I^2 = 8 +- 0.45 ohm
+    hand = 0.75 * 0.1 / (8.0 + sign * 0.45)
+    assert carried_filter_im3(HAND, Cubic(series=sign * 1e3), 0.01) == \
+        pytest.approx(hand, rel=1e-9)
+
+
+def test_carried_form_just_below_the_sideband_limit():
+    # An expanding c_m = 1e3 meets d = -250, so a = 8 - 750 I^2 equals |b| = 375 I^2
+    # at I^2 = 8/1125
+    limit = math.sqrt(8.0 / 1125.0)
+    assert carried_filter_im3(HAND, Cubic(transresistance=1e3), limit * (1 - 1e-6)) > 0
+    with pytest.raises(UnstableError, match="no stable loop"):
+        carried_filter_im3(HAND, Cubic(transresistance=1e3), limit * (1 + 1e-6))
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-3, math.nan, math.inf, "1e-3", True, None])
+def test_carried_form_refuses_a_garbled_current(current):
+    with pytest.raises(AnalysisError, match="loop current"):
+        carried_filter_im3(FILTER, DIODE, current)
+
+
+@pytest.mark.parametrize("cubic", TERM_KINDS, ids=TERM_IDS)
+def test_harmonic_balance_meets_the_volterra_step_far_below_the_landing(cubic):
+    amplitude, lower, upper = landing_drive(FILTER, cubic)
+    assert carried_im3_dbc(FILTER, cubic, amplitude * 1e-3, lower, upper) == \
+        pytest.approx(im3_dbc(FILTER, cubic, amplitude * 1e-3, lower, upper), abs=1e-4)
+
+
+def carried_pair(loop, cubic):
+    """(harmonic balance at the landing drive, carried form at its carried current), dBc."""
+    amplitude, lower, upper = landing_drive(loop, cubic)
+    found = harmonic_balance(loop, cubic, amplitude, lower, upper)
+    carried = min(abs(current) for current in found.currents)
+    return (carried_im3_dbc(loop, cubic, amplitude, lower, upper),
+            20 * math.log10(carried_filter_im3(loop, cubic, carried)), carried)
+
+
+@pytest.mark.parametrize("loop", [FILTER, IDEAL], ids=["pole", "ideal"])
+@pytest.mark.parametrize("cubic", TERM_KINDS, ids=TERM_IDS)
+def test_harmonic_balance_meets_the_carried_form_at_the_landing(loop, cubic):
+    balance, closed, _ = carried_pair(loop, cubic)
+    assert balance == pytest.approx(closed, abs=0.1)
+
+
+@pytest.mark.parametrize("loop", [FILTER, IDEAL], ids=["pole", "ideal"])
+@pytest.mark.parametrize("cubic", TERM_KINDS[:-1], ids=TERM_IDS[:-1])
+def test_carried_form_moves_a_real_term_from_the_third_order_relation(loop, cubic):
+    # A compressing term lowers the enhancement the sideband meets, an expanding one raises it
+    _, closed, carried = carried_pair(loop, cubic)
+    third = 20 * math.log10(filter_im3(loop, cubic, carried))
+    compressing = cubic in (DIODE, COMPRESSING, TRANSRESISTANCE, Cubic(follower=1e9))
+    assert 0.3 < (third - closed if compressing else closed - third) < 0.6
+
+
+@pytest.mark.parametrize("sidebands", [(0.1, 0.01), (0.01, 0.1)])
+def test_harmonic_balance_takes_the_larger_of_either_order(monkeypatch, sidebands):
+    found = Carried((1e-4, 1e-4), (1.0, 1.0), sidebands)
+    monkeypatch.setattr(distortion, "harmonic_balance", lambda *arguments: found)
+    assert carried_im3_dbc(FILTER, DIODE, 0.01, 2.38e9, 2.39e9) == pytest.approx(-20.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -1e-3, math.nan, math.inf, "0.01", None])
+def test_harmonic_balance_refuses_a_garbled_amplitude(amplitude):
+    with pytest.raises(AnalysisError, match="amplitude"):
+        harmonic_balance(FILTER, DIODE, amplitude, 2.38e9, 2.39e9)
+
+
+@pytest.mark.parametrize("lower, upper", [(2.39e9, 2.38e9), (2.38e9, 2.38e9), (0.0, 2.38e9),
+                                          (2.38e9, math.inf), (math.nan, 2.38e9)])
+def test_harmonic_balance_refuses_tones_out_of_order(lower, upper):
+    with pytest.raises(AnalysisError, match="must rise"):
+        harmonic_balance(FILTER, DIODE, 0.01, lower, upper)
+
+
+def test_harmonic_balance_needs_a_positive_lower_product():
+    assert math.isfinite(carried_im3_dbc(FILTER, DIODE, 0.01, 1e9, 2e9 - 1.0))
+    with pytest.raises(AnalysisError, match="not a positive frequency"):
+        harmonic_balance(FILTER, DIODE, 0.01, 1e9, 2e9)
+
+
+def test_harmonic_balance_past_the_fold_of_an_expanding_term_fails():
+    cubic = Cubic(transresistance=2e7)
+    amplitude, lower, upper = landing_drive(FILTER, cubic)
+    assert carried_im3_dbc(FILTER, cubic, 2 * amplitude, lower, upper) < -20
+    with pytest.raises(AnalysisError, match="past the weak cubic"):
+        harmonic_balance(FILTER, cubic, 3 * amplitude, lower, upper)
+
+
+def settling_rate():
+    """Rate r of x -> 1 + r (x - 1) from 0 whose last step moves x by exactly CARRIED_SETTLED."""
+    def last_change(rate):
+        return rate ** (CARRIED_STEPS - 1) * (1 - rate) / (1 - rate ** CARRIED_STEPS)
+    low, high = 0.0, 0.999
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if last_change(middle) < CARRIED_SETTLED else (low, middle)
+    return low
+
+
+def test_settle_just_inside_and_past_its_limit():
+    rate = settling_rate()
+    assert 0.5 < rate < 0.9
+    inside = settle(lambda x: 1 + rate * (1 - 1e-6) * (x - 1), np.zeros(1), "test")
+    assert inside == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(AnalysisError, match="still move"):
+        settle(lambda x: 1 + rate * (1 + 1e-6) * (x - 1), np.zeros(1), "test")
+
+
+def test_settle_fails_on_a_value_that_grows_without_bound():
+    with pytest.raises(AnalysisError, match="without bound"):
+        settle(lambda x: x * 1e300, np.ones(1), "test")
+
+
+@pytest.mark.parametrize("target", [-40.0, -60.0])
+@pytest.mark.parametrize("loop, cubic", [(FILTER, DIODE), (FILTER, EXPANDING),
+                                         (IDEAL, TRANSRESISTANCE)],
+                         ids=["diode", "expanding_output", "cubic_rm"])
+def test_carried_landing_current_inverts_the_carried_form(loop, cubic, target):
+    current = carried_landing_current(loop, cubic, target)
+    assert 20 * math.log10(carried_filter_im3(loop, cubic, current)) == \
+        pytest.approx(target, abs=1e-6)
+
+
+def test_carried_landing_moves_with_the_sense_of_the_term():
+    assert carried_landing_current(FILTER, COMPRESSING) > landing_current(FILTER, COMPRESSING)
+    assert carried_landing_current(FILTER, EXPANDING) < landing_current(FILTER, EXPANDING)
+
+
+def test_carried_landing_without_a_cubic_term_fails():
+    with pytest.raises(AnalysisError, match="no cubic term"):
+        carried_landing_current(FILTER, Cubic())
+
+
+def test_carried_landing_refuses_a_cubic_of_the_level():
+    with pytest.raises(AnalysisError, match="one Cubic"):
+        carried_landing_current(FILTER, lambda current: DIODE)
+
+
+# ------------------------------------------------------------------------------
 # Checks and tolerances
 # ------------------------------------------------------------------------------
 
@@ -568,19 +741,25 @@ def test_bench_agrees_with_the_analysis(tmp_path, check):
 
 @pytest.mark.parametrize("loop, cubic, name", [(IDEAL, TRANSRESISTANCE, "cubic Rm"),
                                                (FILTER, DIODE, "diode"),
-                                               (FILTER, COMPRESSING, "compressing output")],
-                         ids=["cubic_rm", "diode", "compressing_output"])
+                                               (FILTER, COMPRESSING, "compressing output"),
+                                               (FILTER, EXPANDING, "expanding output")],
+                         ids=["cubic_rm", "diode", "compressing_output", "expanding_output"])
 def test_bench_distortion_agrees_with_relation_18(tmp_path, loop, cubic, name):
-    assert_passed(check_distortion(tmp_path, loop, cubic, name))
+    checks = check_distortion(tmp_path, loop, cubic, name)
+    assert len(checks) == 4
+    assert_passed(checks)
 
 
-# Listed miss: at -40 dBc an output term that expands the loop gain also
-# raises the enhancement, which the third-order relation leaves out; the
-# bench gives -38.79 dBc against -39.46 predicted, 0.67 dB past the limit.
-@pytest.mark.xfail(strict=True, reason="an expanding output term misses relation (18) by "
-                   "0.67 dB at -40 dBc (doc/analysis.rst, section 8)")
-def test_bench_distortion_of_an_expanding_output_term(tmp_path):
-    assert_passed(check_distortion(tmp_path, FILTER, EXPANDING, "expanding output"))
+def test_bench_record_meets_the_harmonic_balance_under_the_landing(tmp_path):
+    # 6 dB under the landing a deck of 8 steps a sample put IM3 1 dB high
+    amplitude, lower, upper = landing_drive(FILTER, EXPANDING)
+    amplitude *= 10 ** (-6 / 20)
+    record = two_tone_run(tmp_path, FILTER, EXPANDING, amplitude)
+    found = harmonic_balance(FILTER, EXPANDING, amplitude, lower, upper)
+    assert record.im3_dbc == pytest.approx(carried_im3_dbc(FILTER, EXPANDING, amplitude, lower,
+                                                           upper), abs=0.05)
+    assert record.currents == pytest.approx(np.abs(found.currents), rel=5e-3)
+    assert record.outputs == pytest.approx(np.abs(found.outputs), rel=5e-3)
 
 
 def test_every_check_passes_but_the_listed_misses(tmp_path, capsys):
@@ -625,3 +804,206 @@ def test_closed_mode_needs_the_pole_above_w0(ratio, fails):
             closed_mode(loop)
     else:
         closed_mode(loop)
+
+
+# ------------------------------------------------------------------------------
+# Relation (18) at the landing level
+# ------------------------------------------------------------------------------
+
+def balanced_record(folder, loop, cubic, amplitude):
+    """A two-tone record made by the harmonic-balance step in place of ngspice."""
+    Path(folder).mkdir(parents=True)
+    _, lower, upper = tone_pair(loop)
+    found = harmonic_balance(loop, cubic, amplitude, lower, upper)
+    return Record(carried_im3_dbc(loop, cubic, amplitude, lower, upper),
+                  tuple(abs(tone) for tone in found.outputs),
+                  tuple(abs(current) for current in found.currents))
+
+
+@pytest.fixture
+def balanced(monkeypatch):
+    monkeypatch.setattr(landing, "two_tone_run", balanced_record)
+
+
+def test_start_level_lies_start_db_under_the_third_order_landing():
+    loop, cubic = landing.CASES["compressing Rm, Q 20"]
+    _, lower, upper = tone_pair(loop)
+    amplitude = 10 ** ((landing.start_level(loop, cubic) - landing.START_DB) / 20)
+    assert landing.START_DB < 0
+    assert im3_dbc(loop, cubic, amplitude, lower, upper) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_recorder_gives_each_run_a_folder_and_four_tones(tmp_path, balanced):
+    loop, cubic = landing.CASES["expanding Rm, Q 20"]
+    measure = landing.recorder(tmp_path, loop, cubic)
+    level = landing.start_level(loop, cubic)
+    first, second = measure(level), measure(level - 1.0)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run0", "run1"]
+    assert len(first.tones) == 4 and first.level_db == level
+    assert first.im3_dbc == pytest.approx(second.im3_dbc + 2.0, abs=0.3)
+
+
+@pytest.mark.parametrize("tones", [(1.0, 1.0, 2e-4, 3e-4), (1.0, 1.0, 3e-4, 2e-4)])
+def test_carried_current_takes_the_smaller_loop_tone_of_either_order(tones):
+    assert landing.carried_current(Run(-20.0, -40.0, tones)) == 2e-4
+
+
+@pytest.mark.parametrize("tones", [(1.0, 1.0, 2e-4), (1.0, 1.0, 2e-4, 3e-4, 4e-4), ()])
+def test_carried_current_refuses_a_run_without_four_tones(tones):
+    with pytest.raises(MeasureError, match="4 expected"):
+        landing.carried_current(Run(-20.0, -40.0, tones))
+
+
+def test_forms_give_infinity_for_a_level_a_form_refuses():
+    loop, cubic = landing.CASES["expanding Rm, Q 20"]
+    level = landing.start_level(loop, cubic) - landing.START_DB + 20 * math.log10(3)
+    figures = landing.forms(loop, cubic, level, landing_current(loop, cubic))
+    assert figures["harmonic balance"] == math.inf
+    assert all(math.isfinite(figures[form]) for form in ("Volterra step", "closed form",
+                                                         "carried form"))
+
+
+def test_landing_on_the_harmonic_balance_itself(tmp_path, balanced):
+    # The balance then meets its own landing within the interpolation, and the
+    # Volterra step misses it by the cubic's own change of Rm
+    loop, cubic = landing.CASES["compressing Rm, Q 35"]
+    checks, landed = landing.check_landing(tmp_path, loop, cubic, "case")
+    errors = {check.figure: check.error for check in checks}
+    assert len(landed.runs) <= 3
+    assert abs(errors["case, harmonic balance"]) < 0.02
+    assert abs(errors["case, carried form"]) < 0.05
+    assert 0.7 < errors["case, Volterra step"] < 1.1
+    assert 0.3 < errors["case, closed form"] < 0.5
+    assert abs(errors["case, landing current, carried form"]) < 0.05
+    assert -0.3 < errors["case, landing current, closed form"] < -0.1
+
+
+def test_sweep_takes_each_offset_from_the_landing(tmp_path, balanced):
+    loop, cubic = landing.CASES["expanding Rm, Q 35"]
+    base = landing.start_level(loop, cubic)
+    rows = landing.sweep(tmp_path, loop, cubic, base, offsets=(-10.0, 0.0))
+    assert [row[0] for row in rows] == [-10.0, 0.0]
+    assert rows[1][1] - rows[0][1] == pytest.approx(20.0, abs=1.0)
+    for _, _, errors in rows:
+        assert set(errors) == set(landing.FORMS)
+        assert errors["harmonic balance"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_study_lands_and_sweeps_each_case(tmp_path, balanced):
+    cases = {name: landing.CASES[name] for name in ("expanding Rm, Q 20", "compressing Rm, Q 35")}
+    checks, sweeps = landing.run_all(tmp_path, cases, offsets=(-10.0, 0.0))
+    assert len(checks) == 2 * (len(landing.FORMS) + 2)
+    assert [check.figure.split(", ")[0] for check in checks[::6]] == ["expanding Rm",
+                                                                      "compressing Rm"]
+    assert list(sweeps) == list(cases)
+    assert all(len(rows) == 2 for rows in sweeps.values())
+
+
+def test_holds_up_to_interpolates_the_crossing():
+    assert landing.holds_up_to([-60.0, -50.0, -40.0], [0.1, -0.3, 0.7], 0.5) == \
+        pytest.approx(-45.0, abs=1e-12)
+
+
+def test_holds_up_to_takes_the_lowest_of_two_crossings_in_either_order():
+    levels = [-60.0, -50.0, -40.0, -30.0]
+    assert landing.holds_up_to(levels, [0.1, 0.9, 0.1, 0.7], 0.5) == pytest.approx(-55.0)
+    assert landing.holds_up_to(levels, [0.1, 0.1, 0.9, 0.7], 0.5) == pytest.approx(-45.0)
+
+
+def test_holds_up_to_at_the_limit_and_just_past_it():
+    assert landing.holds_up_to([-60.0, -50.0], [0.1, 0.5], 0.5) == math.inf
+    assert landing.holds_up_to([-60.0, -50.0], [0.1, 0.5 + 1e-9], 0.5) == \
+        pytest.approx(-50.0, abs=1e-6)
+
+
+def test_holds_up_to_stops_under_a_form_that_refuses():
+    assert landing.holds_up_to([-60.0, -50.0, -40.0], [0.1, 0.2, math.inf], 0.5) == -50.0
+
+
+def test_holds_up_to_fails_where_the_lowest_level_misses():
+    with pytest.raises(MeasureError, match="lowest level"):
+        landing.holds_up_to([-60.0, -50.0], [-0.6, 0.1], 0.5)
+
+
+@pytest.mark.parametrize("levels, errors, tolerance", [
+    ([-60.0], [0.1], 0.5),
+    ([-60.0, -50.0], [0.1], 0.5),
+    ([-60.0, -50.0], [0.1, math.nan], 0.5),
+    ([-60.0, math.inf], [0.1, 0.2], 0.5),
+    ([-50.0, -60.0], [0.1, 0.2], 0.5),
+    ([-60.0, -60.0], [0.1, 0.2], 0.5),
+    ([-60.0, -50.0], [0.1, 0.2], 0.0),
+    ([-60.0, -50.0], [0.1, 0.2], math.nan),
+], ids=["one_level", "unequal", "nan_error", "infinite_level", "falling", "repeated",
+        "zero_tolerance", "nan_tolerance"])
+def test_holds_up_to_refuses_garbled_input(levels, errors, tolerance):
+    with pytest.raises(MeasureError):
+        landing.holds_up_to(levels, errors, tolerance)
+
+
+def landing_study(monkeypatch, checks, listed):
+    monkeypatch.setattr(landing, "LISTED_MISSES", listed)
+    rows = [(offset, -40.0 + 2 * offset, dict.fromkeys(landing.FORMS, 0.1))
+            for offset in (-1.0, 0.0)]
+    monkeypatch.setattr(landing, "run_all", lambda out: (checks, {"case": rows}))
+
+
+def test_landing_study_passes_with_every_check_in_its_limit(monkeypatch, capsys):
+    landing_study(monkeypatch, [decibels("(18)", "case, closed form", -40.1, -40.0, 0.5)], {})
+    assert landing.main(["out"]) == 0
+    assert "holds" in capsys.readouterr().out
+
+
+def test_landing_study_fails_on_an_unlisted_miss(monkeypatch, capsys):
+    landing_study(monkeypatch, [decibels("(18)", "case, closed form", -39.0, -40.0, 0.5)], {})
+    assert landing.main(["out"]) == 1
+    assert "misses its limit" in capsys.readouterr().err
+
+
+def test_landing_study_fails_on_a_listed_miss_that_passes(monkeypatch, capsys):
+    landing_study(monkeypatch, [decibels("(18)", "case, closed form", -40.1, -40.0, 0.5)],
+                  {("(18)", "case, closed form"): "listed"})
+    assert landing.main(["out"]) == 1
+    assert "passes but is listed" in capsys.readouterr().err
+
+
+def test_landing_study_fails_when_the_bench_cannot_run(monkeypatch, capsys):
+    def refuse(out):
+        raise BenchError("ngspice failed in out")
+    monkeypatch.setattr(landing, "run_all", refuse)
+    assert landing.main(["out"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err
+
+
+LANDING_FIGURES = [(relation, f"{name}, {figure}") for name in landing.CASES
+                   for relation, figure in
+                   [(relation, form) for form, relation in landing.FORMS.items()]
+                   + [("(17)", f"landing current, {form}")
+                      for form in ("closed form", "carried form")]]
+
+
+@pytest.fixture(scope="module")
+def landed(tmp_path_factory):
+    """Checks of each landing case by name, each case searched once."""
+    found = {}
+
+    def checks(name):
+        if name not in found:
+            loop, cubic = landing.CASES[name]
+            folder = tmp_path_factory.mktemp("landing")
+            found[name] = {(check.relation, check.figure): check
+                           for check in landing.check_landing(folder, loop, cubic, name)[0]}
+        return found[name]
+
+    return checks
+
+
+@pytest.mark.parametrize("relation, figure", [
+    pytest.param(relation, figure, marks=pytest.mark.xfail(
+        strict=True, reason=landing.LISTED_MISSES[(relation, figure)]))
+    if (relation, figure) in landing.LISTED_MISSES else (relation, figure)
+    for relation, figure in LANDING_FIGURES])
+def test_bench_landing_agrees_with_relation_18(landed, relation, figure):
+    name = figure.split(", ")[0] + ", " + figure.split(", ")[1]
+    check = landed(name)[(relation, figure)]
+    assert check.passed, check.line()
