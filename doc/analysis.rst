@@ -838,8 +838,9 @@ follower's term. Complex terms and the follower were checked only between
 the harmonic-balance step and relation (18c) (within 0.1 dB at the landing).
 The sweep of section 8.1 holds transresistance terms only, and the other
 kinds were checked at one level. Sections 9 and 10 take the third-order
-forms, which are unchanged, so their figures stand as made at commit fff00c3
-and were not rerun. The prediction of IM3 at the bench's landing takes the
+forms, which are unchanged, and ``make analysis`` run again at commit 9787d51
+wrote their prediction and design files with the same figures as at commit
+fff00c3. The prediction of IM3 at the bench's landing takes the
 Volterra step at the input level, which section 8.1 finds 0.8 to 0.9 dB off
 at -40 dBc for one term. How far that moves the filter's IM3, whose input and
 output terms nearly cancel, was not worked out.

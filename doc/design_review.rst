@@ -23,7 +23,8 @@ Section 3 holds the review of the first landing (the foundation, HbtPair and
 GuardRing), section 4 the findings of the spiral step, section 5 those of
 the filter schematic, section 6 the review of the schematic landing,
 section 7 the findings of the dynamic range step, section 8 the review
-of the schematic landings and section 9 the findings of the primitives step.
+of the schematic landings, section 9 the findings of the primitives step and
+section 10 the review of the analysis, primitives and repair landings.
 Section numbers in the tables of sections 1 and 2 refer to the architecture
 plan.
 
@@ -1141,4 +1142,179 @@ in the following table.
        takes its capacitance limits from it.
      - test_kit_quantities_and_the_unit_capacitance and test_si_numbers in
        tests/test_cap_array.py.
+
+
+10. Review of the analysis, primitives and repair landings
+==========================================================
+
+One review read the landings of the paper's analysis, the three primitives
+and the schematic repairs, and ran them on a clean clone with an empty HOME.
+It held the analysis code against decks written outside the project and drew
+further primitive sizes at random. Its findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RW-1
+     - serious
+     - In sample 612210008 of a 40-sample draw at tt with seed 20261221
+       (``signoff sim signoff/qfilter.toml ac qrange --corner tt --samples
+       40 --seed 20261221``) the first setting, ICTRL 0 uA, found no
+       operating point ("Transient op failed, timestep too small", the
+       VBIC temperature function given NaN, every node NaN), so both
+       benches lost the sample. The nodeset of RV-7 had no solved setting
+       to start from, and gmin, source and transient stepping all failed.
+     - Every bench's first setting starts from the end of a DC sweep of
+       VCC from 0 V to the corner's supply in 64 steps (start.sp), each
+       step starting from the one before, and that end point is the
+       nodeset of the first real run. At ICTRL 0 uA the point reached
+       from the ramp equals the one solved from nothing at tt, slow and
+       fast: every electrical node within 10 uV, the printed resolution
+       of wrnodev, the self-heating nodes within 4.5 mK of about 15.7 K,
+       and f0 and Q of the loop within 1.2e-7 and 7.2e-7. The ramp takes
+       under a second.
+     - test_mismatch_sample_solves_its_first_setting_from_the_supply_ramp
+       in tests/test_qfilter_sim.py, on the sample with the netlist and
+       spiral model of this review kept in tests/cases/bench/rw1 (it first
+       checks that the start from nothing still fails there);
+       test_supply_ramp_reaches_the_point_solved_from_nothing (tt);
+       test_first_setting_starts_from_the_supply_ramp and
+       test_a_ramp_that_leaves_no_solution_fails in tests/test_bench.py.
+       The draw with seed 20261221 now runs in all 40 samples: sample
+       612210008 gives f0 2.41442 GHz, Q 20.0025, q_max 109.9 and
+       steer_q40 0.776, and the other 39 samples give the same figures
+       as before the change, apart from q_min of one sample, which moved
+       by 6.6e-6 of its value. Over the draw f0 is 2.412 to 2.423 GHz,
+       q_max at least 106 and steer_q40 0.749 to 0.869. The draw of RV-7
+       (seed 20261220) runs in all 40 samples too, with f0 2.410 to
+       2.425 GHz and steer_q40 0.775 to 0.862 as recorded there.
+   * - RW-2
+     - medium
+     - MirrorArray drew one row of any length. w=9.9 l=6.33 ng=33
+       ratios=(56, 10, 41) dummies=0 degeneration=44.515 gave a row
+       23 793 um long, which passed drc and lef, while Magic's lvs ran 30
+       processor minutes on its 15.6 MB GDS without ending.
+     - The cell, ring included, may be at most 1000 um long, the width of
+       the filter block in the floorplan, measured on the same plan that
+       is drawn. The refusal names ratios, dummies, ng and l, which set
+       the length. The three signed-off cells stay inside (mirror_array
+       625.9 um, mirror_array_most 773.0 um). The core column of the
+       floorplan (150 to 250 um) stays the open question of PM-2.
+     - test_row_just_inside_the_limit_is_accepted (exactly 1000.000 um),
+       test_row_past_the_limit_is_refused (one 5 nm step of l past two
+       accepted cases, the drawn 23 793 um case and a 46 711 um one) and
+       test_signed_off_cells_are_within_the_row_limit in
+       tests/test_mirror_array.py.
+   * - RW-3
+     - medium
+     - Bad input reached a crash. MirrorArray took ratios as a list and
+       CapArray its capacitor pairs as lists, and hashing either raised
+       "TypeError: unhashable type: 'list'" (GuardRing's box the same).
+       A wrong type was refused with "(a design limit)" added to the
+       message, which was not its reason. Several refusals had no test,
+       and a garbled extracted netlist reached ngspice, which read a
+       garbled value as a model name and passed (535.989 ohm), and a cap
+       netlist with a unit missing gave -22 % with no error.
+     - A list given for a sequence field (ratios, capacitors, box) is
+       stored as a tuple, so the instance stays hashable and equal to the
+       tuple form, while a dict, set or string is still refused. Only an
+       out-of-range count names a design limit. The characterisations
+       read every line of an extracted subcircuit before ngspice does and
+       stop at a missing .subckt or .ends, a line cut short, a device
+       other than R, C or X, or a value that is not a SPICE number.
+     - In tests/test_mirror_array.py: a mirror of 129 units, w=0.295 at
+       ng=1, dummies=True, a ratio as a string or None, degeneration 0,
+       test_wrong_types_are_not_called_design_limits and
+       test_ratios_given_as_a_list_are_kept_as_a_tuple. In
+       tests/test_cap_array.py: capacitors as a dict and as lists, columns
+       as a string, test_capacitors_given_as_lists_are_kept_as_tuples. In
+       tests/test_resistor_pair.py: segments as a string, dummies=True,
+       order None, test_one_segment_takes_one_letter_of_each (order "AA").
+       test_box_given_as_a_list_is_kept_as_a_tuple in
+       tests/test_guard_ring.py. test_garbled_extracted_lines_fail in
+       tests/test_characterise_common.py, test_garbled_extracted_netlist_fails
+       in tests/test_cap_array_sim.py and
+       test_garbled_or_missing_extracted_netlist_is_refused in
+       tests/test_resistor_pair_sim.py.
+   * - RW-4
+     - medium
+     - Figures were printed that nothing held: the wiring share of the
+       extracted cap_array (C1P +2.97 %) had no limit, the resistor_pair's
+       extracted run was printed only, and ``make characterise`` neither
+       extracted nor characterised resistor_pair.
+     - The extracted cap_array's capacitances are held within 4 % of the
+       hand figures (its wiring adds 2.5 to 3.0 %, one unit moves a
+       capacitor by 16.7 % or more), and the extracted resistor_pair's
+       resistances within 2 % (its contacts and tracks add 1.4 to 1.5 %,
+       one segment moves a resistor by a third or more). resistor_pair is
+       now extracted with wire resistance (parasitics = "rc") and ``make
+       characterise`` writes designs/primitives/resistor_pair_extracted.txt
+       (R_A 543.421 ohm, R_B 543.891 ohm). ``make test`` extracts first,
+       so the tests rerun every extracted figure, the mirror's included.
+       Primitives, sections 5.5 and 6.5, say what each hand check can
+       find: the capacitor and rppd hand figures use the kit's own card
+       equations, so they confirm the unit count and drawn sizes of the
+       SPICE view and not the model, and the committed figure files
+       compared with a rerun show that a run is reproducible.
+     - test_wiring_check_just_inside_and_just_past_its_tolerance and
+       test_extracted_rerun_equals_the_committed_figures in
+       tests/test_cap_array_sim.py and tests/test_resistor_pair_sim.py,
+       test_wiring_check_refuses_a_factor_of_two_and_a_unit_lost_or_added,
+       test_wiring_check_refuses_a_factor_of_two_and_a_segment_lost_or_added,
+       and test_rerun_with_the_same_seeds_equals_the_committed_figures in
+       tests/test_mirror_array_sim.py, now with its extracted rows.
+   * - RW-5
+     - medium
+     - At the landing level, interpolated to -40 dBc, the Volterra step
+       of relation (18) was 0.83 to 0.99 dB off a two-tone deck of Fig. 2
+       with a transresistance Rm (i + a3 i^3), high for a compressing
+       cubic and low for an expanding one, against a stated 0.5 dB that
+       held only 10 dB under the landing. The project's own cases at
+       Q 20.1 and 35.3 with c_m = -+2e7 V/A^3 gave +0.82, -0.79, +0.90 and
+       -0.89 dB there, and DR of (17) from the landing current of (18) was
+       0.18 to 0.22 dB off. Writing them showed the two-tone deck itself
+       1 dB high at -51 dBc and 0.25 dB high at -39 dBc, at 8 steps a
+       sample.
+     - The carried form (18c) takes the loop at the tones' own current.
+       The tones see the cubic's change (9/4) d I^2, and each sideband
+       twice that, 3 d I^2 from the term's slope and (3/2) d I^2 through
+       the other sideband. A harmonic-balance step from the input level
+       keeps the same fifth-order products. Both agree with the deck
+       within 0.05 dB at the landing of the four cases, and DR from the
+       landing current of (18c) within 0.03 dB. The deck runs at 16 steps
+       a sample (within 0.02 dB of 32 from -80 to -39 dBc) and records the
+       loop current. Analysis, section 8.1, gives the level up to which
+       each form holds 0.5 dB: -45.2 dBc for the Volterra step, -38.7 dBc
+       for the closed form at the carried current, and every level swept
+       (to -24 dBc) for (18c). The prediction of section 9 still takes the
+       Volterra step, and how far that moves the filter's IM3 was not
+       worked out.
+     - test_bench_landing_agrees_with_relation_18 (four landing searches,
+       24 checks) with the four Volterra rows at the landing kept as
+       listed misses (strict xfail, each with its figure), and
+       test_bench_record_meets_the_harmonic_balance_under_the_landing, in
+       tests/test_analysis.py. The listed miss of the expanding output
+       term (-0.67 dB) now passes at -0.49 dB because of the deck's step
+       and the carried current, not the new form. ``python3 -m
+       otter_tank.analysis.landing build/analysis/landing``, the second
+       step of ``make analysis``, runs the sweep.
+   * - RW-6
+     - low
+     - numpy was imported by eleven modules of src and designs, but
+       pyproject.toml did not declare it and ``make install`` installed
+       only pytest, so it resolved from the EDA tools' site-packages of
+       the machine image.
+     - pyproject.toml declares numpy and klayout, and ``make install``
+       hands every declared package and the test runner to pip, which
+       installs those that are missing.
+     - test_every_third_party_import_is_declared in
+       tests/test_packages.py, which reads every import of the
+       repository's Python files.
 
