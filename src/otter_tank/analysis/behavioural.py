@@ -528,6 +528,22 @@ def run_all(out):
     return checks, refused, stable
 
 
+def print_checks(checks, listed_misses, program):
+    """Print the table of checks, and return those that pass where a miss is listed or miss where none is."""
+    print(f"{'relation':8s} {'figure':46s} {'analysis':>14s} {'ngspice':>14s} {'error':>10s} "
+          f"{'limit':>8s}")
+    for check in checks:
+        listed = (check.relation, check.figure) in listed_misses
+        print(check.line() + (" (listed miss)" if listed else ""))
+    unlisted = [check for check in checks
+                if check.passed == ((check.relation, check.figure) in listed_misses)]
+    for check in unlisted:
+        print(f"{program}: {check.relation} {check.figure} "
+              f"{'passes but is listed as a miss' if check.passed else 'misses its limit'}",
+              file=sys.stderr)
+    return unlisted
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out", help="run folder")
@@ -537,19 +553,9 @@ def main(argv=None):
     except (AnalysisError, MeasureError, BenchError) as error:
         print(f"behavioural: {error}", file=sys.stderr)
         return 1
-    print(f"{'relation':8s} {'figure':46s} {'analysis':>14s} {'ngspice':>14s} {'error':>10s} "
-          f"{'limit':>8s}")
-    for check in checks:
-        listed = (check.relation, check.figure) in LISTED_MISSES
-        print(check.line() + (" (listed miss)" if listed else ""))
+    unlisted = print_checks(checks, LISTED_MISSES, "behavioural")
     print(f"unstable set: analysis {'refuses it' if refused else 'GIVES A MODE'}, "
           f"ngspice {'UNSTABLE' if not stable else 'stable'}")
-    unlisted = [check for check in checks
-                if check.passed == ((check.relation, check.figure) in LISTED_MISSES)]
-    for check in unlisted:
-        print(f"behavioural: {check.relation} {check.figure} "
-              f"{'passes but is listed as a miss' if check.passed else 'misses its limit'}",
-              file=sys.stderr)
     return 0 if not unlisted and refused and not stable else 1
 
 

@@ -24,7 +24,8 @@ import numpy as np
 from ..measure.bench import BenchError
 from ..measure.data import MeasureError
 from ..measure.twotone import TARGET_DBC, Run, level_search
-from .behavioural import FILTER, IM3_TOLERANCE_DB, decibels, tone_pair, two_tone_run
+from .behavioural import (FILTER, IM3_TOLERANCE_DB, decibels, print_checks, tone_pair,
+                          two_tone_run)
 from .distortion import (Cubic, carried_filter_im3, carried_im3_dbc, carried_landing_current,
                          filter_im3, im3_dbc, landing_current)
 from .loop import AnalysisError
@@ -232,11 +233,7 @@ def main(argv=None):
         return 1
 
     # Landing
-    print(f"{'relation':8s} {'figure':46s} {'analysis':>14s} {'ngspice':>14s} {'error':>10s} "
-          f"{'limit':>8s}")
-    for check in checks:
-        listed = (check.relation, check.figure) in LISTED_MISSES
-        print(check.line() + (" (listed miss)" if listed else ""))
+    unlisted = print_checks(checks, LISTED_MISSES, "landing")
 
     # Sweep
     for name, rows in sweeps.items():
@@ -247,13 +244,6 @@ def main(argv=None):
                   + " ".join(f"{errors[form]:+16.3f}" for form in FORMS))
         print(f"{'holds':>7s} {'to dBc':>9s} "
               + " ".join(f"{reaches[name][form]:16.2f}" for form in FORMS))
-
-    unlisted = [check for check in checks
-                if check.passed == ((check.relation, check.figure) in LISTED_MISSES)]
-    for check in unlisted:
-        print(f"landing: {check.relation} {check.figure} "
-              f"{'passes but is listed as a miss' if check.passed else 'misses its limit'}",
-              file=sys.stderr)
     return 0 if not unlisted else 1
 
 
