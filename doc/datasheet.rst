@@ -15,9 +15,10 @@ a series loop of the kit's octagonal inductor2, the capacitive divider C1 and C2
 input diode of a Gilbert transresistance cell. The crossed follower outputs
 drive C1 of the opposite half, so the loop sees a negative resistance alpha Rm
 that cancels most of its loss. The control current ICTRL sets Q from about 3
-to beyond 40. This draft covers the schematic, designs/qfilter/qfilter.sch,
-and its op, ac, qrange, ring and twotone benches. The layout and the extracted
-netlist come later, so no figure here is signed off.
+to beyond 40 at the corners of the specification. This draft covers the
+schematic, designs/qfilter/qfilter.sch, and its op, ac, qrange, ring and
+twotone benches. The layout and the extracted netlist come later, so no figure
+here is signed off.
 
 
 1. Circuit
@@ -81,7 +82,10 @@ The ports are listed below.
    * - ICTRL
      - input
      - Q control current, sunk, 0 to 80 uA, full steering by 80 uA at every
-       corner. The pin sits at 0.8 to 1.7 V
+       corner. The pin sits at 0.8 to 1.7 V. Q at a fixed ICTRL rises as
+       the chip cools, so ICTRL is set at the chip's operating
+       temperature. The Q=20 and Q=40 settings made at 27 C oscillate at
+       -40 C
 
 
 2. Sizes
@@ -219,7 +223,9 @@ Q = 34.6). The dynamic range at slow and the rule pull alpha, I_D and V_RL
 in opposite directions, and every variant of section 4 that met the rule at
 the crossing left DR at slow between 32.3 and 32.6 dB (runs on the square
 spiral). The crossing stands on signoff/pending under the study of crossings
-(design review DN-12).
+(design review DN-12). At the crossing of slow transistors against fast
+passives (MOS ss, HBT wcs, res and cap bcs, 3.0 V, 85 C) Q = 40 is not
+reached at full steering, which fails q_max. It stands on signoff/pending.
 
 
 4. Dynamic range

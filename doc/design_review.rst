@@ -14,7 +14,8 @@ Bandpass Filter", IEEE Transactions on Circuits and Systems II, May 1997).
 Each half is a series loop of a TopMetal2 spiral, the capacitive divider C1 and
 C2, and the input diode of a Gilbert transresistance cell. The crossed
 follower outputs feed C1 to cancel the loop loss. ICTRL steers a fixed quad
-current between the two pairs and so sets Q from about 3 to beyond 40.
+current between the two pairs and so sets Q from about 3 to beyond 40 at the
+corners of the specification.
 
 The findings of section 1 and 2 were raised against the architecture plan
 before any part of the filter was built, and each row names the step of the
@@ -1457,6 +1458,12 @@ findings are listed in the following table.
        grid.
      - the faults group of ``signoff run``; the expected-miss row
        qfilter:faults:degeneration_shorted.
+   * - OS-11
+     - medium
+     - The documents had Q reach 40 at every crossing and cap_array fit
+       C2, and omitted Q rising at a held ICTRL as the chip cools.
+     - README, datasheet and Primitives section 5.5.1 corrected.
+     - pending rows unbuilt:study:crossings and unbuilt:cell:qfilter.
 
 The plan review of the octagonal spiral (architecture plan, review of the
 octagonal spiral) raised OC-1 to OC-5. None is closed by this step, and

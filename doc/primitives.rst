@@ -445,9 +445,9 @@ units of the same size surrounds the active rows. The cell is drawn from the
 kit's SG13_dev cmim PCell, and the routing, dummy ties and guard ring are the
 primitive's own.
 
-The planned cell ``cap_array`` holds the filter's tank capacitors C1P, C2P,
-C1N and C2N as 4, 6, 4 and 6 units of 2.92 um, in 20 rows of one unit with 46
-dummies, and measures 48.9 x 100.62 um.
+The planned cell ``cap_array`` holds the tank capacitors C1P, C2P, C1N and
+C2N as 4, 6, 4 and 6 units of 2.92 um (section 5.5.1), in 20 rows of one unit
+with 46 dummies, and measures 48.9 x 100.62 um.
 
 .. image:: pictures/cap_array.png
 
@@ -649,8 +649,9 @@ so the least cell takes one and two units.
 5.5.1 Planned size
 ~~~~~~~~~~~~~~~~~~
 
-The schematic's tank capacitors are single cap_cmim devices of 5.9 um (C1) and
-7.2 um (C2). By the kit's area and perimeter figures they are
+The unit was sized for a C1 of 5.9 um and a C2 of 7.2 um, the schematic's
+before the octagonal spiral, each a single cap_cmim device. By the kit's area
+and perimeter figures they are
 
     C1 = 1.5 x 5.9^2 + 0.04 x 4 x 5.9 = 53.159 fF
 
@@ -666,9 +667,9 @@ candidate units on the 5 nm grid is given below.
 
    * - Unit (um)
      - C1, 4 units (fF)
-     - from schematic
+     - from 5.9 um
      - C2, 6 units (fF)
-     - from schematic
+     - from 7.2 um
    * - 2.915
      - 52.849
      - -0.58 %
@@ -685,9 +686,10 @@ candidate units on the 5 nm grid is given below.
      - 80.077
      - +1.48 %
 
-The 2.92 um unit keeps both capacitors within 1 % of the schematic and C1,
-which sets the share, within 0.25 %. The array's share is 4/10 = 0.4000,
-0.62 % under the schematic's, whatever the unit.
+The 2.92 um unit keeps C1, which sets the share, within 0.25 % of the
+schematic. The array's share is 4/10 = 0.4000, 0.62 % under that of the
+earlier schematic, whatever the unit. The present C2 of 7.125 um is 77.3 fF,
+under c2's 79.541 fF.
 
 5.5.2 Hand check
 ~~~~~~~~~~~~~~~~

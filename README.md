@@ -7,7 +7,7 @@ Active-RLC Bandpass Filter" (Duncan, Martin and Sedra, IEEE Transactions on
 Circuits and Systems II, May 1997). Each half is a series loop of a TopMetal2
 spiral, a capacitive divider and the input diode of a Gilbert transresistance
 cell, whose crossed followers cancel the loop loss. A control current sets Q
-from about 3 to beyond 40.
+from about 3 to beyond 40 at the corners of the specification.
 
 Each primitive is a frozen dataclass. Construction checks every field against
 the kit's rules and raises `ValueError` naming the field and the limit, before
@@ -38,10 +38,12 @@ its ranges. The kit has no inductor model, so
 the spiral's closed-form model (doc/spiral_model.rst) is generated from the
 kit's layer table into `build/models/inductor2.spice` and included in every
 simulation. The cells mirror_array, cap_array and resistor_pair hold the
-filter's core sinks (2 : 28 : 28 : 24 : 24 units with rppd degeneration), its
-four tank capacitors (4 and 6 units of 2.92 um per side) and its load
-resistors (two segments of 1 x 3.9 um each), each with its _least and _most
-cells at the ends of its ranges.
+filter's core sinks (2 : 28 : 28 : 24 : 24 units with rppd degeneration),
+four capacitors of 4 and 6 units of 2.92 um per side, sized for an earlier C2,
+and its load resistors (two segments of 1 x 3.9 um each), each with its _least
+and _most cells at the ends of its ranges. cap_array does not yet fit the
+filter, because with its bottom plates on the tank nodes f0 falls below
+2.2 GHz.
 
 doc/primitives.rst describes every primitive with its fields, limits, ports
 and a picture of its layout. `make characterise` simulates the SPICE views of
